@@ -1,0 +1,43 @@
+# ----------------------------------------------------------------------------
+# grid.py: manufacturing grid, pitches and snapping
+# ----------------------------------------------------------------------------
+
+MANUFACTURING = 0.005
+DBU = 0.001
+
+# Pitches (um)
+PLACEMENT = 0.01
+TRACK = 0.46
+SPINE = 0.68
+
+
+class GridError(ValueError):
+    pass
+
+
+def steps(value, pitch=MANUFACTURING, name="value"):
+    count = round(value / pitch)
+    if abs(count * pitch - value) > 1e-6:
+        raise GridError(f"{name} = {value:g} um is off the {pitch:g} um grid")
+    return count
+
+
+def snap(value, pitch=MANUFACTURING, name="value"):
+    return round(steps(value, pitch, name) * pitch, 6)
+
+
+def dbu(value, name="value"):
+    steps(value, MANUFACTURING, name)
+    return int(round(value / DBU))
+
+
+def up(value, pitch=PLACEMENT):
+    return round(-(-round(value / DBU) // round(pitch / DBU)) * pitch, 6)
+
+
+def on_grid(value_dbu, pitch=MANUFACTURING):
+    return value_dbu % int(round(pitch / DBU)) == 0
+
+
+def nearest(value, pitch=MANUFACTURING):
+    return round(round(value / pitch) * pitch, 6)

@@ -1,0 +1,178 @@
+# ----------------------------------------------------------------------------
+# magicgen.py: Magic device generators in batch, cached
+# ----------------------------------------------------------------------------
+
+import json
+import subprocess
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from . import grid, tech
+
+CACHE = Path("build/devices")
+DEVICE_GRID = 2 * grid.MANUFACTURING
+
+
+class DeviceError(ValueError):
+    pass
+
+
+def token(value):
+    return f"{value:g}".replace(".", "p").replace("-", "m")
+
+
+@dataclass(frozen=True)
+class Request:
+    kind: str
+    w: float
+    l: float
+    fingers: int = 1
+
+    def __post_init__(self):
+        spec = tech.device(self.kind)
+        if not isinstance(self.fingers, int) or self.fingers < 1:
+            raise DeviceError(f"fingers = {self.fingers!r} must be a whole number of 1 or more")
+        grid.steps(self.w, name="w")
+        grid.steps(self.l, name="l")
+
+        # Magic draws a device centred on its origin, so finger width and length must halve onto the grid
+        finger_w = self.w / self.fingers
+        try:
+            grid.steps(finger_w, DEVICE_GRID, name="w/fingers")
+            grid.steps(self.l, DEVICE_GRID, name="l")
+        except grid.GridError as error:
+            raise DeviceError(f"{error} (w/fingers = {self.w:g}/{self.fingers} and l must lie on the "
+                              f"{DEVICE_GRID:g} um grid)") from error
+        if finger_w < spec["w_min"] - 1e-9:
+            raise DeviceError(f"w/fingers = {finger_w:g} um is under the kit's minimum of {spec['w_min']:g} um for {self.kind}")
+        if self.l < spec["l_min"] - 1e-9:
+            raise DeviceError(f"l = {self.l:g} um is under the kit's minimum of {spec['l_min']:g} um for {self.kind}")
+        if self.fingers > 1 and self.l < tech.SPLIT_GATE_L_MIN - 1e-9:
+            raise DeviceError(f"l = {self.l:g} um with fingers = {self.fingers}: the generator puts gate contacts on both sides "
+                              f"under l = {tech.SPLIT_GATE_L_MIN:g} um, which the channel router cannot reach")
+
+    @property
+    def model(self):
+        return tech.device(self.kind)["model"]
+
+    @property
+    def finger_w(self):
+        return grid.snap(self.w / self.fingers)
+
+    @property
+    def key(self):
+        return f"{self.kind}_w{token(self.w)}_l{token(self.l)}_f{self.fingers}"
+
+
+@dataclass
+class Device:
+    request: Request
+    cell_name: str
+    gds: Path
+    bbox: db.DBox
+    gates: list
+    drains: list
+    sources: list
+    pads: list
+
+    @property
+    def strips(self):
+        return sorted(self.drains + self.sources, key=lambda box: box.left)
+
+
+# Magic batch
+def _script(requests, folder):
+    lines = []
+    for request in requests:
+        top = f"seilum_{request.key}"
+        lines += [
+            f"load {top} -silent",
+            "box 0 0 0 0",
+            f"magic::gencell sky130::{request.model} device w {request.finger_w:g} l {request.l:g} nf {request.fingers} "
+            "m 1 guard 0 topc 1 botc 0 full_metal 1",
+            f"set child [lindex [cellname list children {top}] 0]",
+            "load $child",
+            f"gds write {folder / (request.key + '.gds')}",
+            f"puts \"SEILUM-CELL {request.key} $child\"",
+        ]
+    lines.append("quit -noprompt")
+    return "\n".join(lines) + "\n"
+
+
+def _run_magic(requests, folder):
+    with tempfile.TemporaryDirectory() as scratch:
+        script = Path(scratch) / "devices.tcl"
+        script.write_text(_script(requests, folder.resolve()))
+        command = ["magic", "-dnull", "-noconsole", "-rcfile", str(tech.magicrc()), str(script)]
+        try:
+            result = subprocess.run(command, cwd=scratch, capture_output=True, text=True, timeout=600)
+        except FileNotFoundError as error:
+            raise DeviceError("magic is not on PATH") from error
+    names = {}
+    for line in result.stdout.splitlines():
+        if line.startswith("SEILUM-CELL "):
+            _, key, name = line.split()
+            names[key] = name
+    for request in requests:
+        gds = folder / (request.key + ".gds")
+        if request.key not in names or not gds.is_file():
+            tail = "\n".join((result.stdout + result.stderr).splitlines()[-20:])
+            raise DeviceError(f"Magic did not write {gds}:\n{tail}")
+        (folder / (request.key + ".json")).write_text(json.dumps({"cell": names[request.key]}) + "\n")
+
+
+def generate(requests, folder=CACHE):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    unique = list(dict.fromkeys(requests))
+    missing = [r for r in unique if not (folder / (r.key + ".gds")).is_file() or not (folder / (r.key + ".json")).is_file()]
+    if missing:
+        _run_magic(missing, folder)
+    return {request: read(request, folder) for request in unique}
+
+
+# Terminals from the GDS
+def _region(cell, layout, name):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer(name))))
+
+
+def read(request, folder=CACHE):
+    folder = Path(folder)
+    gds = folder / (request.key + ".gds")
+    meta = folder / (request.key + ".json")
+    if not gds.is_file() or not meta.is_file():
+        raise DeviceError(f"device {request.key} is not generated ({gds})")
+    name = json.loads(meta.read_text())["cell"]
+    layout = db.Layout()
+    layout.read(str(gds))
+    if not layout.has_cell(name):
+        raise DeviceError(f"{gds} holds no cell {name}")
+    cell = layout.cell(name)
+    scale = layout.dbu
+
+    diff = _region(cell, layout, "diff")
+    poly = _region(cell, layout, "poly")
+    met1 = _region(cell, layout, "met1").merged()
+    if diff.is_empty() or poly.is_empty() or met1.is_empty():
+        raise DeviceError(f"{gds}: no diffusion, poly or met1 in {name}")
+
+    over_diff = met1.interacting(diff)
+    pads = met1.not_interacting(diff).interacting(poly)
+    strips = sorted((p.bbox() for p in over_diff.each()), key=lambda box: box.left)
+    if len(strips) != request.fingers + 1:
+        raise DeviceError(f"{gds}: {len(strips)} source/drain strips for {request.fingers} fingers")
+    to_um = lambda box: box.to_dtype(scale)
+
+    # Magic draws the first finger's drain on the left
+    drains = [to_um(b) for i, b in enumerate(strips) if i % 2 == 0]
+    sources = [to_um(b) for i, b in enumerate(strips) if i % 2 == 1]
+    gates = [to_um(p.bbox()) for p in (poly & diff).each()]
+    for gate in gates:
+        if abs(gate.height() - request.finger_w) > 1e-6 or abs(gate.width() - request.l) > 1e-6:
+            raise DeviceError(f"{gds}: drawn gate {gate.height():g}/{gate.width():g} um differs from "
+                              f"the requested {request.finger_w:g}/{request.l:g} um")
+    return Device(request, name, gds, cell.dbbox(), sorted(gates, key=lambda b: b.left), drains, sources,
+                  sorted((to_um(p.bbox()) for p in pads.each()), key=lambda b: b.left))

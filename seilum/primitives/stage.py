@@ -1,0 +1,149 @@
+# ----------------------------------------------------------------------------
+# stage.py: starved inverter stage of the feedforward ring
+# ----------------------------------------------------------------------------
+
+import re
+from dataclasses import dataclass, fields
+
+import klayout.db as db
+
+from .. import grid, magicgen, tech
+from ..cell import Cell
+from ..magicgen import token
+from ..route import Channel, Router, TapRail, connect
+
+COLUMN_GAP = 0.40
+RAIL_MARGIN = 0.5
+SPINE_GAP = 0.5
+PORTS = ("ina", "inb", "out", "vbn", "st", "vddr", "vdd", "vss")
+NAME_KEYS = (("dp_wp", "p"), ("dp_wn", "n"), ("dp_l", "l"), ("ff_wp", "fp"), ("ff_wn", "fn"), ("ff_l", "fl"),
+             ("tail_w", "t"), ("tail_l", "tl"), ("start_w", "s"), ("start_l", "sl"), ("fingers", "f"))
+
+
+def number(text):
+    return float(text.replace("p", "."))
+
+
+@dataclass(frozen=True)
+class Stage:
+    dp_wp: float = 1.68
+    dp_wn: float = 0.42
+    dp_l: float = 0.30
+    ff_wp: float = 1.68
+    ff_wn: float = 0.42
+    ff_l: float = 0.15
+    tail_w: float = 1.0
+    tail_l: float = 2.0
+    start_w: float = 0.42
+    start_l: float = 0.15
+    fingers: int = 1
+
+    def __post_init__(self):
+        for request in self.requests():
+            pass
+
+    @property
+    def name(self):
+        parts = []
+        for key, short in NAME_KEYS:
+            value = getattr(self, key)
+            parts.append(f"{short}{value}" if key == "fingers" else f"{short}{token(value)}")
+        return "stage_" + "_".join(parts)
+
+    @classmethod
+    def from_name(cls, name):
+        pattern = "^stage_" + "_".join(f"{short}([0-9p]+)" for _, short in NAME_KEYS) + "$"
+        match = re.match(pattern, name)
+        if not match:
+            raise ValueError(f"cell {name} is not a stage name ({pattern})")
+        values = {}
+        for (key, _), text in zip(NAME_KEYS, match.groups()):
+            values[key] = int(text) if key == "fingers" else number(text)
+        return cls(**values)
+
+    # Devices by role
+    def roles(self):
+        f = self.fingers
+        return {
+            "MPA": magicgen.Request("pfet", self.dp_wp, self.dp_l, f),
+            "MNA": magicgen.Request("nfet", self.dp_wn, self.dp_l, f),
+            "MTA": magicgen.Request("nfet", self.tail_w, self.tail_l, f),
+            "MPB": magicgen.Request("pfet", self.ff_wp, self.ff_l, f),
+            "MNB": magicgen.Request("nfet", self.ff_wn, self.ff_l, f),
+            "MTB": magicgen.Request("nfet", self.tail_w, self.tail_l, f),
+            "MS": magicgen.Request("nfet", self.start_w, self.start_l, 1),
+        }
+
+    def requests(self):
+        return list(self.roles().values())
+
+    # Netlist
+    def netlist_values(self):
+        values = {f.name: getattr(self, f.name) for f in fields(self) if f.name != "fingers"}
+        values["nf"] = self.fingers
+        return {"model": None, "values": values}
+
+    # Layout
+    def build(self, devices):
+        roles = {role: devices[request] for role, request in self.roles().items()}
+        cell = Cell(self.name)
+        router = Router(cell)
+
+        # Columns: DP, FF and start-up, P over N over tail
+        columns = [("MPA", "MNA", "MTA"), ("MPB", "MNB", "MTB"), (None, "MS", None)]
+        centres = []
+        x = 0.0
+        for column in columns:
+            width = max(roles[r].bbox.width() for r in column if r)
+            centres.append(grid.nearest(x + width / 2))
+            x = grid.up(x + width + COLUMN_GAP)
+        x_of = {r: centres[i] for i, column in enumerate(columns) for r in column if r}
+        left = 0.0
+        right = x - COLUMN_GAP
+
+        # Rows from the top, P row mirrored so that gates face down
+        top_rail_y = 0.0
+        upper = Channel(router, ["vddr", "out"], top_rail_y - RAIL_MARGIN)
+        p_top = upper.bottom
+        placed = {}
+        for r in ("MPA", "MPB"):
+            device = roles[r]
+            placed[r] = cell.place(r, device, grid.nearest(x_of[r] - device.bbox.center().x), p_top + device.bbox.bottom, mirror=True)
+        p_bottom = min(placed[r].bbox.bottom for r in ("MPA", "MPB"))
+
+        gates = Channel(router, ["ina", "inb", "st"], p_bottom)
+        for r in ("MNA", "MNB", "MS"):
+            device = roles[r]
+            placed[r] = cell.place(r, device, grid.nearest(x_of[r] - device.bbox.center().x), gates.bottom - device.bbox.top)
+        n_bottom = min(placed[r].bbox.bottom for r in ("MNA", "MNB", "MS"))
+
+        middle = Channel(router, ["out", "ta", "tb", "vss"], n_bottom)
+        for r in ("MTA", "MTB"):
+            device = roles[r]
+            placed[r] = cell.place(r, device, grid.nearest(x_of[r] - device.bbox.center().x), middle.bottom + device.bbox.bottom, mirror=True)
+        t_bottom = min(placed[r].bbox.bottom for r in ("MTA", "MTB"))
+        bias = Channel(router, ["vbn"], t_bottom)
+
+        # Terminals
+        connect(placed["MPA"], gates, upper, "ina", "out", "vddr")
+        connect(placed["MPB"], gates, upper, "inb", "out", "vddr")
+        connect(placed["MNA"], gates, middle, "ina", "out", "ta")
+        connect(placed["MNB"], gates, middle, "inb", "out", "tb")
+        connect(placed["MS"], gates, middle, "st", "out", "vss")
+        connect(placed["MTA"], bias, middle, "vbn", "ta", "vss")
+        connect(placed["MTB"], bias, middle, "vbn", "tb", "vss")
+        for channel in (upper, gates, middle, bias):
+            channel.draw()
+
+        # Taps and well
+        low = min(p.bbox.left for p in placed.values())
+        high = max(p.bbox.right for p in placed.values())
+        well = TapRail(router, "vdd", "ntap", low, high, top_rail_y).well
+        TapRail(router, "vss", "ptap", low, high, grid.snap(bias.bottom - RAIL_MARGIN + 0.3))
+        cell.box("nwell", db.DBox(low, p_bottom, high, top_rail_y) + well)
+
+        router.spines(high + SPINE_GAP)
+        for port in PORTS:
+            router.label(port)
+        router.check()
+        return cell

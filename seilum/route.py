@@ -1,0 +1,194 @@
+# ----------------------------------------------------------------------------
+# route.py: channels, tracks, via stacks, spines and tap rails
+# ----------------------------------------------------------------------------
+
+from collections import defaultdict
+
+import klayout.db as db
+
+from . import grid, tech
+
+
+class RouteError(ValueError):
+    pass
+
+
+def _box(x0, y0, x1, y1):
+    return db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+
+def _centred(x, y, width, height):
+    return _box(x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+# Via pads (um)
+VIA1 = tech.rule("via1.size")
+VIA1_MET1 = (VIA1 + 2 * tech.rule("met1.via1.enclosure") + 0.01, VIA1 + 2 * tech.rule("met1.via1.end"))
+VIA1_MET2 = (VIA1 + 2 * tech.rule("met2.via1.end"), VIA1 + 2 * tech.rule("met2.via1.enclosure"))
+VIA2 = tech.rule("via2.size")
+VIA2_MET2 = (VIA2 + 2 * tech.rule("met2.via2.end"), VIA2 + 2 * tech.rule("met2.via2.enclosure"))
+VIA2_MET3 = (VIA2 + 2 * tech.rule("met3.via2.enclosure"), VIA2 + 2 * tech.rule("met3.via2.enclosure"))
+TRACK_WIDTH = 0.26
+SPINE_WIDTH = 0.34
+TRACK_CLEARANCE = 0.30
+
+
+class Router:
+    def __init__(self, cell):
+        self.cell = cell
+        self.shapes = defaultdict(lambda: defaultdict(list))
+        self.conductors = defaultdict(list)
+
+    def own(self, layer, net, box):
+        box = db.DBox(grid.snap(round(box.left, 6)), grid.snap(round(box.bottom, 6)),
+                      grid.snap(round(box.right, 6)), grid.snap(round(box.top, 6)))
+        self.cell.box(layer, box)
+        self.shapes[layer][net].append(box)
+        return box
+
+    def via1(self, net, x, y):
+        self.cell.box("via1", _centred(x, y, VIA1, VIA1))
+        self.own("met1", net, _centred(x, y, *VIA1_MET1))
+        self.own("met2", net, _centred(x, y, *VIA1_MET2))
+
+    def via2(self, net, x, y):
+        self.cell.box("via2", _centred(x, y, VIA2, VIA2))
+        self.own("met2", net, _centred(x, y, *VIA2_MET2))
+        self.own("met3", net, _centred(x, y, *VIA2_MET3))
+
+    def track(self, net, y, x0, x1):
+        box = self.own("met2", net, _box(x0, y - TRACK_WIDTH / 2, x1, y + TRACK_WIDTH / 2))
+        self.conductors[net].append(box)
+        return box
+
+    # Nets on several tracks
+    def spines(self, x0):
+        x = grid.up(x0)
+        for net in sorted(self.conductors):
+            tracks = self.conductors[net]
+            if len(tracks) < 2:
+                continue
+            x += grid.SPINE / 2
+            for track in tracks:
+                y = track.center().y
+                self.own("met2", net, _box(track.right, track.bottom, x + VIA2_MET2[0] / 2, track.top))
+                self.via2(net, x, y)
+            ys = [t.center().y for t in tracks]
+            self.own("met3", net, _box(x - SPINE_WIDTH / 2, min(ys) - VIA2_MET3[1] / 2,
+                                       x + SPINE_WIDTH / 2, max(ys) + VIA2_MET3[1] / 2))
+            x += grid.SPINE / 2
+
+    def label(self, net):
+        if not self.conductors[net]:
+            raise RouteError(f"port {net} has no track to carry its label")
+        track = min(self.conductors[net], key=lambda b: (b.left, b.bottom))
+        self.cell.label(net, "met2", track)
+
+    # Spacing between nets
+    def check(self):
+        for layer, space in (("met1", tech.rule("met1.space")), ("met2", tech.rule("met2.space")),
+                             ("met3", tech.rule("met3.space"))):
+            nets = sorted(self.shapes[layer])
+            regions = {}
+            for net in nets:
+                region = db.Region()
+                for box in self.shapes[layer][net]:
+                    region.insert(box.to_itype(grid.DBU))
+                regions[net] = region.merged()
+            grow = int(round(space / grid.DBU)) - 1
+            for i, first in enumerate(nets):
+                wide = regions[first].sized(grow)
+                for second in nets[i + 1:]:
+                    touching = wide.interacting(regions[second])
+                    if not touching.is_empty():
+                        where = touching.bbox().to_dtype(grid.DBU)
+                        raise RouteError(f"{layer}: nets {first} and {second} closer than {space:g} um near {where}")
+
+
+class Channel:
+    def __init__(self, router, nets, top):
+        if len(set(nets)) != len(nets):
+            raise RouteError(f"channel nets repeat: {nets}")
+        self.router = router
+        self.nets = list(nets)
+        self.top = grid.snap(top)
+        self.ys = {net: grid.snap(self.top - TRACK_CLEARANCE - i * grid.TRACK) for i, net in enumerate(self.nets)}
+        self.bottom = grid.snap(self.top - 2 * TRACK_CLEARANCE - (len(self.nets) - 1) * grid.TRACK)
+        self.taps = []
+
+    def attach(self, net, terminal):
+        if net not in self.ys:
+            raise RouteError(f"net {net} has no track in channel {self.nets}")
+        centre = terminal.center().y
+        if terminal.bottom >= self.top - 1e-9:
+            side = "above"
+        elif terminal.top <= self.bottom + 1e-9:
+            side = "below"
+        else:
+            raise RouteError(f"terminal {terminal} of {net} lies inside its channel ({self.bottom:g} to {self.top:g})")
+        self.taps.append((net, terminal, side, centre))
+
+    def draw(self, extend=None):
+        spans = defaultdict(list)
+        for net, terminal, side, _ in self.taps:
+            y = self.ys[net]
+            x = grid.nearest(terminal.center().x)
+            if side == "above":
+                self.router.own("met1", net, _box(terminal.left, terminal.top, terminal.right, y))
+            else:
+                self.router.own("met1", net, _box(terminal.left, terminal.bottom, terminal.right, y))
+            self.router.via1(net, x, y)
+            spans[net].append(x)
+        for net, xs in spans.items():
+            x1 = max(xs) + VIA1_MET2[0] / 2
+            if extend is not None:
+                x1 = max(x1, extend)
+            self.router.track(net, self.ys[net], min(xs) - VIA1_MET2[0] / 2, x1)
+
+
+class TapRail:
+    PITCH = 0.36
+
+    def __init__(self, router, net, kind, x0, x1, y):
+        if kind not in ("ptap", "ntap"):
+            raise RouteError(f"tap kind {kind} is neither ptap nor ntap")
+        cell = router.cell
+        size = tech.rule("licon.size")
+        end = tech.rule("tap.licon.enclosure")
+        count = int((x1 - x0 - 2 * end - size) // self.PITCH) + 1
+        if count < 1:
+            raise RouteError(f"tap rail from {x0:g} to {x1:g} is too short for one contact")
+        tap = _box(x0, y - size / 2 - end, x1, y + size / 2 + end)
+        cell.box("tap", tap)
+        implant = "psdm" if kind == "ptap" else "nsdm"
+        cell.box(implant, tap.enlarged(tech.rule("implant.diff.enclosure"), tech.rule("implant.diff.enclosure")))
+        self.well = None
+        if kind == "ntap":
+            enclosure = tech.rule("nwell.ntap.enclosure")
+            half = max(enclosure, (tech.rule("nwell.width") - tap.height()) / 2)
+            self.well = cell.box("nwell", tap.enlarged(enclosure, grid.up(half, grid.MANUFACTURING)))
+
+        first = grid.nearest(x0 + end + size / 2)
+        xs = [grid.snap(first + i * self.PITCH) for i in range(count)]
+        for x in xs:
+            cell.box("licon", _centred(x, y, size, size))
+            cell.box("mcon", _centred(x, y, size, size))
+        li_end = tech.rule("li.licon.end")
+        cell.box("li", _box(xs[0] - size / 2 - li_end, y - size / 2, xs[-1] + size / 2 + li_end, y + size / 2))
+        met1_end = tech.rule("met1.mcon.end")
+        half = max(size / 2 + met1_end, VIA1 / 2 + tech.rule("met1.via1.end"))
+        router.own("met1", net, _box(xs[0] - size / 2 - met1_end, y - half, xs[-1] + size / 2 + met1_end, y + half))
+        vias = xs[::2]
+        for x in vias:
+            cell.box("via1", _centred(x, y, VIA1, VIA1))
+        self.track = router.track(net, y, vias[0] - VIA1_MET2[0] / 2, max(vias[-1] + VIA1_MET2[0] / 2, x1))
+        self.box = tap
+
+
+def connect(placed, gate_channel, strip_channel, g, d, s):
+    for pad in placed.pads:
+        gate_channel.attach(g, pad)
+    for box in placed.drains:
+        strip_channel.attach(d, box)
+    for box in placed.sources:
+        strip_channel.attach(s, box)

@@ -1,0 +1,115 @@
+# ----------------------------------------------------------------------------
+# tech.py: SKY130 layers and drawing rules
+# ----------------------------------------------------------------------------
+
+import os
+from pathlib import Path
+
+KIT = "sky130A"
+KIT_ROOT_VARIABLE = "PDK_ROOT"
+
+# GDS layers
+LAYERS = {
+    "nwell":      (64, 20),
+    "diff":       (65, 20),
+    "tap":        (65, 44),
+    "poly":       (66, 20),
+    "licon":      (66, 44),
+    "npc":        (95, 20),
+    "nsdm":       (93, 44),
+    "psdm":       (94, 20),
+    "li":         (67, 20),
+    "li.label":   (67, 5),
+    "mcon":       (67, 44),
+    "met1":       (68, 20),
+    "met1.label": (68, 5),
+    "met1.pin":   (68, 16),
+    "via1":       (68, 44),
+    "met2":       (69, 20),
+    "met2.label": (69, 5),
+    "met2.pin":   (69, 16),
+    "via2":       (69, 44),
+    "met3":       (70, 20),
+    "met3.label": (70, 5),
+    "met3.pin":   (70, 16),
+    "boundary":   (235, 4),
+}
+
+# Drawing rules (um)
+RULES = {
+    "diff.width":              0.15,
+    "diff.space":              0.27,
+    "licon.size":              0.17,
+    "licon.space":             0.17,
+    "tap.licon.enclosure":     0.12,
+    "implant.diff.enclosure":  0.125,
+    "nwell.ntap.enclosure":    0.18,
+    "nwell.pdiff.enclosure":   0.18,
+    "nwell.ndiff.space":       0.34,
+    "nwell.width":             0.84,
+    "implant.space":           0.38,
+    "li.width":                0.17,
+    "li.space":                0.17,
+    "li.licon.end":            0.08,
+    "mcon.size":               0.17,
+    "met1.width":              0.14,
+    "met1.space":              0.14,
+    "met1.area":               0.083,
+    "met1.mcon.enclosure":     0.03,
+    "met1.mcon.end":           0.06,
+    "via1.size":               0.15,
+    "met1.via1.enclosure":     0.055,
+    "met1.via1.end":           0.085,
+    "met2.width":              0.14,
+    "met2.space":              0.14,
+    "met2.area":               0.0676,
+    "met2.via1.enclosure":     0.055,
+    "met2.via1.end":           0.085,
+    "via2.size":               0.20,
+    "met2.via2.enclosure":     0.04,
+    "met2.via2.end":           0.085,
+    "met3.via2.enclosure":     0.065,
+    "met3.width":              0.30,
+    "met3.space":              0.30,
+}
+
+# Devices the library draws
+DEVICES = {
+    "nfet": {"model": "sky130_fd_pr__nfet_01v8", "w_min": 0.42, "l_min": 0.15, "well": None},
+    "pfet": {"model": "sky130_fd_pr__pfet_01v8", "w_min": 0.42, "l_min": 0.15, "well": "nwell"},
+}
+
+# Magic's generator alternates gate contacts top and bottom below this length when nf > 1
+SPLIT_GATE_L_MIN = 0.26
+
+
+class TechError(ValueError):
+    pass
+
+
+def rule(name):
+    return RULES[name]
+
+
+def layer(name):
+    return LAYERS[name]
+
+
+def device(kind):
+    if kind not in DEVICES:
+        raise TechError(f"device: unknown device '{kind}' (known: {', '.join(sorted(DEVICES))})")
+    return DEVICES[kind]
+
+
+def kit_root():
+    root = os.environ.get(KIT_ROOT_VARIABLE)
+    if not root:
+        raise TechError(f"{KIT_ROOT_VARIABLE} is not set")
+    path = Path(root) / KIT
+    if not path.is_dir():
+        raise TechError(f"kit {KIT} not found under {KIT_ROOT_VARIABLE} ({root})")
+    return path
+
+
+def magicrc():
+    return kit_root() / "libs.tech" / "magic" / f"{KIT}.magicrc"
