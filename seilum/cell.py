@@ -9,7 +9,7 @@ import klayout.db as db
 
 from . import grid, tech
 
-ROLE = 1
+NAME = 1
 
 
 @dataclass
@@ -17,7 +17,6 @@ class Placed:
     name: str
     device: object
     trans: db.DCplxTrans
-    role: str
     gates: list = field(default_factory=list)
     drains: list = field(default_factory=list)
     sources: list = field(default_factory=list)
@@ -71,14 +70,13 @@ class Cell:
             self._library[device.cell_name] = target
         return self._library[device.cell_name]
 
-    def place(self, name, device, x, y, mirror=False, role=""):
+    def place(self, name, device, x, y, mirror=False):
         x, y = grid.snap(x, name=f"{name} x"), grid.snap(y, name=f"{name} y")
         trans = db.DCplxTrans(1.0, 0.0, mirror, x, y)
         instance = self.top.insert(db.DCellInstArray(self._device_cell(device).cell_index(), trans))
-        if role:
-            instance.set_property(ROLE, role)
+        instance.set_property(NAME, name)
         moved = lambda boxes: sorted((trans * b for b in boxes), key=lambda b: b.left)
-        placed = Placed(name, device, trans, role, moved(device.gates), moved(device.drains),
+        placed = Placed(name, device, trans, moved(device.gates), moved(device.drains),
                         moved(device.sources), moved(device.pads), trans * device.bbox)
         self.devices.append(placed)
         return placed

@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from seilum import magicgen
-from seilum.cell import ROLE
+from seilum.cell import NAME
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -42,6 +42,6 @@ def edited(source, target, change):
     return target
 
 
-def instances(top, role):
-    found = [i for i in top.each_inst() if i.property(ROLE) == role]
+def instances(top, letter):
+    found = [i for i in top.each_inst() if str(i.property(NAME)).startswith(letter)]
     return sorted(found, key=lambda i: (-i.bbox().center().y, i.bbox().left))

@@ -7,9 +7,11 @@ import shutil
 import klayout.db as db
 import pytest
 
+from seilum import grid, magicgen
 from seilum.checks import layout
 from seilum.checks.layout import CheckError
 from seilum.primitives import Mirror
+from seilum.primitives.mirror import DRAINS, UNIT_GAP
 
 from conftest import CASES, edited, instances
 
@@ -17,44 +19,64 @@ POINTS = [Mirror("nfet", 4.0, 1.0, 1, 1, "DABBAD"), Mirror("nfet", 2.0, 1.0, 2, 
           Mirror("pfet", 2.0, 0.5, 1, 2, "BAB/BAB"), Mirror("nfet", 4.0, 1.0, 4, 2, "DBABD")]
 
 
+class Misplaced(Mirror):
+    """Validated as DABBAD and drawn as DAABBD, which no pattern check sees."""
+
+    @property
+    def rows(self):
+        return ["DAABBD"]
+
+    @property
+    def name(self):
+        return "mirror_misplaced"
+
+
 @pytest.mark.parametrize("point", POINTS, ids=lambda p: p.name)
 def test_built_mirror_keeps_invariants(built, point):
     path = built(point)
     assert layout.check_dummies(path) == []
-    assert layout.check_centroids(path) == []
-    assert len(layout.rows(layout.units(path)[1])) == len(point.rows)
+    assert layout.check_centroids(path, DRAINS) == []
+    assert len(layout.rows(layout.gates(path))) == len(point.rows)
+
+
+def test_centroids_come_from_the_wiring(built):
+    misses = layout.check_centroids(built(Misplaced()), DRAINS)
+    assert len(misses) == 1 and "centroid of B" in misses[0]
 
 
 # Centroids
-def _moved(role, index, dx):
+def _moved(letter, index, dx):
     def change(lay, top):
-        instance = instances(top, role)[index]
-        instance.transform(db.Trans(dx, 0))
+        instances(top, letter)[index].transform(db.Trans(dx, 0))
     return change
 
 
-@pytest.mark.parametrize("role", ["A", "B"])
-def test_one_grid_step_off_fails(built, tmp_path, role):
-    path = edited(built(POINTS[0]), tmp_path / "moved.gds", _moved(role, 0, 5))
-    misses = layout.check_centroids(path)
+@pytest.mark.parametrize("letter", ["A", "B"])
+def test_one_grid_step_off_fails(built, tmp_path, letter):
+    path = edited(built(POINTS[0]), tmp_path / "moved.gds", _moved(letter, 0, 5))
+    misses = layout.check_centroids(path, DRAINS)
     assert len(misses) == 1 and "centroid of B" in misses[0]
 
 
 def test_moved_by_zero_passes(built, tmp_path):
     path = edited(built(POINTS[0]), tmp_path / "same.gds", _moved("A", 0, 0))
-    assert layout.check_centroids(path) == []
+    assert layout.check_centroids(path, DRAINS) == []
 
 
 def test_two_dimensional_row_moved_fails(built, tmp_path):
     path = edited(built(POINTS[1]), tmp_path / "moved.gds", _moved("B", 3, -5))
-    assert layout.check_centroids(path)
+    assert layout.check_centroids(path, DRAINS)
+
+
+def test_absent_device_fails(built):
+    misses = layout.check_centroids(built(POINTS[0]), {"A": "in", "B": "nowhere"})
+    assert misses[0].startswith("no gates of device B")
 
 
 # Dummies
 def _dropped(index):
     def change(lay, top):
-        dummies = instances(top, "D")
-        dummies[index].delete()
+        instances(top, "D")[index].delete()
     return change
 
 
@@ -67,14 +89,13 @@ def test_missing_dummy_fails(built, tmp_path, index, end):
 
 def test_missing_dummy_in_second_row_fails(built, tmp_path):
     path = edited(built(POINTS[1]), tmp_path / "dropped.gds", _dropped(3))
-    misses = layout.check_dummies(path)
-    assert misses == ["row 1 ends with D, not a dummy"] or any("row 1" in m for m in misses)
+    assert layout.check_dummies(path) == ["row 1 ends with a gate on in, not a dummy"]
 
 
 # Inputs
 def test_missing_layout_fails(tmp_path):
     with pytest.raises(CheckError, match="no such layout"):
-        layout.check_centroids(tmp_path / "absent.gds")
+        layout.check_centroids(tmp_path / "absent.gds", DRAINS)
 
 
 def test_garbled_layout_fails(tmp_path):
@@ -84,9 +105,33 @@ def test_garbled_layout_fails(tmp_path):
         layout.check_dummies(path)
 
 
-def test_layout_without_units_fails(tmp_path):
+def test_layout_without_gates_fails(tmp_path):
     lay = db.Layout()
     lay.create_cell("empty")
     lay.write(str(tmp_path / "empty.gds"))
-    with pytest.raises(CheckError, match="no patterned units"):
+    with pytest.raises(CheckError, match="no gates"):
         layout.check_dummies(tmp_path / "empty.gds")
+
+
+def test_unlabelled_layout_fails(built, tmp_path):
+    def unlabel(lay, top):
+        for index in lay.layer_indexes():
+            for shape in list(top.shapes(index).each()):
+                if shape.is_text():
+                    shape.delete()
+    path = edited(built(POINTS[0]), tmp_path / "bare.gds", unlabel)
+    with pytest.raises(CheckError, match="no labelled net"):
+        layout.check_dummies(path)
+
+
+def test_centroid_against_hand_calculation(built, devices):
+    point = POINTS[0]
+    unit = magicgen.generate(point.requests(), devices)[point.requests()[0]]
+    pitch = grid.up(unit.bbox.width() + UNIT_GAP)
+
+    # DABBAD: A on units 1 and 4, B on 2 and 3, gates centred on each unit's origin
+    expected = 2.5 * pitch - unit.bbox.left
+    centre = layout.centroids(built(point), DRAINS)
+    assert centre["A"][0] == pytest.approx(expected, abs=1e-6)
+    assert centre["B"][0] == pytest.approx(expected, abs=1e-6)
+    assert centre["D"][0] == pytest.approx(expected, abs=1e-6)

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# layout.py: patterned devices read back from a GDS
+# layout.py: gates, nets, centroids and dummies read from a GDS
 # ----------------------------------------------------------------------------
 
 from collections import defaultdict
@@ -10,7 +10,11 @@ import klayout.db as db
 import numpy
 
 from .. import tech
-from ..cell import ROLE
+
+CONDUCTORS = ("poly", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3")
+CONTACTS = (("poly", "licon"), ("strip", "licon"), ("tap", "licon"), ("licon", "li"), ("li", "mcon"),
+            ("mcon", "met1"), ("met1", "via1"), ("via1", "met2"), ("met2", "via2"), ("via2", "met3"))
+LABELS = ("li", "met1", "met2", "met3")
 
 
 class CheckError(ValueError):
@@ -18,10 +22,15 @@ class CheckError(ValueError):
 
 
 @dataclass
-class Unit:
-    role: str
-    bbox: db.DBox
-    gates: db.Region
+class Gate:
+    box: db.DBox
+    area: float
+    net: str
+    strips: frozenset
+
+    @property
+    def dummy(self):
+        return self.strips == {self.net}
 
 
 def read(path):
@@ -39,45 +48,70 @@ def read(path):
     return layout, tops[0]
 
 
-def units(path):
+def gates(path):
     layout, top = read(path)
-    poly = layout.layer(*tech.layer("poly"))
-    diff = layout.layer(*tech.layer("diff"))
+    index = lambda name: layout.layer(*tech.layer(name))
+    flat = lambda name: db.Region(top.begin_shapes_rec(index(name)))
+
+    # Connectivity from the drawn layers, nets named by their labels
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {name: extractor.make_polygon_layer(index(name), name) for name in CONDUCTORS + ("diff", "tap")}
+    layers["strip"] = layers["diff"] - layers["poly"]
+    extractor.register(layers["strip"], "strip")
+    for name in CONDUCTORS + ("strip", "tap"):
+        extractor.connect(layers[name])
+    for first, second in CONTACTS:
+        extractor.connect(layers[first], layers[second])
+    for name in LABELS:
+        extractor.connect(layers[name], extractor.make_text_layer(index(f"{name}.label"), f"{name}.label"))
+    extractor.extract_netlist()
+
+    def net(layer, box):
+        centre = box.center()
+        found = extractor.probe_net(layers[layer], db.DPoint(centre.x * layout.dbu, centre.y * layout.dbu))
+        if found is None or not found.name:
+            raise CheckError(f"{path}: no labelled net on {layer} at {box.to_dtype(layout.dbu)}")
+        return found.name
+
+    diff, poly = flat("diff"), flat("poly")
+    strips = diff - poly
     found = []
-    for instance in top.each_inst():
-        role = instance.property(ROLE)
-        if role is None:
-            continue
-        child = instance.cell
-        gates = db.Region(child.begin_shapes_rec(poly)) & db.Region(child.begin_shapes_rec(diff))
-        gates.transform(instance.cplx_trans)
-        found.append(Unit(str(role), instance.dbbox(), gates))
+    for polygon in (diff & poly).each():
+        box = polygon.bbox()
+        sides = strips.interacting(db.Region(box.enlarged(1, 0)))
+        names = frozenset(net("strip", side.bbox()) for side in sides.each())
+        found.append(Gate(box.to_dtype(layout.dbu), polygon.area() * layout.dbu ** 2, net("poly", box), names))
     if not found:
-        raise CheckError(f"{path}: no patterned units")
-    return layout, found
+        raise CheckError(f"{path}: no gates")
+    return found
 
 
-def centroids(path):
-    layout, found = units(path)
-    gates = defaultdict(list)
-    for unit in found:
-        for polygon in unit.gates.each():
-            centre = polygon.bbox().center()
-            gates[unit.role].append((polygon.area(), centre.x, centre.y))
+def devices(found, drains):
+    grouped = defaultdict(list)
+    for gate in found:
+        roles = [role for role, drain in drains.items() if drain in gate.strips and not gate.dummy]
+        grouped["D" if gate.dummy else (roles[0] if len(roles) == 1 else "?")].append(gate)
+    return grouped
+
+
+def centroids(path, drains):
+    grouped = devices(gates(path), drains)
     found = {}
-    for role, rows in gates.items():
-        table = numpy.array(rows, dtype=float)
-        centre = numpy.average(table[:, 1:], axis=0, weights=table[:, 0]) * layout.dbu
+    for role, members in grouped.items():
+        table = numpy.array([(g.area, g.box.center().x, g.box.center().y) for g in members], dtype=float)
+        centre = numpy.average(table[:, 1:], axis=0, weights=table[:, 0])
         found[role] = (float(centre[0]), float(centre[1]))
     return found
 
 
-def check_centroids(path, roles=("A", "B"), tolerance=0.001):
-    centre = centroids(path)
-    missing = [role for role in roles if role not in centre]
-    if missing:
-        raise CheckError(f"{path}: no gates of device {', '.join(missing)}")
-    misses = []
+def check_centroids(path, drains, tolerance=0.001):
+    centre = centroids(path, drains)
+    roles = list(drains)
+    misses = [f"no gates of device {role} (drain {drains[role]})" for role in roles if role not in centre]
+    if "?" in centre:
+        misses.append("gates that belong to no device or to several")
+    if misses:
+        return misses
     first = roles[0]
     for role in roles[1:]:
         dx = centre[role][0] - centre[first][0]
@@ -89,19 +123,18 @@ def check_centroids(path, roles=("A", "B"), tolerance=0.001):
 
 def rows(found):
     grouped = defaultdict(list)
-    for unit in found:
-        grouped[round(unit.bbox.center().y, 3)].append(unit)
-    return [sorted(grouped[y], key=lambda u: u.bbox.left) for y in sorted(grouped, reverse=True)]
+    for gate in found:
+        grouped[round(gate.box.center().y, 3)].append(gate)
+    return [sorted(grouped[y], key=lambda g: g.box.left) for y in sorted(grouped, reverse=True)]
 
 
 def check_dummies(path):
-    _, found = units(path)
     misses = []
-    for r, row in enumerate(rows(found)):
-        if row[0].role != "D":
-            misses.append(f"row {r} starts with {row[0].role}, not a dummy")
-        if row[-1].role != "D":
-            misses.append(f"row {r} ends with {row[-1].role}, not a dummy")
-        if len(row) < 3:
-            misses.append(f"row {r} holds {len(row)} units, too few for dummies and a device")
+    for r, row in enumerate(rows(gates(path))):
+        if not row[0].dummy:
+            misses.append(f"row {r} starts with a gate on {row[0].net}, not a dummy")
+        if not row[-1].dummy:
+            misses.append(f"row {r} ends with a gate on {row[-1].net}, not a dummy")
+        if all(gate.dummy for gate in row):
+            misses.append(f"row {r} holds dummies only")
     return misses

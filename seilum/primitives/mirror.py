@@ -16,6 +16,7 @@ UNIT_GAP = 0.40
 RAIL_MARGIN = 0.5
 SPINE_GAP = 0.5
 PORTS = ("in", "out", "s", "b")
+DRAINS = {"A": "in", "B": "out"}
 NAME = re.compile(r"^mirror_(nfet|pfet)_w(\w+?)_l(\w+?)_f(\d+)_r(\d+)_([abd_]+)$")
 
 
@@ -82,7 +83,7 @@ class Mirror:
             placed = []
             for i, letter in enumerate(letters):
                 x = i * pitch - unit.bbox.left
-                placed.append((letter, cell.place(f"{letter}{r}_{i}", unit, x, y, role=letter)))
+                placed.append((letter, cell.place(f"{letter}{r}_{i}", unit, x, y)))
             bottom = min(p.bbox.bottom for _, p in placed)
             strips = Channel(router, ["in", "out", "s", "b"], bottom)
             for letter, device in placed:
