@@ -23,10 +23,6 @@ class Placed:
     pads: list = field(default_factory=list)
     bbox: db.DBox = None
 
-    @property
-    def strips(self):
-        return sorted(self.drains + self.sources, key=lambda box: box.left)
-
 
 class Cell:
     def __init__(self, name):

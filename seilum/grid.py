@@ -35,9 +35,5 @@ def up(value, pitch=PLACEMENT):
     return round(-(-round(value / DBU) // round(pitch / DBU)) * pitch, 6)
 
 
-def on_grid(value_dbu, pitch=MANUFACTURING):
-    return value_dbu % int(round(pitch / DBU)) == 0
-
-
 def nearest(value, pitch=MANUFACTURING):
     return round(round(value / pitch) * pitch, 6)

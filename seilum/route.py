@@ -119,18 +119,17 @@ class Channel:
     def attach(self, net, terminal):
         if net not in self.ys:
             raise RouteError(f"net {net} has no track in channel {self.nets}")
-        centre = terminal.center().y
         if terminal.bottom >= self.top - 1e-9:
             side = "above"
         elif terminal.top <= self.bottom + 1e-9:
             side = "below"
         else:
             raise RouteError(f"terminal {terminal} of {net} lies inside its channel ({self.bottom:g} to {self.top:g})")
-        self.taps.append((net, terminal, side, centre))
+        self.taps.append((net, terminal, side))
 
     def draw(self, extend=None):
         spans = defaultdict(list)
-        for net, terminal, side, _ in self.taps:
+        for net, terminal, side in self.taps:
             y = self.ys[net]
             x = grid.nearest(terminal.center().x)
             if side == "above":
@@ -182,7 +181,6 @@ class TapRail:
         for x in vias:
             cell.box("via1", _centred(x, y, VIA1, VIA1))
         self.track = router.track(net, y, vias[0] - VIA1_MET2[0] / 2, max(vias[-1] + VIA1_MET2[0] / 2, x1))
-        self.box = tap
 
 
 def connect(placed, gate_channel, strip_channel, g, d, s):

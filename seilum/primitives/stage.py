@@ -39,8 +39,7 @@ class Stage:
     fingers: int = 1
 
     def __post_init__(self):
-        for request in self.requests():
-            pass
+        self.roles()
 
     @property
     def name(self):

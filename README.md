@@ -85,8 +85,11 @@ Build output is written to `build/` and is not committed.
 
 ## 5 Build time
 
-The wall time of a full build is given below, once it has been measured.
+The wall time of `make` on a clean clone, after `make venv`, is given below.
+It covers the xschem netlists, one Magic run for all devices and the eight
+listed layouts.
 
-| Command | Cores | Wall time |
-|---|---|---|
-| `make` | 8 | not yet measured |
+| Command | Cores | Wall time | Run |
+|---|---|---|---|
+| `make` | 8 | 1.2 s | `/usr/bin/time make` at commit ae215c4 |
+| `.ci/run` | 2 | 21 s | `taskset -c 0,1 bash .ci/run` with an empty HOME at commit 79aacd0 |
