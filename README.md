@@ -92,4 +92,5 @@ listed layouts.
 | Command | Cores | Wall time | Run |
 |---|---|---|---|
 | `make` | 8 | 1.2 s | `/usr/bin/time make` at commit ae215c4 |
-| `.ci/run` | 2 | 21 s | `taskset -c 0,1 bash .ci/run` with an empty HOME at commit 79aacd0 |
+| `.ci/run` | 2 | 24 s | `taskset -c 0,1 bash .ci/run` with an empty HOME at commit 0739880 |
+| `signoff run signoff/primitives.toml` | 2 | 8.5 s | `taskset -c 0,1 signoff run signoff/primitives.toml` at commit 0739880 |
