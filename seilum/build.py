@@ -31,10 +31,11 @@ def main(argv=None):
     parser.add_argument("--devices", default=str(magicgen.CACHE))
     args = parser.parse_args(argv)
 
-    points = [from_name(name) for name in listed(args.config)]
-    for point in points:
-        if point.name not in listed(args.config):
-            raise SystemExit(f"{point.name} does not round-trip its name")
+    names = listed(args.config)
+    points = [from_name(name) for name in names]
+    for name, point in zip(names, points):
+        if point.name != name:
+            raise SystemExit(f"{name} is read back as {point.name}: list the cell under that name")
     devices = magicgen.generate([r for p in points for r in p.requests()], args.devices)
 
     for point in points:

@@ -24,6 +24,10 @@ def token(value):
     return f"{value:g}".replace(".", "p").replace("-", "m")
 
 
+def number(text):
+    return float(text.replace("p", ".").replace("m", "-"))
+
+
 @dataclass(frozen=True)
 class Request:
     kind: str

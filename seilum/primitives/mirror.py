@@ -9,7 +9,7 @@ import klayout.db as db
 
 from .. import grid, magicgen, pattern, tech
 from ..cell import Cell
-from ..magicgen import token
+from ..magicgen import number, token
 from ..route import Channel, Router, TapRail, connect
 
 UNIT_GAP = 0.40
@@ -18,10 +18,6 @@ SPINE_GAP = 0.5
 PORTS = ("in", "out", "s", "b")
 DRAINS = {"A": "in", "B": "out"}
 NAME = re.compile(r"^mirror_(nfet|pfet)_w(\w+?)_l(\w+?)_f(\d+)_r(\d+)_([abd_]+)$")
-
-
-def number(text):
-    return float(text.replace("p", "."))
 
 
 @dataclass(frozen=True)

@@ -9,7 +9,7 @@ import klayout.db as db
 
 from .. import grid, magicgen, tech
 from ..cell import Cell
-from ..magicgen import token
+from ..magicgen import number, token
 from ..route import Channel, Router, TapRail, connect
 
 COLUMN_GAP = 0.40
@@ -18,10 +18,6 @@ SPINE_GAP = 0.5
 PORTS = ("ina", "inb", "out", "vbn", "st", "vddr", "vdd", "vss")
 NAME_KEYS = (("dp_wp", "p"), ("dp_wn", "n"), ("dp_l", "l"), ("ff_wp", "fp"), ("ff_wn", "fn"), ("ff_l", "fl"),
              ("tail_w", "t"), ("tail_l", "tl"), ("start_w", "s"), ("start_l", "sl"), ("fingers", "f"))
-
-
-def number(text):
-    return float(text.replace("p", "."))
 
 
 @dataclass(frozen=True)
