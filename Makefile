@@ -7,7 +7,7 @@ CONFIGS    := signoff/primitives.toml
 SCHEMATICS := $(wildcard xschem/*.sch)
 GENERIC    := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all gds cells test signoff venv clean
+.PHONY: all gds cells test signoff check-guard-rings venv clean
 
 all: gds
 
@@ -22,6 +22,10 @@ gds: $(GENERIC)
 # Generated netlists to commit
 cells: gds
 	cp build/xschem/*.spice build/cells/*.spice cells/
+
+# Guard rings closed and contacted on every built GDS
+check-guard-rings:
+	$(PYTHON) -m seilum.checks.guardring $(CONFIGS)
 
 test: gds
 	$(PYTHON) -m pytest -q

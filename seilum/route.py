@@ -145,42 +145,95 @@ class Channel:
             self.router.track(net, self.ys[net], min(xs) - VIA1_MET2[0] / 2, x1)
 
 
-class TapRail:
+class GuardRing:
     PITCH = 0.36
+    GAP = 0.34
 
-    def __init__(self, router, net, kind, x0, x1, y):
+    def __init__(self, router, net, kind, inner=None, strap="bottom"):
         if kind not in ("ptap", "ntap"):
-            raise RouteError(f"tap kind {kind} is neither ptap nor ntap")
-        cell = router.cell
-        size = tech.rule("licon.size")
-        end = tech.rule("tap.licon.enclosure")
-        count = int((x1 - x0 - 2 * end - size) // self.PITCH) + 1
-        if count < 1:
-            raise RouteError(f"tap rail from {x0:g} to {x1:g} is too short for one contact")
-        tap = _box(x0, y - size / 2 - end, x1, y + size / 2 + end)
-        cell.box("tap", tap)
-        implant = "psdm" if kind == "ptap" else "nsdm"
-        cell.box(implant, tap.enlarged(tech.rule("implant.diff.enclosure"), tech.rule("implant.diff.enclosure")))
+            raise RouteError(f"guard ring kind {kind} is neither ptap nor ntap")
+        if strap not in ("bottom", "top"):
+            raise RouteError(f"guard ring strap side {strap} is neither bottom nor top")
+        self.router, self.net, self.kind, self.strap = router, net, kind, strap
+        self.size = tech.rule("licon.size")
+        self.end = tech.rule("tap.licon.enclosure")
+        self.width = self.size + 2 * self.end
+        inner = router.cell.bbox() if inner is None else inner
+        if inner.empty():
+            raise RouteError(f"guard ring on {net} has nothing to enclose")
+        self.opening = db.DBox(grid.nearest(inner.left - self.GAP), grid.nearest(inner.bottom - self.GAP),
+                               grid.up(inner.right + self.GAP, grid.MANUFACTURING),
+                               grid.up(inner.top + self.GAP, grid.MANUFACTURING))
         self.well = None
-        if kind == "ntap":
-            enclosure = tech.rule("nwell.ntap.enclosure")
-            half = max(enclosure, (tech.rule("nwell.width") - tap.height()) / 2)
-            self.well = cell.box("nwell", tap.enlarged(enclosure, grid.up(half, grid.MANUFACTURING)))
+        self.outer = None
 
-        first = grid.nearest(x0 + end + size / 2)
-        xs = [grid.snap(first + i * self.PITCH) for i in range(count)]
+        # Strap side: met1 over the contacts, vias up to a track on the net
+        y = self._centre(strap)
+        xs = self._contacts(self.opening.left, self.opening.right)
         for x in xs:
-            cell.box("licon", _centred(x, y, size, size))
-            cell.box("mcon", _centred(x, y, size, size))
-        li_end = tech.rule("li.licon.end")
-        cell.box("li", _box(xs[0] - size / 2 - li_end, y - size / 2, xs[-1] + size / 2 + li_end, y + size / 2))
+            router.cell.box("mcon", _centred(x, y, self.size, self.size))
         met1_end = tech.rule("met1.mcon.end")
-        half = max(size / 2 + met1_end, VIA1 / 2 + tech.rule("met1.via1.end"))
-        router.own("met1", net, _box(xs[0] - size / 2 - met1_end, y - half, xs[-1] + size / 2 + met1_end, y + half))
+        half = max(self.size / 2 + met1_end, VIA1 / 2 + tech.rule("met1.via1.end"))
+        router.own("met1", net, _box(xs[0] - self.size / 2 - met1_end, y - half,
+                                     xs[-1] + self.size / 2 + met1_end, y + half))
         vias = xs[::2]
         for x in vias:
-            cell.box("via1", _centred(x, y, VIA1, VIA1))
-        self.track = router.track(net, y, vias[0] - VIA1_MET2[0] / 2, max(vias[-1] + VIA1_MET2[0] / 2, x1))
+            router.cell.box("via1", _centred(x, y, VIA1, VIA1))
+        self.track = router.track(net, y, vias[0] - VIA1_MET2[0] / 2, vias[-1] + VIA1_MET2[0] / 2)
+
+    def _centre(self, side):
+        if side == "bottom":
+            return grid.nearest(self.opening.bottom - self.width / 2)
+        if side == "top":
+            return grid.nearest(self.opening.top + self.width / 2)
+        if side == "left":
+            return grid.nearest(self.opening.left - self.width / 2)
+        return grid.nearest(self.opening.right + self.width / 2)
+
+    def _contacts(self, low, high):
+        margin = tech.rule("li.licon.end") + self.size / 2
+        count = int((high - low - 2 * margin) // self.PITCH) + 1
+        first = grid.nearest((low + high) / 2 - (count - 1) * self.PITCH / 2)
+        return [grid.snap(first + i * self.PITCH) for i in range(count)]
+
+    @classmethod
+    def reach(cls, kind):
+        well = tech.rule("nwell.ntap.enclosure") if kind == "ntap" else 0.0
+        return grid.up(cls.GAP + tech.rule("licon.size") + 2 * tech.rule("tap.licon.enclosure") + well)
+
+    def close(self, widen=True):
+        cell = self.router.cell
+        if widen:
+            right = grid.up(cell.bbox().right + self.GAP, grid.MANUFACTURING)
+            self.opening.right = max(self.opening.right, right)
+        opening, width = self.opening, self.width
+        outer = opening.enlarged(width, width)
+        self.outer = outer
+
+        # Tap, li and contacts on four sides, each side drawn over the whole length
+        sides = {"bottom": _box(outer.left, outer.bottom, outer.right, opening.bottom),
+                 "top": _box(outer.left, opening.top, outer.right, outer.top),
+                 "left": _box(outer.left, outer.bottom, opening.left, outer.top),
+                 "right": _box(opening.right, outer.bottom, outer.right, outer.top)}
+        implant = "psdm" if self.kind == "ptap" else "nsdm"
+        grow = tech.rule("implant.diff.enclosure")
+        for side, band in sides.items():
+            cell.box("tap", band)
+            centre = self._centre(side)
+            if side in ("bottom", "top"):
+                cell.box(implant, _box(band.left - grow, band.bottom - grow, band.right + grow, band.top + grow))
+                cell.box("li", _box(outer.left + self.end, centre - self.size / 2, outer.right - self.end, centre + self.size / 2))
+                for x in self._contacts(opening.left, opening.right):
+                    cell.box("licon", _centred(x, centre, self.size, self.size))
+            else:
+                cell.box(implant, _box(band.left - grow, band.bottom - grow, band.right + grow, band.top + grow))
+                cell.box("li", _box(centre - self.size / 2, outer.bottom + self.end, centre + self.size / 2, outer.top - self.end))
+                for y in self._contacts(opening.bottom, opening.top):
+                    cell.box("licon", _centred(centre, y, self.size, self.size))
+        if self.kind == "ntap":
+            enclosure = tech.rule("nwell.ntap.enclosure")
+            self.well = cell.box("nwell", outer.enlarged(enclosure, enclosure))
+        return outer
 
 
 def connect(placed, gate_channel, strip_channel, g, d, s):

@@ -32,6 +32,14 @@ LAYERS = {
     "met3":       (70, 20),
     "met3.label": (70, 5),
     "met3.pin":   (70, 16),
+    "via3":       (70, 44),
+    "met4":       (71, 20),
+    "met4.label": (71, 5),
+    "met4.pin":   (71, 16),
+    "capm":       (89, 44),
+    "rpm":        (86, 20),
+    "urpm":       (79, 20),
+    "poly.res":   (66, 13),
     "boundary":   (235, 4),
 }
 
@@ -71,6 +79,12 @@ RULES = {
     "met3.via2.enclosure":     0.065,
     "met3.width":              0.30,
     "met3.space":              0.30,
+    "via3.size":               0.20,
+    "met3.via3.enclosure":     0.06,
+    "met3.via3.end":           0.09,
+    "met4.via3.enclosure":     0.065,
+    "met4.width":              0.30,
+    "met4.space":              0.30,
 }
 
 # Devices the library draws

@@ -11,7 +11,8 @@ from seilum import grid, magicgen
 from seilum.checks import layout
 from seilum.checks.layout import CheckError
 from seilum.primitives import Mirror
-from seilum.primitives.mirror import DRAINS, UNIT_GAP
+from seilum.primitives.mirror import DRAINS
+from seilum.primitives.units import UNIT_GAP
 
 from conftest import CASES, edited, instances
 

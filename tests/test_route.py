@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from seilum.cell import Cell
-from seilum.route import Channel, RouteError, Router, TapRail
+from seilum.route import Channel, GuardRing, RouteError, Router
 
 
 def _router():
@@ -70,9 +70,37 @@ def test_crossing_terminals_of_two_nets_fail():
         router.check()
 
 
-def test_short_tap_rail_raises():
-    with pytest.raises(RouteError, match="too short"):
-        TapRail(_router(), "vss", "ptap", 0.0, 0.3, 0.0)
+def test_unknown_ring_kind_raises():
+    with pytest.raises(RouteError, match="neither ptap nor ntap"):
+        GuardRing(_router(), "vss", "nokit", db.DBox(0, 0, 2, 2))
+
+
+def test_ring_around_nothing_raises():
+    with pytest.raises(RouteError, match="nothing to enclose"):
+        GuardRing(_router(), "vss", "ptap")
+
+
+def test_ring_around_a_line_has_a_contact_a_side():
+    router = _router()
+    GuardRing(router, "vss", "ptap", db.DBox(0, 0, 0, 1)).close(widen=False)
+    licons = list(router.cell.top.shapes(router.cell.index("licon")).each())
+    assert len(licons) == 2 * 1 + 2 * 4
+
+
+def test_ring_widens_over_later_shapes():
+    router = _router()
+    ring = GuardRing(router, "vss", "ptap", db.DBox(0, 0, 1, 1))
+    router.own("met2", "a", db.DBox(0, 0.4, 3, 0.6))
+    outer = ring.close()
+    assert outer.right == pytest.approx(3 + GuardRing.GAP + 0.41)
+    assert (outer.left, outer.bottom, outer.top) == pytest.approx((-0.75, -0.75, 1.75))
+
+
+def test_ntap_ring_sits_in_its_well():
+    router = _router()
+    ring = GuardRing(router, "vdd", "ntap", db.DBox(0, 0, 2, 2))
+    outer = ring.close(widen=False)
+    assert ring.well == outer.enlarged(0.18, 0.18)
 
 
 def test_port_without_track_raises():

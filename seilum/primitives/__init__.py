@@ -2,10 +2,11 @@
 # primitives: parameterised analog cells
 # ----------------------------------------------------------------------------
 
+from .ccpair import Ccpair
 from .mirror import Mirror
 from .stage import Stage
 
-KINDS = {"mirror": Mirror, "stage": Stage}
+KINDS = {"ccpair": Ccpair, "mirror": Mirror, "stage": Stage}
 
 
 def from_name(name):

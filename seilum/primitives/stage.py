@@ -10,10 +10,9 @@ import klayout.db as db
 from .. import grid, magicgen, tech
 from ..cell import Cell
 from ..magicgen import number, token
-from ..route import Channel, Router, TapRail, connect
+from ..route import Channel, GuardRing, Router, connect
 
 COLUMN_GAP = 0.40
-RAIL_MARGIN = 0.5
 SPINE_GAP = 0.5
 PORTS = ("ina", "inb", "out", "vbn", "st", "vddr", "vdd", "vss")
 NAME_KEYS = (("dp_wp", "p"), ("dp_wn", "n"), ("dp_l", "l"), ("ff_wp", "fp"), ("ff_wn", "fn"), ("ff_l", "fl"),
@@ -93,12 +92,9 @@ class Stage:
             centres.append(grid.nearest(x + width / 2))
             x = grid.up(x + width + COLUMN_GAP)
         x_of = {r: centres[i] for i, column in enumerate(columns) for r in column if r}
-        left = 0.0
-        right = x - COLUMN_GAP
 
         # Rows from the top, P row mirrored so that gates face down
-        top_rail_y = 0.0
-        upper = Channel(router, ["vddr", "out"], top_rail_y - RAIL_MARGIN)
+        upper = Channel(router, ["vddr", "out"], 0.0)
         p_top = upper.bottom
         placed = {}
         for r in ("MPA", "MPB"):
@@ -106,7 +102,7 @@ class Stage:
             placed[r] = cell.place(r, device, grid.nearest(x_of[r] - device.bbox.center().x), p_top + device.bbox.bottom, mirror=True)
         p_bottom = min(placed[r].bbox.bottom for r in ("MPA", "MPB"))
 
-        gates = Channel(router, ["ina", "inb", "st"], p_bottom)
+        gates = Channel(router, ["ina", "inb", "st"], p_bottom - GuardRing.reach("ntap"))
         for r in ("MNA", "MNB", "MS"):
             device = roles[r]
             placed[r] = cell.place(r, device, grid.nearest(x_of[r] - device.bbox.center().x), gates.bottom - device.bbox.top)
@@ -130,14 +126,13 @@ class Stage:
         for channel in (upper, gates, middle, bias):
             channel.draw()
 
-        # Taps and well
+        # P row in its well ring, all in the substrate ring
         low = min(p.bbox.left for p in placed.values())
         high = max(p.bbox.right for p in placed.values())
-        well = TapRail(router, "vdd", "ntap", low, high, top_rail_y).well
-        TapRail(router, "vss", "ptap", low, high, grid.snap(bias.bottom - RAIL_MARGIN + 0.3))
-        cell.box("nwell", db.DBox(low, p_bottom, high, top_rail_y) + well)
-
+        GuardRing(router, "vdd", "ntap", db.DBox(low, p_bottom, high, upper.top), strap="top").close(widen=False)
+        ring = GuardRing(router, "vss", "ptap")
         router.spines(high + SPINE_GAP)
+        ring.close()
         for port in PORTS:
             router.label(port)
         router.check()

@@ -1,0 +1,135 @@
+# ----------------------------------------------------------------------------
+# guardring.py: guard rings closed and contacted, read from a GDS
+# ----------------------------------------------------------------------------
+
+import argparse
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import tech
+from .layout import CheckError, read
+
+SIDES = ("left", "bottom", "right", "top")
+WIDTH = tech.rule("licon.size") + 2 * tech.rule("tap.licon.enclosure")
+
+
+@dataclass
+class Report:
+    cell: str
+    rings: int = 0
+    sides: int = 0
+    misses: list = field(default_factory=list)
+
+
+def _region(layout, top, name):
+    return db.Region(top.begin_shapes_rec(layout.layer(*tech.layer(name)))).merged()
+
+
+def _devices(layout, top):
+    gates = _region(layout, top, "diff") & _region(layout, top, "poly")
+    return gates + _region(layout, top, "capm") + _region(layout, top, "poly.res")
+
+
+def _side_boxes(box, width):
+    # Side bands between the corners, and the centre line of each
+    inner = box.enlarged(-width, -width)
+    bands = {"left": db.Box(box.left, inner.bottom, inner.left, inner.top),
+             "bottom": db.Box(inner.left, box.bottom, inner.right, inner.bottom),
+             "right": db.Box(inner.right, inner.bottom, box.right, inner.top),
+             "top": db.Box(inner.left, inner.top, inner.right, box.top)}
+    half = width // 2
+    lines = {"left": db.Box(box.left + half, inner.bottom, box.left + half + 1, inner.top),
+             "bottom": db.Box(inner.left, box.bottom + half, inner.right, box.bottom + half + 1),
+             "right": db.Box(box.right - half - 1, inner.bottom, box.right - half, inner.top),
+             "top": db.Box(inner.left, box.top - half - 1, inner.right, box.top - half)}
+    return bands, lines
+
+
+def check(path):
+    layout, top = read(path)
+    report = Report(top.name)
+    tap = _region(layout, top, "tap")
+    licon = _region(layout, top, "licon")
+    devices = _devices(layout, top)
+    width = int(round(WIDTH / layout.dbu))
+    to_um = lambda point: f"({point.x * layout.dbu:.3f}, {point.y * layout.dbu:.3f})"
+    if devices.is_empty():
+        raise CheckError(f"{path}: no devices in {top.name}")
+
+    # Rings: tap polygons with an opening, or open ones that surround a device
+    closed = db.Region()
+    rings = []
+    for polygon in tap.each():
+        box = polygon.bbox()
+        if polygon.holes() > 0:
+            closed.insert(db.Polygon(list(polygon.each_point_hull())))
+            rings.append(polygon)
+        elif not devices.inside(db.Region(box)).is_empty() and min(box.width(), box.height()) > 2 * width:
+            rings.append(polygon)
+
+    for polygon in sorted(rings, key=lambda p: (p.bbox().left, p.bbox().bottom)):
+        report.rings += 1
+        bands, lines = _side_boxes(polygon.bbox(), width)
+        own = db.Region(polygon)
+        for side in SIDES:
+            report.sides += 1
+            if not (db.Region(lines[side]) - own).is_empty():
+                report.misses.append(f"guard ring open: {top.name} side {side} (gap in the tap)")
+            elif (licon & db.Region(bands[side]) & own).is_empty():
+                report.misses.append(f"guard ring open: {top.name} side {side} (no contact)")
+
+    # Devices outside every ring
+    bare = devices.not_inside(closed)
+    surrounded = db.Region()
+    for polygon in rings:
+        surrounded.insert(polygon.bbox())
+    for polygon in bare.not_inside(surrounded).each():
+        report.misses.append(f"guard ring missing: {top.name} around {to_um(polygon.bbox().center())}")
+    return report
+
+
+def listed(config):
+    path = Path(config)
+    if not path.is_file():
+        raise CheckError(f"{path} not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CheckError(f"{path}: {error}") from error
+    library = data.get("library", {})
+    pattern = library.get("layout")
+    cells = list(library.get("cells", [])) + [c["name"] for c in data.get("cell", [])]
+    if not pattern or not cells:
+        raise CheckError(f"{path}: no [library] layout pattern or no cells")
+    return [Path(pattern.replace("{cell}", cell)) for cell in cells]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m seilum.checks.guardring")
+    parser.add_argument("configs", nargs="+")
+    args = parser.parse_args(argv)
+    rings = sides = cells = 0
+    misses = []
+    try:
+        for config in args.configs:
+            for path in listed(config):
+                report = check(path)
+                cells += 1
+                rings += report.rings
+                sides += report.sides
+                misses += report.misses
+    except CheckError as error:
+        print(f"guard ring check failed: {error}")
+        return 1
+    for miss in misses:
+        print(miss)
+    print(f"guard rings: {rings} rings and {sides} sides read in {cells} cells, {len(misses)} misses")
+    return 1 if misses else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

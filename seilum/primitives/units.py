@@ -1,0 +1,102 @@
+# ----------------------------------------------------------------------------
+# units.py: unit arrays in a common-centroid pattern
+# ----------------------------------------------------------------------------
+
+import re
+from dataclasses import dataclass
+
+from .. import grid, magicgen, pattern, tech
+from ..cell import Cell
+from ..magicgen import number, token
+from ..route import Channel, GuardRing, Router, connect
+
+UNIT_GAP = 0.40
+SPINE_GAP = 0.5
+
+
+@dataclass(frozen=True)
+class UnitArray:
+    kind: str = "nfet"
+    w: float = 4.0
+    l: float = 1.0
+    fingers: int = 1
+    ratio: int = 1
+    pattern: str = "DABBAD"
+
+    # Set by each primitive: name prefix, ports, the nets of each letter (gate, drain, source) and channel tracks
+    PREFIX = ""
+    PORTS = ()
+    NETS = {}
+    GATE_TRACKS = ()
+    STRIP_TRACKS = ()
+
+    def __post_init__(self):
+        tech.device(self.kind)
+        if not isinstance(self.ratio, int) or self.ratio < 1:
+            raise ValueError(f"ratio = {self.ratio!r} must be a whole number N of 1 or more (1:N)")
+        magicgen.Request(self.kind, self.w, self.l, self.fingers)
+        pattern.check(self.pattern, self.ratio)
+
+    @property
+    def rows(self):
+        return pattern.parse(self.pattern)
+
+    @property
+    def name(self):
+        return (f"{self.PREFIX}_{self.kind}_w{token(self.w)}_l{token(self.l)}_f{self.fingers}"
+                f"_r{self.ratio}_{pattern.name(self.rows)}")
+
+    @classmethod
+    def from_name(cls, name):
+        match = re.match(rf"^{cls.PREFIX}_(nfet|pfet)_w(\w+?)_l(\w+?)_f(\d+)_r(\d+)_([abd_]+)$", name)
+        if not match:
+            raise ValueError(f"cell {name} is not a {cls.PREFIX} name ({cls.PREFIX}_KIND_wW_lL_fF_rN_PATTERN)")
+        kind, w, l, fingers, ratio, rows = match.groups()
+        return cls(kind, number(w), number(l), int(fingers), int(ratio), rows.replace("_", "/").upper())
+
+    # Netlist
+    def netlist_values(self):
+        units = pattern.counts(self.rows)
+        return {"model": tech.device(self.kind)["model"],
+                "values": {"w": self.w, "l": self.l, "nf": self.fingers, "ma": units["A"], "mb": units["B"]}}
+
+    # Layout
+    def requests(self):
+        return [magicgen.Request(self.kind, self.w, self.l, self.fingers)]
+
+    def build(self, devices):
+        unit = devices[self.requests()[0]]
+        cell = Cell(self.name)
+        router = Router(cell)
+        pitch = grid.up(unit.bbox.width() + UNIT_GAP)
+
+        # Rows of units, each between its gate and strip channels
+        top = 0.0
+        rows = []
+        for r, letters in enumerate(self.rows):
+            gates = Channel(router, list(self.GATE_TRACKS), top)
+            y = gates.bottom - unit.bbox.top
+            placed = []
+            for i, letter in enumerate(letters):
+                x = i * pitch - unit.bbox.left
+                placed.append((letter, cell.place(f"{letter}{r}_{i}", unit, x, y)))
+            bottom = min(p.bbox.bottom for _, p in placed)
+            strips = Channel(router, list(self.STRIP_TRACKS), bottom)
+            for letter, device in placed:
+                connect(device, gates, strips, *self.NETS[letter])
+            rows.append((gates, strips, placed))
+            top = strips.bottom
+
+        for gates, strips, _ in rows:
+            gates.draw()
+            strips.draw()
+
+        # Body ring and well
+        ring = GuardRing(router, "b", "ptap" if self.kind == "nfet" else "ntap")
+        right = max(p.bbox.right for _, _, row in rows for _, p in row)
+        router.spines(right + SPINE_GAP)
+        ring.close()
+        for port in self.PORTS:
+            router.label(port)
+        router.check()
+        return cell

@@ -1,0 +1,164 @@
+# ----------------------------------------------------------------------------
+# test_guardring.py: guard rings read back from built layouts
+# ----------------------------------------------------------------------------
+
+import shutil
+
+import klayout.db as db
+import pytest
+
+from seilum import tech
+from seilum.checks import guardring
+from seilum.checks.layout import CheckError
+from seilum.primitives import Mirror, Stage
+
+from conftest import CASES, edited
+
+MIRROR = Mirror("nfet", 4.0, 1.0, 1, 1, "DABBAD")
+
+
+def _layer(lay, name):
+    return lay.layer(*tech.layer(name))
+
+
+def _outer_ring(lay, top):
+    tap = db.Region(top.shapes(_layer(lay, "tap"))).merged()
+    return max(tap.each(), key=lambda p: p.bbox().area()).bbox()
+
+
+def _replace(lay, top, name, region):
+    top.shapes(_layer(lay, name)).clear()
+    top.shapes(_layer(lay, name)).insert(region)
+
+
+def _slot(side, size):
+    # Cut across one side of the outer ring, size database units wide
+    def change(lay, top):
+        box = _outer_ring(lay, top)
+        middle = box.center()
+        cut = {"bottom": db.Box(middle.x, box.bottom, middle.x + size, box.bottom + 500),
+               "left": db.Box(box.left, middle.y, box.left + 500, middle.y + size)}[side]
+        tap = db.Region(top.shapes(_layer(lay, "tap"))).merged()
+        _replace(lay, top, "tap", tap - db.Region(cut))
+    return change
+
+
+def _contacts_kept(side, kept):
+    def change(lay, top):
+        box = _outer_ring(lay, top)
+        band = {"left": db.Box(box.left, box.bottom + 410, box.left + 410, box.top - 410),
+                "top": db.Box(box.left + 410, box.top - 410, box.right - 410, box.top)}[side]
+        shapes = top.shapes(_layer(lay, "licon"))
+        inside = sorted((s for s in shapes.each() if band.contains(s.bbox().center())), key=lambda s: s.bbox().left)
+        for shape in inside[kept:]:
+            shapes.erase(shape)
+    return change
+
+
+def _strip(name):
+    def change(lay, top):
+        top.shapes(_layer(lay, name)).clear()
+    return change
+
+
+# Built primitives
+@pytest.mark.parametrize("point, rings", [(MIRROR, 1), (Mirror("pfet", 2.0, 0.5, 1, 2, "BAB/BAB"), 1), (Stage(), 2)],
+                         ids=lambda v: getattr(v, "name", str(v)))
+def test_built_rings_are_closed(built, point, rings):
+    report = guardring.check(built(point))
+    assert report.misses == []
+    assert (report.rings, report.sides) == (rings, 4 * rings)
+
+
+# Gaps and contacts
+@pytest.mark.parametrize("side", ["bottom", "left"])
+def test_gap_of_one_grid_step_fails(built, tmp_path, side):
+    path = edited(built(MIRROR), tmp_path / "gap.gds", _slot(side, 5))
+    assert guardring.check(path).misses == [f"guard ring open: {MIRROR.name} side {side} (gap in the tap)"]
+
+
+def test_gap_of_zero_passes(built, tmp_path):
+    path = edited(built(MIRROR), tmp_path / "same.gds", _slot("bottom", 0))
+    assert guardring.check(path).misses == []
+
+
+@pytest.mark.parametrize("side", ["left", "top"])
+def test_side_with_last_contact_removed_fails(built, tmp_path, side):
+    path = edited(built(MIRROR), tmp_path / "bare.gds", _contacts_kept(side, 0))
+    assert guardring.check(path).misses == [f"guard ring open: {MIRROR.name} side {side} (no contact)"]
+
+
+def test_side_with_one_contact_passes(built, tmp_path):
+    path = edited(built(MIRROR), tmp_path / "one.gds", _contacts_kept("left", 1))
+    assert guardring.check(path).misses == []
+
+
+def test_ring_without_tap_is_missing(built, tmp_path):
+    path = edited(built(MIRROR), tmp_path / "none.gds", _strip("tap"))
+    misses = guardring.check(path).misses
+    assert misses and all(m.startswith(f"guard ring missing: {MIRROR.name} around") for m in misses)
+
+
+def test_inner_ring_of_stage_opened(built, tmp_path):
+    def change(lay, top):
+        tap = db.Region(top.shapes(_layer(lay, "tap"))).merged()
+        inner = min(tap.each(), key=lambda p: p.bbox().area()).bbox()
+        cut = db.Box(inner.left, inner.center().y, inner.left + 500, inner.center().y + 5)
+        _replace(lay, top, "tap", tap - db.Region(cut))
+    path = edited(built(Stage()), tmp_path / "inner.gds", change)
+    assert guardring.check(path).misses == [f"guard ring open: {Stage().name} side left (gap in the tap)"]
+
+
+# Inputs
+def test_missing_layout_fails(tmp_path):
+    with pytest.raises(CheckError, match="no such layout"):
+        guardring.check(tmp_path / "absent.gds")
+
+
+def test_garbled_layout_fails(tmp_path):
+    path = tmp_path / "garbled.gds"
+    shutil.copy(CASES / "garbled-layout.txt", path)
+    with pytest.raises(CheckError, match="unreadable"):
+        guardring.check(path)
+
+
+def test_layout_without_devices_fails(tmp_path):
+    lay = db.Layout()
+    lay.create_cell("empty")
+    lay.write(str(tmp_path / "empty.gds"))
+    with pytest.raises(CheckError, match="no devices"):
+        guardring.check(tmp_path / "empty.gds")
+
+
+# Command
+def _config(tmp_path, cells):
+    path = tmp_path / "cells.toml"
+    names = ", ".join(f'"{c}"' for c in cells)
+    path.write_text(f'[library]\nlayout = "{tmp_path}/{{cell}}.gds"\ncells = [{names}]\n')
+    return path
+
+
+def test_command_counts_and_passes(built, tmp_path, capsys):
+    shutil.copy(built(MIRROR), tmp_path / f"{MIRROR.name}.gds")
+    assert guardring.main([str(_config(tmp_path, [MIRROR.name]))]) == 0
+    assert "1 rings and 4 sides read in 1 cells, 0 misses" in capsys.readouterr().out
+
+
+def test_command_prints_open_side(built, tmp_path, capsys):
+    edited(built(MIRROR), tmp_path / f"{MIRROR.name}.gds", _slot("left", 5))
+    assert guardring.main([str(_config(tmp_path, [MIRROR.name]))]) == 1
+    assert f"guard ring open: {MIRROR.name} side left" in capsys.readouterr().out
+
+
+def test_command_with_unbuilt_cell_fails(tmp_path, capsys):
+    assert guardring.main([str(_config(tmp_path, ["mirror_absent"]))]) == 1
+    assert "no such layout" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text, message", [(None, "not found"), ("[library\n", "cells.toml"), ("[library]\n", "no [library]")])
+def test_command_with_bad_config_fails(tmp_path, capsys, text, message):
+    path = tmp_path / "cells.toml"
+    if text is not None:
+        path.write_text(text)
+    assert guardring.main([str(path)]) == 1
+    assert message in capsys.readouterr().out
