@@ -29,6 +29,7 @@ check-guard-rings:
 
 test: gds
 	$(PYTHON) -m pytest -q
+	$(PYTHON) -m seilum.checks.guardring $(CONFIGS)
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 signoff: gds

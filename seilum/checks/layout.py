@@ -138,3 +138,30 @@ def check_dummies(path):
         if all(gate.dummy for gate in row):
             misses.append(f"row {r} holds dummies only")
     return misses
+
+
+# Grid of the library's own shapes
+WIRING = ("tap", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4", "nwell", "psdm", "nsdm")
+
+
+def check_grid(path, pitch=0.005):
+    layout, top = read(path)
+    step = int(round(pitch / layout.dbu))
+    misses = []
+    shapes = 0
+    for name in WIRING:
+        for shape in top.shapes(layout.layer(*tech.layer(name))).each():
+            if shape.is_text():
+                continue
+            shapes += 1
+            for point in shape.polygon.each_point_hull():
+                if point.x % step or point.y % step:
+                    misses.append(f"{name} shape at ({point.x * layout.dbu:g}, {point.y * layout.dbu:g}) um is off the {pitch:g} um grid")
+                    break
+    if not shapes:
+        raise CheckError(f"{path}: no wiring shapes in {top.name}")
+    for instance in top.each_inst():
+        origin = instance.trans.disp
+        if origin.x % step or origin.y % step:
+            misses.append(f"instance {instance.cell.name} at ({origin.x * layout.dbu:g}, {origin.y * layout.dbu:g}) um is off the {pitch:g} um grid")
+    return misses
