@@ -29,7 +29,7 @@ check-guard-rings:
 
 test: gds
 	$(PYTHON) -m pytest -q
-	$(PYTHON) -m seilum.checks.guardring $(CONFIGS)
+	@$(MAKE) --no-print-directory check-guard-rings
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 signoff: gds

@@ -126,7 +126,7 @@ def test_layout_without_devices_fails(tmp_path):
     lay = db.Layout()
     lay.create_cell("empty")
     lay.write(str(tmp_path / "empty.gds"))
-    with pytest.raises(CheckError, match="no devices"):
+    with pytest.raises(CheckError, match="no devices and no ring"):
         guardring.check(tmp_path / "empty.gds")
 
 
@@ -162,3 +162,10 @@ def test_command_with_bad_config_fails(tmp_path, capsys, text, message):
         path.write_text(text)
     assert guardring.main([str(path)]) == 1
     assert message in capsys.readouterr().out
+
+
+def test_command_reports_every_cell_past_a_broken_one(built, tmp_path, capsys):
+    edited(built(MIRROR), tmp_path / f"{MIRROR.name}.gds", _slot("bottom", 5))
+    assert guardring.main([str(_config(tmp_path, ["mirror_absent", MIRROR.name]))]) == 1
+    out = capsys.readouterr().out
+    assert "no such layout" in out and f"guard ring open: {MIRROR.name} side bottom" in out

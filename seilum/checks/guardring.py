@@ -57,8 +57,6 @@ def check(path):
     devices = _devices(layout, top)
     width = int(round(WIDTH / layout.dbu))
     to_um = lambda point: f"({point.x * layout.dbu:.3f}, {point.y * layout.dbu:.3f})"
-    if devices.is_empty():
-        raise CheckError(f"{path}: no devices in {top.name}")
 
     # Rings: tap polygons with an opening, or open ones that surround a device
     closed = db.Region()
@@ -70,6 +68,8 @@ def check(path):
             rings.append(polygon)
         elif not devices.inside(db.Region(box)).is_empty() and min(box.width(), box.height()) > 2 * width:
             rings.append(polygon)
+    if devices.is_empty() and not rings:
+        raise CheckError(f"{path}: no devices and no ring in {top.name}")
 
     for polygon in sorted(rings, key=lambda p: (p.bbox().left, p.bbox().bottom)):
         report.rings += 1
@@ -114,17 +114,22 @@ def main(argv=None):
     args = parser.parse_args(argv)
     rings = sides = cells = 0
     misses = []
-    try:
-        for config in args.configs:
-            for path in listed(config):
+    for config in args.configs:
+        try:
+            paths = listed(config)
+        except CheckError as error:
+            misses.append(f"guard ring check failed: {error}")
+            continue
+        for path in paths:
+            try:
                 report = check(path)
-                cells += 1
-                rings += report.rings
-                sides += report.sides
-                misses += report.misses
-    except CheckError as error:
-        print(f"guard ring check failed: {error}")
-        return 1
+            except CheckError as error:
+                misses.append(f"guard ring check failed: {error}")
+                continue
+            cells += 1
+            rings += report.rings
+            sides += report.sides
+            misses += report.misses
     for miss in misses:
         print(miss)
     print(f"guard rings: {rings} rings and {sides} sides read in {cells} cells, {len(misses)} misses")
