@@ -56,6 +56,12 @@ class Router:
         self.own("met2", net, _centred(x, y, *VIA2_MET2))
         self.own("met3", net, _centred(x, y, *VIA2_MET3))
 
+    def via3(self, net, x, y):
+        size = tech.rule("via3.size")
+        self.cell.box("via3", _centred(x, y, size, size))
+        self.own("met3", net, _centred(x, y, size + 2 * tech.rule("met3.via3.end"), size + 2 * tech.rule("met3.via3.enclosure")))
+        self.own("met4", net, _centred(x, y, size + 2 * tech.rule("met4.via3.enclosure"), size + 2 * tech.rule("met4.via3.enclosure")))
+
     def track(self, net, y, x0, x1):
         box = self.own("met2", net, _box(x0, y - TRACK_WIDTH / 2, x1, y + TRACK_WIDTH / 2))
         self.conductors[net].append(box)
@@ -149,12 +155,14 @@ class GuardRing:
     PITCH = 0.36
     GAP = 0.34
 
-    def __init__(self, router, net, kind, inner=None, strap="bottom"):
+    def __init__(self, router, net, kind, inner=None, strap="bottom", bare=()):
         if kind not in ("ptap", "ntap"):
             raise RouteError(f"guard ring kind {kind} is neither ptap nor ntap")
         if strap not in ("bottom", "top"):
             raise RouteError(f"guard ring strap side {strap} is neither bottom nor top")
-        self.router, self.net, self.kind, self.strap = router, net, kind, strap
+        if strap in bare or set(bare) - {"bottom", "top", "left", "right"}:
+            raise RouteError(f"guard ring bare sides {bare} must be sides other than the strap side {strap}")
+        self.router, self.net, self.kind, self.strap, self.bare = router, net, kind, strap, tuple(bare)
         self.size = tech.rule("licon.size")
         self.end = tech.rule("tap.licon.enclosure")
         self.width = self.size + 2 * self.end
@@ -173,9 +181,9 @@ class GuardRing:
         for x in xs:
             router.cell.box("mcon", _centred(x, y, self.size, self.size))
         met1_end = tech.rule("met1.mcon.end")
-        half = max(self.size / 2 + met1_end, VIA1 / 2 + tech.rule("met1.via1.end"))
-        router.own("met1", net, _box(xs[0] - self.size / 2 - met1_end, y - half,
-                                     xs[-1] + self.size / 2 + met1_end, y + half))
+        self.met1_half = max(self.size / 2 + met1_end, VIA1 / 2 + tech.rule("met1.via1.end"))
+        router.own("met1", net, _box(xs[0] - self.size / 2 - met1_end, y - self.met1_half,
+                                     xs[-1] + self.size / 2 + met1_end, y + self.met1_half))
         vias = xs[::2]
         for x in vias:
             router.cell.box("via1", _centred(x, y, VIA1, VIA1))
@@ -210,7 +218,7 @@ class GuardRing:
         outer = opening.enlarged(width, width)
         self.outer = outer
 
-        # Tap, li and contacts on four sides, each side drawn over the whole length
+        # Tap, li, contacts and met1 on four sides, each side drawn over the whole length
         sides = {"bottom": _box(outer.left, outer.bottom, outer.right, opening.bottom),
                  "top": _box(outer.left, opening.top, outer.right, outer.top),
                  "left": _box(outer.left, outer.bottom, opening.left, outer.top),
@@ -219,17 +227,25 @@ class GuardRing:
         grow = tech.rule("implant.diff.enclosure")
         for side, band in sides.items():
             cell.box("tap", band)
+            cell.box(implant, band.enlarged(grow, grow))
             centre = self._centre(side)
             if side in ("bottom", "top"):
-                cell.box(implant, _box(band.left - grow, band.bottom - grow, band.right + grow, band.top + grow))
-                cell.box("li", _box(outer.left + self.end, centre - self.size / 2, outer.right - self.end, centre + self.size / 2))
-                for x in self._contacts(opening.left, opening.right):
-                    cell.box("licon", _centred(x, centre, self.size, self.size))
+                along = lambda low, high, half: _box(low, centre - half, high, centre + half)
+                points = [(x, centre) for x in self._contacts(opening.left, opening.right)]
+                low, high = outer.left + self.end, outer.right - self.end
             else:
-                cell.box(implant, _box(band.left - grow, band.bottom - grow, band.right + grow, band.top + grow))
-                cell.box("li", _box(centre - self.size / 2, outer.bottom + self.end, centre + self.size / 2, outer.top - self.end))
-                for y in self._contacts(opening.bottom, opening.top):
-                    cell.box("licon", _centred(centre, y, self.size, self.size))
+                along = lambda low, high, half: _box(centre - half, low, centre + half, high)
+                points = [(centre, y) for y in self._contacts(opening.bottom, opening.top)]
+                low, high = outer.bottom + self.end, outer.top - self.end
+            cell.box("li", along(low, high, self.size / 2))
+            for x, y in points:
+                cell.box("licon", _centred(x, y, self.size, self.size))
+            if side in self.bare:
+                continue
+            if side != self.strap:
+                for x, y in points:
+                    cell.box("mcon", _centred(x, y, self.size, self.size))
+            self.router.own("met1", self.net, along(low, high, self.met1_half))
         if self.kind == "ntap":
             enclosure = tech.rule("nwell.ntap.enclosure")
             self.well = cell.box("nwell", outer.enlarged(enclosure, enclosure))

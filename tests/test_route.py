@@ -106,3 +106,17 @@ def test_ntap_ring_sits_in_its_well():
 def test_port_without_track_raises():
     with pytest.raises(RouteError, match="no track"):
         _router().label("vdd")
+
+
+def test_bare_strap_side_raises():
+    with pytest.raises(RouteError, match="bare sides"):
+        GuardRing(_router(), "vdd", "ntap", db.DBox(0, 0, 2, 2), strap="top", bare=("top",))
+
+
+def test_bare_side_carries_no_met1():
+    router = _router()
+    outer = GuardRing(router, "vdd", "ntap", db.DBox(0, 0, 2, 2), strap="top", bare=("bottom",)).close(widen=False)
+    met1 = db.Region(router.cell.top.shapes(router.cell.index("met1"))).merged()
+    bottom = db.Box(0, int(outer.bottom * 1000), 2000, int(outer.bottom * 1000) + 410)
+    assert (met1 & db.Region(bottom)).is_empty()
+    assert not (met1 & db.Region(db.Box(0, int(outer.top * 1000) - 410, 2000, int(outer.top * 1000)))).is_empty()

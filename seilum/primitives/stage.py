@@ -129,7 +129,8 @@ class Stage:
         # P row in its well ring, all in the substrate ring
         low = min(p.bbox.left for p in placed.values())
         high = max(p.bbox.right for p in placed.values())
-        GuardRing(router, "vdd", "ntap", db.DBox(low, p_bottom, high, upper.top), strap="top").close(widen=False)
+        GuardRing(router, "vdd", "ntap", db.DBox(low, p_bottom, high, upper.top), strap="top",
+                  bare=("bottom",)).close(widen=False)
         ring = GuardRing(router, "vss", "ptap")
         router.spines(high + SPINE_GAP)
         ring.close()
