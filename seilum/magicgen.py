@@ -70,6 +70,33 @@ class Request:
     def key(self):
         return f"{self.kind}_w{token(self.w)}_l{token(self.l)}_f{self.fingers}"
 
+    @property
+    def gencell(self):
+        return (f"magic::gencell sky130::{self.model} device w {self.finger_w:g} l {self.l:g} nf {self.fingers} "
+                "m 1 guard 0 topc 1 botc 0 full_metal 1")
+
+
+@dataclass(frozen=True)
+class ResistorRequest:
+    model: str
+    w: float
+    l: float
+
+    def __post_init__(self):
+        try:
+            grid.steps(self.w, DEVICE_GRID, name="w")
+            grid.steps(self.l, DEVICE_GRID, name="l")
+        except grid.GridError as error:
+            raise DeviceError(f"{error} ({self.model} is drawn centred on its origin)") from error
+
+    @property
+    def key(self):
+        return f"{self.model.removeprefix('sky130_fd_pr__')}_l{token(self.l)}"
+
+    @property
+    def gencell(self):
+        return f"magic::gencell sky130::{self.model} device w {self.w:g} l {self.l:g} nx 1 m 1 guard 0 full_metal 1"
+
 
 @dataclass
 class Device:
@@ -87,6 +114,19 @@ class Device:
         return sorted(self.drains + self.sources, key=lambda box: box.left)
 
 
+@dataclass
+class Resistor:
+    request: ResistorRequest
+    cell_name: str
+    gds: Path
+    bbox: db.DBox
+    body: db.DBox
+    ends: list
+
+    # Cell.place moves MOS terminals, of which a resistor has none
+    gates = drains = sources = pads = ()
+
+
 # Magic batch
 def _script(requests, folder):
     lines = []
@@ -95,8 +135,7 @@ def _script(requests, folder):
         lines += [
             f"load {top} -silent",
             "box 0 0 0 0",
-            f"magic::gencell sky130::{request.model} device w {request.finger_w:g} l {request.l:g} nf {request.fingers} "
-            "m 1 guard 0 topc 1 botc 0 full_metal 1",
+            request.gencell,
             f"set child [lindex [cellname list children {top}] 0]",
             "load $child",
             f"gds write {folder / (request.key + '.gds')}",
@@ -143,6 +182,88 @@ def _region(cell, layout, name):
     return db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer(name))))
 
 
+def _resistor(request, name, gds, cell, layout):
+    to_um = lambda box: box.to_dtype(layout.dbu)
+    bodies = [to_um(p.bbox()) for p in _region(cell, layout, "poly.res").merged().each()]
+    ends = sorted((to_um(p.bbox()) for p in _region(cell, layout, "met1").merged().each()), key=lambda b: b.bottom)
+    if len(bodies) != 1 or len(ends) != 2:
+        raise DeviceError(f"{gds}: {len(bodies)} resistor bodies and {len(ends)} met1 ends in {name}, expected 1 and 2")
+    body = bodies[0]
+    if abs(body.width() - request.w) > 1e-6 or abs(body.height() - request.l) > 1e-6:
+        raise DeviceError(f"{gds}: drawn body {body.width():g}/{body.height():g} um differs from "
+                          f"the requested {request.w:g}/{request.l:g} um")
+    if ends[0].center().y > body.bottom or ends[1].center().y < body.top:
+        raise DeviceError(f"{gds}: the met1 ends of {name} do not lie at the ends of its body")
+    return Resistor(request, name, gds, cell.dbbox(), body, ends)
+
+
+# MIM capacitor units
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+MIM_SIDE = (2.0, 30.0)
+
+
+@dataclass(frozen=True)
+class MimRequest:
+    w: float
+    l: float
+
+    def __post_init__(self):
+        for name in ("w", "l"):
+            value = getattr(self, name)
+            try:
+                grid.steps(value, DEVICE_GRID, name=name)
+            except grid.GridError as error:
+                raise DeviceError(f"cap_mim_m3_1 {error} (the unit is drawn centred on its origin)") from error
+            if value < MIM_SIDE[0] - 1e-9:
+                raise DeviceError(f"cap_mim_m3_1 {name} = {value:g} um is under the kit's minimum of {MIM_SIDE[0]:g} um")
+            if value > MIM_SIDE[1] + 1e-9:
+                raise DeviceError(f"cap_mim_m3_1 {name} = {value:g} um is over the generator's maximum of {MIM_SIDE[1]:g} um")
+
+    model = MIM_MODEL
+
+    @property
+    def key(self):
+        return f"cap_mim_m3_1_w{token(self.w)}_l{token(self.l)}"
+
+    @property
+    def gencell(self):
+        return (f"magic::gencell sky130::{MIM_MODEL} device w {self.w:g} l {self.l:g} nx 1 ny 1 "
+                "dummy 0 square 0 bconnect 1 tconnect 1 ccov 100")
+
+
+@dataclass
+class Capacitor:
+    request: MimRequest
+    cell_name: str
+    gds: Path
+    bbox: db.DBox
+    capm: db.DBox
+    top: db.DBox
+    bottom: db.DBox
+    bottom_contact: db.DBox
+
+    gates = drains = sources = pads = ()
+
+
+def _capacitor(request, name, gds, cell, layout):
+    to_um = lambda box: box.to_dtype(layout.dbu)
+    capm = _region(cell, layout, "capm").merged()
+    met3 = _region(cell, layout, "met3").merged()
+    met4 = _region(cell, layout, "met4").merged()
+    if capm.count() != 1 or met3.count() != 1:
+        raise DeviceError(f"{gds}: {capm.count()} capm and {met3.count()} met3 plates in {name}, expected one each")
+    top = met4.interacting(capm)
+    contact = met4.not_interacting(capm)
+    if top.count() != 1 or contact.count() != 1:
+        raise DeviceError(f"{gds}: {top.count()} met4 top plates and {contact.count()} bottom plate contacts in {name}")
+    plate = to_um(capm.bbox())
+    if abs(plate.width() - request.w) > 1e-6 or abs(plate.height() - request.l) > 1e-6:
+        raise DeviceError(f"{gds}: drawn capm {plate.width():g}/{plate.height():g} um differs from "
+                          f"the requested {request.w:g}/{request.l:g} um")
+    return Capacitor(request, name, gds, cell.dbbox(), plate, to_um(top.bbox()), to_um(met3.bbox()),
+                     to_um(contact.bbox()))
+
+
 def read(request, folder=CACHE):
     folder = Path(folder)
     gds = folder / (request.key + ".gds")
@@ -156,6 +277,10 @@ def read(request, folder=CACHE):
         raise DeviceError(f"{gds} holds no cell {name}")
     cell = layout.cell(name)
     scale = layout.dbu
+    if isinstance(request, ResistorRequest):
+        return _resistor(request, name, gds, cell, layout)
+    if isinstance(request, MimRequest):
+        return _capacitor(request, name, gds, cell, layout)
 
     diff = _region(cell, layout, "diff")
     poly = _region(cell, layout, "poly")

@@ -68,9 +68,9 @@ class Router:
         return box
 
     # Nets on several tracks
-    def spines(self, x0):
+    def spines(self, x0, order=()):
         x = grid.up(x0)
-        for net in sorted(self.conductors):
+        for net in list(order) + sorted(set(self.conductors) - set(order)):
             tracks = self.conductors[net]
             if len(tracks) < 2:
                 continue
@@ -93,7 +93,7 @@ class Router:
     # Spacing between nets
     def check(self):
         for layer, space in (("met1", tech.rule("met1.space")), ("met2", tech.rule("met2.space")),
-                             ("met3", tech.rule("met3.space"))):
+                             ("met3", tech.rule("met3.space")), ("met4", tech.rule("met4.space"))):
             nets = sorted(self.shapes[layer])
             regions = {}
             for net in nets:

@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from seilum import build, tech
-from seilum.checks import guardring, layout
+from seilum.checks import capacitor, guardring, layout, resistor
 from seilum.checks.layout import CheckError
 from seilum.primitives import ccpair, from_name, mirror
 
@@ -27,6 +27,16 @@ def test_listed_point_keeps_its_invariants(built, name):
     if kind in DRAINS:
         assert layout.check_dummies(path) == []
         assert layout.check_centroids(path, DRAINS[kind]) == []
+    elif kind == "resbias":
+        assert resistor.check_dummies(path) == []
+    elif kind == "mimcap":
+        assert capacitor.check_dummies(path) == []
+    else:
+        assert kind == "stage"
+
+
+def test_every_kind_is_listed():
+    assert {name.split("_", 1)[0] for name in LISTED} == {"ccpair", "mimcap", "mirror", "resbias", "stage"}
 
 
 # Grid

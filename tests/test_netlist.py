@@ -6,7 +6,7 @@ import pytest
 
 from seilum import netlist
 from seilum.netlist import NetlistError
-from seilum.primitives import Mirror, Stage
+from seilum.primitives import Mirror, Resbias, Stage
 
 from conftest import CASES
 
@@ -57,3 +57,32 @@ def test_unknown_parameter_raises(tmp_path):
     source.write_text(".subckt mirror in out s b\nXMA in in s b sky130_fd_pr__nfet_01v8 L=l W=width nf=nf m=ma\n.ends\n")
     with pytest.raises(NetlistError, match="W=width has no value"):
         netlist.concrete(Mirror(), source)
+
+
+# Series resistors
+def test_resbias_segments_are_in_series():
+    point = Resbias(0.69, 17.17, 4)
+    text = netlist.concrete(point, "cells/resbias.spice")
+    assert f".subckt {point.name} p n b" in text
+    lines = devices(text)
+    assert [line[0] for line in lines] == ["XR1_1", "XR1_2", "XR1_3", "XR1_4"]
+    assert [line[1:3] for line in lines] == [["n", "xr1_1"], ["xr1_1", "xr1_2"], ["xr1_2", "xr1_3"], ["xr1_3", "p"]]
+    assert all(line[3] == "b" and "L=17.17" in line and "m=1" in line and "mult=1" in line for line in lines)
+
+
+@pytest.mark.parametrize("w, model", [(0.35, "sky130_fd_pr__res_high_po_0p35"), (5.73, "sky130_fd_pr__res_high_po_5p73")])
+def test_resbias_model_follows_width(w, model):
+    lines = devices(netlist.concrete(Resbias(w, 2.0, 2), "cells/resbias.spice"))
+    assert len(lines) == 2 and all(line[4] == model for line in lines)
+
+
+def test_single_segment_keeps_one_device():
+    lines = devices(netlist.concrete(Resbias(0.69, 2.0, 1), "cells/resbias.spice"))
+    assert lines == [["XR1", "n", "p", "b", "sky130_fd_pr__res_high_po_0p69", "L=2", "mult=1", "m=1"]]
+
+
+def test_series_of_absent_device_raises(tmp_path):
+    source = tmp_path / "resbias.spice"
+    source.write_text(".subckt resbias p n b\nXR2 n p b sky130_fd_pr__res_high_po_0p69 L=l mult=1 m=1\n.ends\n")
+    with pytest.raises(NetlistError, match="no device XR1 to put in series"):
+        netlist.concrete(Resbias(), source)

@@ -3,10 +3,12 @@
 # ----------------------------------------------------------------------------
 
 from .ccpair import Ccpair
+from .mimcap import Mimcap
 from .mirror import Mirror
+from .resbias import Resbias
 from .stage import Stage
 
-KINDS = {"ccpair": Ccpair, "mirror": Mirror, "stage": Stage}
+KINDS = {"ccpair": Ccpair, "mimcap": Mimcap, "mirror": Mirror, "resbias": Resbias, "stage": Stage}
 
 
 def from_name(name):

@@ -1,0 +1,206 @@
+# ----------------------------------------------------------------------------
+# mimcap.py: MIM unit array with dummy ring and sampling switch
+# ----------------------------------------------------------------------------
+
+import re
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from .. import grid, magicgen
+from ..cell import Cell
+from ..magicgen import number, token
+from ..route import Channel, GuardRing, Router, connect
+
+PORTS = ("vin", "hold", "sample", "sampleb", "vdd", "vss")
+NAME = re.compile(r"^mimcap_w([0-9p]+)_l([0-9p]+)_r(\d+)_c(\d+)_n([0-9p]+)_p([0-9p]+)_l([0-9p]+)$")
+
+# Array spacing (um)
+COLUMN_GAP = 0.60
+ROW_GAP = 1.20
+BUS_WIDTH = 0.50
+BAR_GAP = 0.50
+LINK_STEP = 0.70
+ARRAY_GAP = 1.00
+SPINE_GAP = 0.50
+
+
+class MimcapError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Mimcap:
+    w: float = 5.0
+    l: float = 5.0
+    rows: int = 2
+    columns: int = 2
+    nfet_w: float = 0.42
+    pfet_w: float = 0.84
+    switch_l: float = 0.15
+
+    def __post_init__(self):
+        for key in ("rows", "columns"):
+            value = getattr(self, key)
+            if not isinstance(value, int) or value < 1:
+                raise MimcapError(f"cell {self.name}: cap_mim_m3_1 {key} = {value!r} must be a whole number of 1 or more")
+        self.roles()
+
+    @property
+    def name(self):
+        return (f"mimcap_w{token(self.w)}_l{token(self.l)}_r{self.rows}_c{self.columns}"
+                f"_n{token(self.nfet_w)}_p{token(self.pfet_w)}_l{token(self.switch_l)}")
+
+    @classmethod
+    def from_name(cls, name):
+        match = NAME.match(name)
+        if not match:
+            raise ValueError(f"cell {name} is not a mimcap name (mimcap_wW_lL_rROWS_cCOLUMNS_nWN_pWP_lL)")
+        w, l, rows, columns, nfet_w, pfet_w, switch_l = match.groups()
+        return cls(number(w), number(l), int(rows), int(columns), number(nfet_w), number(pfet_w), number(switch_l))
+
+    @property
+    def units(self):
+        return self.rows * self.columns
+
+    # Devices by role
+    def roles(self):
+        found = {}
+        for role, make in (("C", lambda: magicgen.MimRequest(self.w, self.l)),
+                           ("MN", lambda: magicgen.Request("nfet", self.nfet_w, self.switch_l)),
+                           ("MP", lambda: magicgen.Request("pfet", self.pfet_w, self.switch_l))):
+            try:
+                found[role] = make()
+            except (magicgen.DeviceError, ValueError) as error:
+                device = "cap_mim_m3_1" if role == "C" else ("nfet" if role == "MN" else "pfet")
+                text = str(error).removeprefix("cap_mim_m3_1 ")
+                raise MimcapError(f"cell {self.name}: {device} {text}") from error
+        return found
+
+    def requests(self):
+        return list(self.roles().values())
+
+    # Netlist
+    def netlist_values(self):
+        return {"model": None, "values": {"w": self.w, "l": self.l, "units": self.units,
+                                          "wn": self.nfet_w, "wp": self.pfet_w, "ls": self.switch_l}}
+
+    # Layout
+    def build(self, devices):
+        roles = {role: devices[request] for role, request in self.roles().items()}
+        cell = Cell(self.name)
+        router = Router(cell)
+        switch = self._switch(cell, router, roles)
+        self._array(cell, router, roles["C"], switch.right, switch.top + ARRAY_GAP)
+
+        # Everything in the substrate ring, strap at the bottom, vss spine between hold and vin
+        ring = GuardRing(router, "vss", "ptap")
+        router.spines(cell.bbox().right + SPINE_GAP, order=("hold", "vss", "vin"))
+        ring.close()
+        for port in PORTS:
+            router.label(port)
+        router.check()
+        return cell
+
+    def _switch(self, cell, router, roles):
+        pfet, nfet = roles["MP"], roles["MN"]
+        width = max(pfet.bbox.width(), nfet.bbox.width())
+        centre = grid.nearest(width / 2)
+
+        # P over N, P mirrored so that both gates face the gate channel
+        upper = Channel(router, ["vin", "vss", "hold"], 0.0)
+        mp = cell.place("MP", pfet, grid.nearest(centre - pfet.bbox.center().x), upper.bottom + pfet.bbox.bottom, mirror=True)
+        gates = Channel(router, ["sampleb", "sample"], mp.bbox.bottom - GuardRing.reach("ntap"))
+        mn = cell.place("MN", nfet, grid.nearest(centre - nfet.bbox.center().x), gates.bottom - nfet.bbox.top)
+        lower = Channel(router, ["vin", "vss", "hold"], mn.bbox.bottom)
+        connect(mp, gates, upper, "sampleb", "hold", "vin")
+        connect(mn, gates, lower, "sample", "vin", "hold")
+        for channel in (upper, gates, lower):
+            channel.draw()
+
+        # The held node moves with vin through any coupling, so a vss track shields each strip channel
+        for channel in (upper, lower):
+            tracks = [t for net in ("vin", "hold") for t in router.conductors[net]
+                      if abs(t.center().y - channel.ys[net]) < 1e-6]
+            router.track("vss", channel.ys["vss"], min(t.left for t in tracks), max(t.right for t in tracks))
+
+        low = min(mp.bbox.left, mn.bbox.left)
+        high = max(mp.bbox.right, mn.bbox.right)
+        well = GuardRing(router, "vdd", "ntap", db.DBox(low, mp.bbox.bottom, high, upper.top), strap="top",
+                         bare=("bottom",))
+        well.close(widen=False)
+        return db.DBox(low, lower.bottom, well.well.right, well.well.top)
+
+    def _array(self, cell, router, unit, right, bottom):
+        pitch_x = grid.up(unit.bbox.width() + COLUMN_GAP)
+        pitch_y = grid.up(unit.bbox.height() + ROW_GAP)
+        count_x, count_y = self.columns + 2, self.rows + 2
+
+        # Hold link ends over the switch's right edge, so that the spines stay short
+        span = (count_x - 1) * pitch_x + unit.bbox.width() + BAR_GAP + BUS_WIDTH / 2 + LINK_STEP
+        origin_x = grid.nearest(right - span - unit.bbox.left)
+        origin_y = grid.nearest(bottom - unit.bbox.bottom)
+
+        # Units with one ring of dummies
+        placed = {}
+        for j in range(count_y):
+            for i in range(count_x):
+                active = 0 < i <= self.columns and 0 < j <= self.rows
+                name = f"{'C' if active else 'D'}{j}_{i}"
+                placed[i, j] = (active, cell.place(name, unit, origin_x + i * pitch_x, origin_y + j * pitch_y))
+        first = placed[0, 0][1].bbox
+        last = placed[count_x - 1, count_y - 1][1].bbox
+        sheet = db.DBox(first.left, first.bottom, last.right, last.top)
+
+        # Bottom plates joined in rows, and the rows joined beside the bottom plate contacts, so that
+        # no met3 lies under the hold wiring in the row gaps
+        for j in range(count_y):
+            row = placed[0, j][1].bbox
+            router.own("met3", "vss", db.DBox(sheet.left, row.bottom, sheet.right, row.top))
+        for i in range(count_x):
+            column = placed[i, 0][1].bbox
+            contact = placed[i, 0][1].trans * unit.bottom_contact
+            right = column.right + (COLUMN_GAP if i < count_x - 1 else 0.0)
+            router.own("met3", "vss", db.DBox(contact.left, sheet.bottom, right, sheet.top))
+
+        # Dummy top plates strapped to their own bottom plate contact
+        for (i, j), (active, device) in placed.items():
+            if active:
+                continue
+            top = device.trans * unit.top
+            contact = device.trans * unit.bottom_contact
+            router.own("met4", "vss", db.DBox(top.left, top.bottom, contact.right, top.top))
+
+        # Hold buses in the row gaps, each serving the rows on both sides
+        bar_left = grid.up(sheet.right + BAR_GAP)
+        bar_right = grid.up(bar_left + BUS_WIDTH)
+        buses = []
+        for j in range(1, self.rows + 1, 2):
+            gap_bottom = placed[0, j][1].bbox.top
+            centre = grid.nearest(gap_bottom + (pitch_y - unit.bbox.height()) / 2)
+            bus = db.DBox(placed[1, j][1].bbox.left, centre - BUS_WIDTH / 2, bar_right, centre + BUS_WIDTH / 2)
+            buses.append(router.own("met4", "hold", bus))
+            for row in (j, j + 1):
+                if row > self.rows:
+                    continue
+                for i in range(1, self.columns + 1):
+                    top = placed[i, row][1].trans * unit.top
+                    if row == j:
+                        router.own("met4", "hold", db.DBox(top.left, top.top - BUS_WIDTH, top.right, bus.bottom + BUS_WIDTH))
+                    else:
+                        router.own("met4", "hold", db.DBox(top.left, bus.top - BUS_WIDTH, top.right, top.bottom + BUS_WIDTH))
+        router.own("met4", "hold", db.DBox(bar_left, buses[0].bottom, bar_right, buses[-1].top))
+
+        # Links to the switch: hold down from the bar, vss from the sheet's corner
+        hold_y = grid.nearest(buses[0].center().y)
+        bar_x = grid.nearest((bar_left + bar_right) / 2)
+        router.via3("hold", bar_x, hold_y)
+        router.via2("hold", bar_x + LINK_STEP, hold_y)
+        router.own("met3", "hold", db.DBox(bar_x, hold_y - 0.16, bar_x + LINK_STEP, hold_y + 0.16))
+        router.track("hold", hold_y, bar_x + LINK_STEP - 0.25, bar_x + LINK_STEP + 0.25)
+
+        vss_x = grid.nearest(sheet.right - LINK_STEP)
+        vss_y = grid.nearest(sheet.bottom + LINK_STEP)
+        router.via2("vss", vss_x, vss_y)
+        router.track("vss", vss_y, vss_x - 0.25, vss_x + 0.25)
+        return placed

@@ -1,0 +1,126 @@
+# ----------------------------------------------------------------------------
+# resbias.py: series res_high_po bias resistor with end dummies
+# ----------------------------------------------------------------------------
+
+import re
+from dataclasses import dataclass
+
+from .. import grid, magicgen, tech
+from ..cell import Cell
+from ..magicgen import number, token
+from ..route import Channel, GuardRing, Router
+
+# The simulated sheet resistance is 325 ohm/sq (sw_sky130_fd_pr__res_high_po_rs, line 17 of
+# libs.tech/combined/continuous/parameters_res_nom.spice). Each device adds one head of
+# 345.8 ohm/sq over (w + 0.156) x 1 um (rhead_ps, line 218 of models_resistors.spice), about
+# 409 ohm at w = 0.69 um, so every extra segment costs that much.
+MODEL = "sky130_fd_pr__res_high_po"
+WIDTHS = {"0p35": 0.35, "0p69": 0.69, "1p41": 1.41, "2p85": 2.85, "5p73": 5.73}
+
+# Magic's generator takes l = 0.50 um, but its DRC sees the body 0.16 um shorter (extraction adds
+# it back) and flags P+ poly.1a under 0.35 um, so the shortest segment is 0.51 um.
+L_MIN = 0.51
+SEGMENT_SPACE = 0.48
+SPINE_GAP = 0.5
+PORTS = ("p", "n", "b")
+NAME = re.compile(r"^resbias_w(\w+?)_l(\w+?)_s(\d+)$")
+
+
+def _tracks(nets):
+    links = sorted(set(nets) - set(PORTS), key=lambda net: int(net[1:]))
+    return ["b"] + [net for net in PORTS[:2] if net in nets] + links
+
+
+@dataclass(frozen=True)
+class Resbias:
+    w: float = 0.69
+    l: float = 17.17
+    segments: int = 4
+
+    def __post_init__(self):
+        model = self.model
+        if token(self.w) not in WIDTHS:
+            raise ValueError(f"cell {self.name}: w = {self.w:g} um is not a width of {MODEL} "
+                             f"({', '.join(f'{w:g}' for w in WIDTHS.values())})")
+        if not isinstance(self.segments, int) or self.segments < 1:
+            raise ValueError(f"cell {self.name}: segments = {self.segments!r} of {model} must be a whole number of 1 or more")
+        try:
+            grid.steps(self.l, magicgen.DEVICE_GRID, name="l")
+        except grid.GridError:
+            raise ValueError(f"cell {self.name}: l = {self.l:g} um of {model} is off the "
+                             f"{magicgen.DEVICE_GRID:g} um grid") from None
+        if self.l < L_MIN - 1e-9:
+            raise ValueError(f"cell {self.name}: l = {self.l:g} um is under the kit's minimum of {L_MIN:g} um for {model}")
+
+    @property
+    def model(self):
+        return f"{MODEL}_{token(self.w)}"
+
+    @property
+    def name(self):
+        return f"resbias_w{token(self.w)}_l{token(self.l)}_s{self.segments}"
+
+    @classmethod
+    def from_name(cls, name):
+        match = NAME.match(name)
+        if not match:
+            raise ValueError(f"cell {name} is not a resbias name (resbias_wW_lL_sN)")
+        w, l, segments = match.groups()
+        return cls(number(w), number(l), int(segments))
+
+    # Netlist
+    def netlist_values(self):
+        return {"model": self.model, "generic": f"{MODEL}_0p69", "values": {"l": self.l},
+                "series": {"XR1": self.segments}}
+
+    # Layout
+    def requests(self):
+        return [magicgen.ResistorRequest(self.model, self.w, self.l)]
+
+    # Top and bottom nets of each device in the row
+    def links(self):
+        nodes = ["p"] + [f"x{k}" for k in range(1, self.segments)] + ["n"]
+        ends = []
+        for j in range(self.segments):
+            first, second = nodes[j], nodes[j + 1]
+            ends.append((first, second) if j % 2 == 0 else (second, first))
+        return [("b", "b")] + ends + [("b", "b")]
+
+    def build(self, devices):
+        unit = devices[self.requests()[0]]
+        cell = Cell(self.name)
+        router = Router(cell)
+        pitch = grid.up(self.w + SEGMENT_SPACE)
+        row = self.links()
+        above = [net for net, _ in row]
+        below = [net for _, net in row]
+
+        # Series links on the tracks above and below the row, b outermost
+        top = Channel(router, _tracks(above), 0.0)
+        y = top.bottom - unit.bbox.top
+        placed = []
+        for i in range(len(row)):
+            name = "D" if i in (0, len(row) - 1) else "R"
+            placed.append(cell.place(f"{name}{i}", unit, i * pitch - unit.bbox.left, y))
+
+        # One rpm and psdm box over the row, as Magic draws an array, since neighbours sit closer than their spacing
+        implants = [cell.box(layer, cell.region(layer).bbox().to_dtype(cell.layout.dbu)) for layer in ("rpm", "psdm")]
+
+        bottom = Channel(router, list(reversed(_tracks(below))), min(p.bbox.bottom for p in placed))
+        for device, (high, low) in zip(placed, row):
+            lower, upper = (device.trans * end for end in unit.ends)
+            top.attach(high, upper)
+            bottom.attach(low, lower)
+        top.draw()
+        bottom.draw()
+
+        # Body ring, held off the row's psdm by the implant spacing
+        margin = tech.rule("implant.space") + tech.rule("implant.diff.enclosure") - GuardRing.GAP
+        ring = GuardRing(router, "b", "ptap", cell.bbox() + implants[1].enlarged(margin, margin))
+        right = max(p.bbox.right for p in placed)
+        router.spines(right + SPINE_GAP)
+        ring.close()
+        for port in PORTS:
+            router.label(port)
+        router.check()
+        return cell
