@@ -10,7 +10,7 @@ import pytest
 from seilum import tech
 from seilum.checks import guardring
 from seilum.checks.layout import CheckError
-from seilum.primitives import Mirror, Stage
+from seilum.primitives import Ccpair, Mimcap, Mirror, Resbias, Stage
 
 from conftest import CASES, edited
 
@@ -62,7 +62,8 @@ def _strip(name):
 
 
 # Built primitives
-@pytest.mark.parametrize("point, rings", [(MIRROR, 1), (Mirror("pfet", 2.0, 0.5, 1, 2, "BAB/BAB"), 1), (Stage(), 2)],
+@pytest.mark.parametrize("point, rings", [(MIRROR, 1), (Mirror("pfet", 2.0, 0.5, 1, 2, "BAB/BAB"), 1), (Stage(), 2),
+                                         (Ccpair(), 1), (Resbias(), 1), (Mimcap(), 2)],
                          ids=lambda v: getattr(v, "name", str(v)))
 def test_built_rings_are_closed(built, point, rings):
     report = guardring.check(built(point))

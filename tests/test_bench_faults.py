@@ -1,0 +1,119 @@
+# ----------------------------------------------------------------------------
+# test_bench_faults.py: broken primitives must fail their bench rows
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+
+import pytest
+
+from conftest import ROOT
+
+CONFIG = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
+LIMITS = {spec["figure"]: spec for spec in CONFIG["spec"]}
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+# Deliberate test bugs, each applied to a copy of one point's schematic netlist
+def _unit_missing(text):
+    return text.replace("m=4 mult=4", "m=3 mult=3")
+
+
+def _pfet_missing(text):
+    return re.sub(r"^XMP ", "*XMP ", text, flags=re.M)
+
+
+def _nfet_missing(text):
+    return re.sub(r"^XMN ", "*XMN ", text, flags=re.M)
+
+
+def _segment_shorted(text):
+    text = re.sub(r"^XR1_2 .*\n", "", text, flags=re.M)
+    return text.replace("XR1_3 xr1_2 ", "XR1_3 xr1_1 ")
+
+
+FAULTS = [
+    ("mimcap", "mimcap_w10_l10_r2_c2_n1_p2_l0p15", _unit_missing, "cap_error_units"),
+    ("mimcap", "mimcap_w10_l10_r2_c2_n1_p2_l0p15", _pfet_missing, "track_error_mv"),
+    ("mimcap", "mimcap_w10_l10_r2_c2_n1_p2_l0p15", _nfet_missing, "track_error_mv"),
+    ("resbias", "resbias_w0p69_l17p17_s4", _segment_shorted, "resistance_error_pct"),
+]
+
+
+# Bench at tt on the schematic netlists, figures by point
+def _run(folder, bench, edit=None, cell=None):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        pytest.fail("PDK_ROOT is not set")
+    cells = []
+    for path in sorted((ROOT / "cells").glob(f"{bench}_*.spice")):
+        text = path.read_text()
+        if path.stem == cell:
+            changed = edit(text)
+            assert changed != text, f"{edit.__name__} left {cell} unchanged"
+            text = changed
+        cells.append(text)
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    title, body = deck.split("\n", 1)
+    run = folder / "run.sp"
+    run.write_text("\n".join([title, f".lib {kit}/sky130A/libs.tech/combined/sky130.lib.spice tt",
+                              ".param vdd=1.8", ".temp 27", *cells, body]))
+    result = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True, timeout=600)
+    if result.returncode != 0:
+        pytest.fail(f"ngspice failed on {bench}: {result.stderr[-400:]}")
+    return _figures(result.stdout)
+
+
+def _figures(output):
+    found, point = {}, None
+    for line in output.splitlines():
+        line = line.strip()
+        named = re.match(r"^(?:point )?((?:mimcap|resbias)_\w+)", line)
+        if named:
+            point = named.group(1)
+            continue
+        match = FIGURE.match(line)
+        if match and point:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise ValueError(f"unparsed figure line at {point}: {line}") from None
+            found.setdefault(point, {}).setdefault(match.group(1), []).append(value)
+    return found
+
+
+def _passes(bench, figure, values):
+    spec = LIMITS[f"{bench}.{figure}"]
+    return all(spec.get("min", -float("inf")) <= v <= spec.get("max", float("inf")) for v in values)
+
+
+@pytest.fixture(scope="module")
+def intact(tmp_path_factory):
+    return {bench: _run(tmp_path_factory.mktemp(bench), bench) for bench in ("mimcap", "resbias")}
+
+
+@pytest.mark.parametrize("bench, cell, edit, figure", FAULTS, ids=lambda x: getattr(x, "__name__", None))
+def test_fault_fails_its_row(intact, tmp_path, bench, cell, edit, figure):
+    assert _passes(bench, figure, intact[bench][cell][figure])
+    broken = _run(tmp_path, bench, edit, cell)
+    assert not _passes(bench, figure, broken[cell][figure])
+
+
+def test_figures_read_by_point():
+    text = "point mimcap_a\ncap_error_units = 0.5\npoint mimcap_b\ncap_error_units = -1\n"
+    assert _figures(text) == {"mimcap_a": {"cap_error_units": [0.5]}, "mimcap_b": {"cap_error_units": [-1.0]}}
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(ValueError, match="unparsed figure line at mimcap_a"):
+        _figures("point mimcap_a\ncap_error_units = nan-ish\n")
+
+
+@pytest.mark.parametrize("values, passes", [([0.5], True), ([0.51], False), ([-0.51, 0.0], False), ([0.0, -0.51], False)])
+def test_limit_edges(values, passes):
+    assert _passes("mimcap", "cap_error_units", values) is passes

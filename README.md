@@ -26,9 +26,12 @@ The two commands are listed below.
 | Command | Action |
 |---|---|
 | `make` | builds `build/gds/CELL.gds` for every primitive point listed in `signoff/primitives.toml`, and the concrete netlists |
-| `make test` | runs pytest, then `signoff run signoff/primitives.toml` |
+| `make test` | runs pytest, then `make check-guard-rings`, then `signoff run signoff/primitives.toml` |
 
-`make cells` copies the generated netlists into `cells/` for committing.
+`make check-guard-rings` reads every built GDS and prints `guard ring open:
+CELL side S` for a ring side with a gap or without a contact, exiting 1. A
+clean run says how many rings and sides it read. `make cells` copies the
+generated netlists into `cells/` for committing.
 signoff's `rebuilt` check fails when a committed netlist differs from the one
 just generated.
 
@@ -44,6 +47,15 @@ The primitives built so far are listed below.
 |---|---|---|
 | `stage` | nfet_01v8, pfet_01v8 | one starved-inverter stage of the four-stage feedforward ring VCO, with the DP and FF inverters each on its own NMOS tail on `vbn`, the P side on the gated rail `vddr` and a start-up nfet on the output |
 | `mirror` | nfet_01v8 or pfet_01v8 | ratioed 1:N current mirror with its unit devices in a common-centroid pattern and dummies at every row end |
+| `ccpair` | nfet_01v8 or pfet_01v8 | matched pair A and B in a 1-D (`DABBAD`) or 2-D (`DABBAD/DBAABD`) common-centroid pattern, the V-to-I input device and its partner |
+| `resbias` | res_high_po_0p35 to _5p73 | bias resistor of series segments in one row, with a dummy segment on the body net at each end |
+| `mimcap` | cap_mim_m3_1, nfet_01v8, pfet_01v8 | sample-and-hold capacitor of unit MIMs with a ring of dummy units, top plates joined on `hold` in met4, and its transmission-gate switch |
+
+Every primitive sits in a closed p+ ring on its substrate net, and the P
+devices of `stage` and of the `mimcap` switch sit in an n-well ring on
+`vdd`. The rings are drawn by `GuardRing` in `seilum/route.py` rather than as
+a cell of their own, since signoff's LVS takes no schematic without a device.
+Each ring is signed off inside the primitives that carry it.
 
 A cell is named by its parameter point, and `seilum.build` reads the point
 back from the name. The names are formed as follows.
@@ -51,6 +63,9 @@ back from the name. The names are formed as follows.
 | Primitive | Name | Example |
 |---|---|---|
 | `mirror` | `mirror_KIND_wW_lL_fF_rN_PATTERN` | `mirror_pfet_w4_l1_f1_r1_dabbad` |
+| `ccpair` | `ccpair_KIND_wW_lL_fF_r1_PATTERN` | `ccpair_nfet_w2_l1_f2_r1_dabbad_dbaabd` |
+| `resbias` | `resbias_wW_lL_sSEGMENTS` (segment width and length) | `resbias_w0p69_l17p17_s4` |
+| `mimcap` | `mimcap_wW_lL_rROWS_cCOLUMNS_nWN_pWP_lL` (unit size, active array, switch sizes) | `mimcap_w10_l10_r2_c2_n1_p2_l0p15` |
 | `stage` | `stage_pWP_nWN_lL_fpWP_fnWN_flL_tW_tlL_sW_slL_fF` (DP, FF, tail and start-up sizes, fingers) | `stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_f1` |
 
 Every primitive takes its total width `w`, as the kit's xschem symbols do.
@@ -60,13 +75,41 @@ finger needs `l` of 0.26 um or more, since Magic places gate contacts on both
 sides of shorter fingers. A mirror pattern gets a dummy added at any row end
 that lacks one (`ABBA/BAAB` is drawn as `DABBAD/DBAABD`).
 
+The res_high_po body is simulated at 325 ohm/sq, from
+`sw_sky130_fd_pr__res_high_po_rs` on line 17 of
+`libs.tech/combined/continuous/parameters_res_nom.spice`. Each segment adds
+two heads of 345.8 ohm/sq over (w + 0.156) x 1 um (`rhead_ps`, line 218 of
+`models_resistors.spice`), about 409 ohm each at w = 0.69 um. The
+2 kohm/sq device is res_xhigh_po, which the library does not use.
+
 The benches of `signoff/primitives.toml` check each point after extraction at
 tt, ss and ff, as listed below.
 
 | Row | Bench | Limit |
 |---|---|---|
+| `ccpair_match` | `benches/ccpair.sp`: drain current of A against B, gates and drains at 0.9 V | 1 % at most |
+| `mimcap_cap` | `benches/mimcap.sp`: hold node capacitance less the kit MIM and switch devices, in MIM units | -0.5 to 0.5 units |
+| `mimcap_track` | `benches/mimcap.sp`: hold against vin 200 ns after a step to 0.2 V and to 1.6 V | 0.35 mV at most |
+| `mimcap_hold` | `benches/mimcap.sp`: hold error over 16 us after SAMPLE falls, vin moved by 0.35 V | 0.7 mV at most |
 | `mirror_ratio` | `benches/mirror.sp`: output current against N times a 10 uA input, output at the diode voltage | 1 % at most |
+| `resbias_value` | `benches/resbias.sp`: cell resistance against a chain of kit devices of the same size | 5 % at most |
 | `stage_swing` | `benches/stage.sp`: settled output high minus low, tails at `vbn` = 0.7 V | 1.7 V at least |
+
+The hold row sets the size of the sample-and-hold. At 1440 counts/V a hold
+error of 0.7 mV is one count. Extraction gives 0.77 fF from `hold` to `vin`
+with the 0.84/1.68 um switch and 0.84 fF with 1/2 um, of which the switch
+devices' own source and drain metal is 0.42 fF in the smaller switch. Moving
+`vin` by 0.35 V then moves the 670 fF hold node of
+`mimcap_w10_l10_r3_c1_n0p84_p1p68_l0p15` by 0.40 mV, against 0.45 mV
+simulated at tt, so coupling is most of the error and charge injection and
+leakage the rest. Magic's extraction of the kit generator's MIM unit also
+adds a plate-to-plate parasitic of about 4.6 % (18 fF on a 14 um unit),
+which the `mimcap_cap` row counts as wiring.
+
+`tests/test_bench_faults.py` plants four faults in copies of the schematic
+netlists and runs the benches at tt. Each fails its row: a missing MIM unit
+gives -1 unit, a missing pfet or nfet leaves the hold about 0.5 V from vin
+after 200 ns, and a shorted resbias segment reads 25 % low.
 
 ## 4 Repository
 
