@@ -19,29 +19,29 @@ vsampb  sampleb 0  pwl(0 0 900n 0 900.1n {vdd} 16.9u {vdd} 16.901u 0 17.1u 0 17.
 * Each point has a transient instance and an AC instance whose hold node is driven.
 * The reference is the kit MIM at the same unit size and count, and apart from it the
 * two switch devices biased off as in the cell, so that what remains is wiring.
-xt1 vin hold1 sample sampleb vdd 0 mimcap_w20_l20_r1_c1_n0p84_p1p68_l0p15
-xa1 mid drive1 0 vdd vdd 0 mimcap_w20_l20_r1_c1_n0p84_p1p68_l0p15
+xt1 vin hold1 sample sampleb vdd 0 mimcap_w20_l20_r1_c1_n0p42_p0p84_l0p15
+xa1 mid drive1 0 vdd vdd 0 mimcap_w20_l20_r1_c1_n0p42_p0p84_l0p15
 va1 drive1 0 dc 0.9 ac 1
 xc1 mim1 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 m=1 mult=1
 vm1 mim1 0 dc 0.9 ac 1
-xn1 mid 0 switch1 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1
-xp1 switch1 vdd mid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1
+xn1 mid 0 switch1 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1
+xp1 switch1 vdd mid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
 vw1 switch1 0 dc 0.9 ac 1
-xt2 vin hold2 sample sampleb vdd 0 mimcap_w10_l10_r2_c2_n1_p2_l0p15
-xa2 mid drive2 0 vdd vdd 0 mimcap_w10_l10_r2_c2_n1_p2_l0p15
+xt2 vin hold2 sample sampleb vdd 0 mimcap_w10_l10_r2_c2_n0p42_p0p84_l0p15
+xa2 mid drive2 0 vdd vdd 0 mimcap_w10_l10_r2_c2_n0p42_p0p84_l0p15
 va2 drive2 0 dc 0.9 ac 1
 xc2 mim2 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=4 mult=4
 vm2 mim2 0 dc 0.9 ac 1
-xn2 mid 0 switch2 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
-xp2 switch2 vdd mid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
+xn2 mid 0 switch2 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1
+xp2 switch2 vdd mid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
 vw2 switch2 0 dc 0.9 ac 1
-xt3 vin hold3 sample sampleb vdd 0 mimcap_w10_l10_r3_c1_n0p84_p1p68_l0p15
-xa3 mid drive3 0 vdd vdd 0 mimcap_w10_l10_r3_c1_n0p84_p1p68_l0p15
+xt3 vin hold3 sample sampleb vdd 0 mimcap_w12_l12_r3_c1_n0p5_p1_l0p15
+xa3 mid drive3 0 vdd vdd 0 mimcap_w12_l12_r3_c1_n0p5_p1_l0p15
 va3 drive3 0 dc 0.9 ac 1
-xc3 mim3 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=3 mult=3
+xc3 mim3 0 sky130_fd_pr__cap_mim_m3_1 W=12 L=12 m=3 mult=3
 vm3 mim3 0 dc 0.9 ac 1
-xn3 mid 0 switch3 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1
-xp3 switch3 vdd mid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1
+xn3 mid 0 switch3 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.5 nf=1
+xp3 switch3 vdd mid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
 vw3 switch3 0 dc 0.9 ac 1
 .options reltol=1e-5 vntol=1e-8
 
@@ -107,21 +107,21 @@ let trackhigh3 = abs(high3 - vhigh) / 1m
 let holdbottom3 = max(abs(bmax3 - vbottom), abs(bmin3 - vbottom)) / 1m
 let holdtop3 = max(abs(tmax3 - vtop), abs(tmin3 - vtop)) / 1m
 * Figures by point
-echo "point mimcap_w20_l20_r1_c1_n0p84_p1p68_l0p15"
+echo "point mimcap_w20_l20_r1_c1_n0p42_p0p84_l0p15"
 echo "hold_cap_ff = $cap1"
 echo "cap_error_units = $unit1"
 echo "track_error_mv = $&tracklow1"
 echo "track_error_mv = $&trackhigh1"
 echo "hold_error_mv = $&holdbottom1"
 echo "hold_error_mv = $&holdtop1"
-echo "point mimcap_w10_l10_r2_c2_n1_p2_l0p15"
+echo "point mimcap_w10_l10_r2_c2_n0p42_p0p84_l0p15"
 echo "hold_cap_ff = $cap2"
 echo "cap_error_units = $unit2"
 echo "track_error_mv = $&tracklow2"
 echo "track_error_mv = $&trackhigh2"
 echo "hold_error_mv = $&holdbottom2"
 echo "hold_error_mv = $&holdtop2"
-echo "point mimcap_w10_l10_r3_c1_n0p84_p1p68_l0p15"
+echo "point mimcap_w12_l12_r3_c1_n0p5_p1_l0p15"
 echo "hold_cap_ff = $cap3"
 echo "cap_error_units = $unit3"
 echo "track_error_mv = $&tracklow3"

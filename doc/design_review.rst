@@ -3,7 +3,9 @@ Design review table
 ===================
 
 The table in this document tracks the findings of the design review of the
-plan (R1 to R12) and of the second review of the plan (S1 and S2). Each row
+plan (R1 to R12), of the second review of the plan (S1 and S2), of the first
+blocks built on it (L1 to L5) and of the review of the guard rings and the
+other primitives (G rows). Each row
 gives the failing case and its severity, the fix or the reason for none, and
 the test or run that covers it. A case that is not covered yet is marked open,
 with the step of the plan's order of work that will cover it.
@@ -151,7 +153,137 @@ The findings and their cover are listed below.
        conversion.
      - Not built yet (``ffvco`` in step 3, conversion bench in step 6).
        Listed in ``signoff/pending`` under ``coladc:spec:i_pd``.
+   * - L1
+     - high
+     - ``w/fingers`` on the 0.005 um grid. Magic centres a device and rounds
+       each half outwards, so 4.02/4 was drawn 4.04 um wide and LVS passed it
+       within netgen's 1 %.
+     - ``w/fingers`` and ``l`` lie on the 0.01 um grid, and a drawn gate that
+       differs from its request raises (as R3).
+     - ``tests/test_magicgen.py`` (device grid, drawn width of a four-finger
+       device, a gate one step wider).
+   * - L2
+     - medium
+     - More than one finger at ``l`` under 0.26 um gets gate contacts on both
+       sides, which the channel router cannot reach.
+     - Such a request raises.
+     - ``tests/test_magicgen.py`` (``test_split_gate_contacts_raise``).
+   * - L3
+     - medium
+     - The example name ``mirror_pfet_w4_l1_r1`` leaves out fingers and
+       pattern, so two different mirrors share one name.
+     - Names carry the whole point, and ``seilum.build`` refuses a listed name
+       that does not read back to itself.
+     - The name tests of each primitive (``tests/test_mirror.py``,
+       ``test_ccpair.py``, ``test_resbias.py``, ``test_mimcap.py``).
+   * - L4
+     - high
+     - A block cannot be built. Cells place only Magic devices, terminals are
+       labels on inner met2 tracks, cell boxes lie on no pitch, and the
+       technology table stopped at met3.
+     - One layout a build with cells referenced, boundaries on the placement
+       pitch, pins on the boundary, routing on met1 to met4. The technology
+       table now reaches met4, via3 and the MIM layers.
+     - Open, first half of step 3 (``ffvco``), listed in ``signoff/pending``
+       under ``plan:block:ffvco``.
+   * - L5
+     - medium
+     - A listed primitive point signs off unmeasured (only a note), and the
+       stage's row reads settled rail levels, so a stage with halved tails
+       passes it (1.79998 V while its delay doubled).
+     - The plan's fix is benches generated from the cell list, with every
+       row able to fail. The rows of ``resbias`` and ``mimcap`` are shown to
+       fail on a broken part, while their benches still list the points by
+       hand.
+     - ``tests/test_bench_faults.py`` for ``resbias`` and ``mimcap`` (a
+       missing unit, either switch device missing, a shorted segment). Open
+       for ``stage_swing`` and for generated benches (the repairs issue).
+   * - G1
+     - high
+     - The new primitive rows ran at 27 C only, while the column's rows hold
+       at -40, 27 and 85 C. At ff and 85 C the sample-and-hold then sized
+       read 0.782 mV against its own 0.7 mV row.
+     - The rows of ``ccpair``, ``resbias`` and ``mimcap`` run at -40, 27 and
+       85 C at each corner. The switch and the arrays were re-sized (see G2).
+     - ``signoff run signoff/primitives.toml`` (worst hold error 0.336 mV at
+       ff and 85 C). Open for ``mirror_ratio`` and ``stage_swing``, which
+       still run at 27 C.
+   * - G2
+     - high
+     - A hold row of 0.7 mV is one count at 1440 counts/V, which leaves
+       nothing of the column's 2-count budget for quantization and the EN and
+       WIN edges. Leakage was under 13 uV, so charge injection (0.46 fC at ff
+       and 85 C) and coupling to ``vin`` (0.77 fF) set the size, not the
+       34 pA of S1.
+     - The hold row is 0.5 mV. The switch is a 0.42 um nfet_01v8_lvt and a
+       0.84 um pfet_01v8, and the listed arrays hold 880 to 950 fF. The
+       regular-Vt nfet was dropped because a narrow regular-Vt switch does
+       not settle at mid-rail in 200 ns at ss and -40 C.
+     - ``mimcap_hold`` in ``signoff/primitives.toml``. The column's share is
+       open under ``coladc:spec:count_error``.
+   * - G3
+     - medium
+     - The listed ``mimcap`` cells are 49 to 73 um wide, so none fits the
+       20 um column of the stretch row. The dummy ring alone forces three
+       unit columns.
+     - None in the primitive. The block chooses narrow units in a tall
+       column.
+     - Open, listed in ``signoff/pending`` under ``coladc:spec:width``.
+   * - G4
+     - medium
+     - The guard-ring check passed a ring whose tap was cut by a 10 nm slit
+       through a corner, and one whose four corner squares were removed.
+     - Each corner square of a ring must be covered by its tap, a ring that
+       closes only through point contacts is open, and every pfet must lie
+       in a closed n-well ring.
+     - ``tests/test_guardring.py`` (corner slit, four corners, n-well ring
+       removed).
+   * - G5
+     - low
+     - The plan lists ``guardring`` as a primitive of its own at three
+       points, but signoff refuses a ring-only cell ("the schematic holds no
+       device").
+     - The ring is drawn by ``GuardRing`` in ``seilum/route.py`` and signed
+       off inside every primitive that carries it.
+     - Every listed point, ``make check-guard-rings`` and the fault
+       ``guard_ring_side_removed``. The ring around the whole analog section
+       is open with the block.
+   * - G6
+     - not a fault
+     - The n-well rings of ``stage`` and the ``mimcap`` switch carry no met1
+       on their bottom side, which the gate channel crosses.
+     - None is needed. That side keeps its tap, li and contacts, and its
+       middle is about 250 ohm from met1 through li on the 13.5 um stage
+       ring.
+     - ``tests/test_guardring.py`` (contacts on every side).
+   * - G7
+     - low
+     - The README gave each resistor segment two heads, while the model has
+       one (34449.6 ohm by hand for ``resbias_w0p69_l17p17_s4`` against
+       34449.4 ohm simulated, and 36087 ohm with two heads).
+     - The README gives one head.
+     - The hand calculation against the bench's reference.
+   * - G8
+     - medium
+     - ``ccpair_match`` reads at most 0.04 % against 1 % with mismatch not
+       simulated, so it can fail only on uneven wiring. ``mimcap_hold`` had
+       no planted fault.
+     - Hold faults are planted. ``ccpair_match`` stays a check of the
+       wiring, and a layout that is not common-centroid is caught by the
+       centroid invariant.
+     - ``tests/test_bench_faults.py`` (a switch three times too wide fails
+       the hold row, and one twice too wide, at 0.475 mV on the schematic, is
+       a listed miss). Mismatch of the pair is open with the block's
+       ``kvco_mc`` row.
 
 The cases of the second review come from a reading of the plan alone. No
 simulation was run for them, because the sample-and-hold, the buffers and the
 conversion bench do not exist yet.
+
+The G rows come from one reviewer who had no part in the work. The reviewer
+ran ``signoff run signoff/primitives.toml`` on a clone, ngspice decks on the
+extracted netlists at tt, ss and ff and -40, 27 and 85 C, the ring check on
+altered layouts and a scratch configuration with a ring-only cell, and read
+the plan, the model files and the README. The smaller switch of G2 was run
+before layout with an ideal capacitor, then extracted and signed off as
+listed.

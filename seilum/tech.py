@@ -90,6 +90,7 @@ RULES = {
 # Devices the library draws
 DEVICES = {
     "nfet": {"model": "sky130_fd_pr__nfet_01v8", "w_min": 0.42, "l_min": 0.15, "well": None},
+    "nfet_lvt": {"model": "sky130_fd_pr__nfet_01v8_lvt", "w_min": 0.42, "l_min": 0.15, "well": None},
     "pfet": {"model": "sky130_fd_pr__pfet_01v8", "w_min": 0.42, "l_min": 0.15, "well": "nwell"},
 }
 

@@ -30,21 +30,33 @@ def _nfet_missing(text):
     return re.sub(r"^XMN ", "*XMN ", text, flags=re.M)
 
 
+def _switch_scaled(factor):
+    def edit(text):
+        return text.replace("W=0.84 nf=1", f"W={0.84 * factor:g} nf=1").replace("W=0.42 nf=1", f"W={0.42 * factor:g} nf=1")
+    edit.__name__ = f"_switch_times_{factor}"
+    return edit
+
+
 def _segment_shorted(text):
     text = re.sub(r"^XR1_2 .*\n", "", text, flags=re.M)
     return text.replace("XR1_3 xr1_2 ", "XR1_3 xr1_1 ")
 
 
+TT, FF_HOT = ("tt", 27), ("ff", 85)
 FAULTS = [
-    ("mimcap", "mimcap_w10_l10_r2_c2_n1_p2_l0p15", _unit_missing, "cap_error_units"),
-    ("mimcap", "mimcap_w10_l10_r2_c2_n1_p2_l0p15", _pfet_missing, "track_error_mv"),
-    ("mimcap", "mimcap_w10_l10_r2_c2_n1_p2_l0p15", _nfet_missing, "track_error_mv"),
-    ("resbias", "resbias_w0p69_l17p17_s4", _segment_shorted, "resistance_error_pct"),
+    ("mimcap", "mimcap_w10_l10_r2_c2_n0p42_p0p84_l0p15", _unit_missing, "cap_error_units", TT),
+    ("mimcap", "mimcap_w10_l10_r2_c2_n0p42_p0p84_l0p15", _pfet_missing, "track_error_mv", TT),
+    ("mimcap", "mimcap_w10_l10_r2_c2_n0p42_p0p84_l0p15", _nfet_missing, "track_error_mv", TT),
+    ("mimcap", "mimcap_w10_l10_r2_c2_n0p42_p0p84_l0p15", _switch_scaled(3), "hold_error_mv", FF_HOT),
+    pytest.param("mimcap", "mimcap_w10_l10_r2_c2_n0p42_p0p84_l0p15", _switch_scaled(2), "hold_error_mv", FF_HOT,
+                 marks=pytest.mark.xfail(strict=True, reason="listed miss: a doubled switch reads 0.475 mV on the "
+                                                             "schematic at ff 85 C, under the 0.5 mV row")),
+    ("resbias", "resbias_w0p69_l17p17_s4", _segment_shorted, "resistance_error_pct", TT),
 ]
 
 
-# Bench at tt on the schematic netlists, figures by point
-def _run(folder, bench, edit=None, cell=None):
+# Bench on the schematic netlists at one corner, figures by point
+def _run(folder, bench, where=TT, edit=None, cell=None):
     if not shutil.which("ngspice"):
         pytest.fail("ngspice is not on PATH")
     kit = os.environ.get("PDK_ROOT")
@@ -61,8 +73,9 @@ def _run(folder, bench, edit=None, cell=None):
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
     title, body = deck.split("\n", 1)
     run = folder / "run.sp"
-    run.write_text("\n".join([title, f".lib {kit}/sky130A/libs.tech/combined/sky130.lib.spice tt",
-                              ".param vdd=1.8", ".temp 27", *cells, body]))
+    corner, temp = where
+    run.write_text("\n".join([title, f".lib {kit}/sky130A/libs.tech/combined/sky130.lib.spice {corner}",
+                              ".param vdd=1.8", f".temp {temp}", *cells, body]))
     result = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True, timeout=600)
     if result.returncode != 0:
         pytest.fail(f"ngspice failed on {bench}: {result.stderr[-400:]}")
@@ -94,13 +107,14 @@ def _passes(bench, figure, values):
 
 @pytest.fixture(scope="module")
 def intact(tmp_path_factory):
-    return {bench: _run(tmp_path_factory.mktemp(bench), bench) for bench in ("mimcap", "resbias")}
+    runs = {(case[0], case[4]) for case in (getattr(f, "values", f) for f in FAULTS)}
+    return {run: _run(tmp_path_factory.mktemp(run[0]), *run) for run in sorted(runs)}
 
 
-@pytest.mark.parametrize("bench, cell, edit, figure", FAULTS, ids=lambda x: getattr(x, "__name__", None))
-def test_fault_fails_its_row(intact, tmp_path, bench, cell, edit, figure):
-    assert _passes(bench, figure, intact[bench][cell][figure])
-    broken = _run(tmp_path, bench, edit, cell)
+@pytest.mark.parametrize("bench, cell, edit, figure, where", FAULTS, ids=lambda x: getattr(x, "__name__", None))
+def test_fault_fails_its_row(intact, tmp_path, bench, cell, edit, figure, where):
+    assert _passes(bench, figure, intact[bench, where][cell][figure])
+    broken = _run(tmp_path, bench, where, edit, cell)
     assert not _passes(bench, figure, broken[cell][figure])
 
 

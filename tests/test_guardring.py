@@ -110,6 +110,55 @@ def test_inner_ring_of_stage_opened(built, tmp_path):
     assert guardring.check(path).misses == [f"guard ring open: {Stage().name} side left (gap in the tap)"]
 
 
+# Corners
+def _corner_cut(polygons):
+    def change(lay, top):
+        box = _outer_ring(lay, top)
+        w = int(round(guardring.WIDTH / lay.dbu))
+        tap = db.Region(top.shapes(_layer(lay, "tap"))).merged()
+        cut = db.Region()
+        for make in polygons:
+            cut.insert(make(box, w))
+        _replace(lay, top, "tap", tap - cut)
+    return change
+
+
+def _slit(box, w):
+    # 10 nm wide, from the outer corner to the inner one
+    x, y = box.left, box.bottom
+    return db.Polygon([db.Point(x - 5, y + 5), db.Point(x + 5, y - 5), db.Point(x + w + 5, y + w - 5), db.Point(x + w - 5, y + w + 5)])
+
+
+def _square(corner):
+    def make(box, w):
+        x = box.left if "left" in corner else box.right - w
+        y = box.bottom if "bottom" in corner else box.top - w
+        return db.Polygon(db.Box(x, y, x + w, y + w))
+    return make
+
+
+def test_diagonal_slit_through_corner_fails(built, tmp_path):
+    path = edited(built(MIRROR), tmp_path / "slit.gds", _corner_cut([_slit]))
+    assert guardring.check(path).misses == [f"guard ring open: {MIRROR.name} side bottom (gap at its left corner)"]
+
+
+def test_four_corners_touching_at_points_fail(built, tmp_path):
+    squares = [_square(c) for c in ("bottom left", "bottom right", "top left", "top right")]
+    path = edited(built(MIRROR), tmp_path / "corners.gds", _corner_cut(squares))
+    misses = guardring.check(path).misses
+    assert len(misses) == 4 and all("corner" in m for m in misses)
+
+
+def test_n_well_ring_removed_fails(built, tmp_path):
+    def change(lay, top):
+        tap = db.Region(top.shapes(_layer(lay, "tap"))).merged()
+        inner = min(tap.each(), key=lambda p: p.bbox().area())
+        _replace(lay, top, "tap", tap - db.Region(inner))
+    path = edited(built(Stage()), tmp_path / "well.gds", change)
+    misses = guardring.check(path).misses
+    assert misses and all(m.startswith(f"guard ring missing: {Stage().name} n-well ring around") for m in misses)
+
+
 # Inputs
 def test_missing_layout_fails(tmp_path):
     with pytest.raises(CheckError, match="no such layout"):

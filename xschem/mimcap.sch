@@ -23,12 +23,12 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MN
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 100 0 0 {name=MN
 L=ls
 W=wn
 nf=1
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 0 0 {name=C1

@@ -41,12 +41,21 @@ def _side_boxes(box, width):
              "bottom": db.Box(inner.left, box.bottom, inner.right, inner.bottom),
              "right": db.Box(inner.right, inner.bottom, box.right, inner.top),
              "top": db.Box(inner.left, inner.top, inner.right, box.top)}
+    corners = {("bottom", "left"): db.Box(box.left, box.bottom, inner.left, inner.bottom),
+               ("bottom", "right"): db.Box(inner.right, box.bottom, box.right, inner.bottom),
+               ("top", "left"): db.Box(box.left, inner.top, inner.left, box.top),
+               ("top", "right"): db.Box(inner.right, inner.top, box.right, box.top)}
     half = width // 2
     lines = {"left": db.Box(box.left + half, inner.bottom, box.left + half + 1, inner.top),
              "bottom": db.Box(inner.left, box.bottom + half, inner.right, box.bottom + half + 1),
              "right": db.Box(box.right - half - 1, inner.bottom, box.right - half, inner.top),
              "top": db.Box(inner.left, box.top - half - 1, inner.right, box.top - half)}
-    return bands, lines
+    return bands, lines, corners
+
+
+def _closed(polygon):
+    # Sides that touch only at a point do not close a ring
+    return polygon.holes() > 0 and any(p.holes() > 0 for p in db.Region(polygon).sized(-1).each())
 
 
 def check(path):
@@ -59,21 +68,25 @@ def check(path):
     to_um = lambda point: f"({point.x * layout.dbu:.3f}, {point.y * layout.dbu:.3f})"
 
     # Rings: tap polygons with an opening, or open ones that surround a device
-    closed = db.Region()
+    nwell = _region(layout, top, "nwell")
+    closed = {"ptap": db.Region(), "ntap": db.Region()}
+    surrounded = {"ptap": db.Region(), "ntap": db.Region()}
     rings = []
     for polygon in tap.each():
         box = polygon.bbox()
-        if polygon.holes() > 0:
-            closed.insert(db.Polygon(list(polygon.each_point_hull())))
-            rings.append(polygon)
-        elif not devices.inside(db.Region(box)).is_empty() and min(box.width(), box.height()) > 2 * width:
-            rings.append(polygon)
+        kind = "ntap" if not nwell.interacting(db.Region(polygon)).is_empty() else "ptap"
+        if _closed(polygon):
+            closed[kind].insert(db.Polygon(list(polygon.each_point_hull())))
+        elif devices.inside(db.Region(box)).is_empty() or min(box.width(), box.height()) <= 2 * width:
+            continue
+        rings.append(polygon)
+        surrounded[kind].insert(box)
     if devices.is_empty() and not rings:
         raise CheckError(f"{path}: no devices and no ring in {top.name}")
 
     for polygon in sorted(rings, key=lambda p: (p.bbox().left, p.bbox().bottom)):
         report.rings += 1
-        bands, lines = _side_boxes(polygon.bbox(), width)
+        bands, lines, corners = _side_boxes(polygon.bbox(), width)
         own = db.Region(polygon)
         for side in SIDES:
             report.sides += 1
@@ -81,14 +94,17 @@ def check(path):
                 report.misses.append(f"guard ring open: {top.name} side {side} (gap in the tap)")
             elif (licon & db.Region(bands[side]) & own).is_empty():
                 report.misses.append(f"guard ring open: {top.name} side {side} (no contact)")
+        for (side, end), square in corners.items():
+            if not (db.Region(square) - own).is_empty():
+                report.misses.append(f"guard ring open: {top.name} side {side} (gap at its {end} corner)")
 
-    # Devices outside every ring
-    bare = devices.not_inside(closed)
-    surrounded = db.Region()
-    for polygon in rings:
-        surrounded.insert(polygon.bbox())
-    for polygon in bare.not_inside(surrounded).each():
+    # Devices outside every ring, and pfets outside every n-well ring
+    for polygon in devices.not_inside(closed["ptap"] + closed["ntap"]).not_inside(
+            surrounded["ptap"] + surrounded["ntap"]).each():
         report.misses.append(f"guard ring missing: {top.name} around {to_um(polygon.bbox().center())}")
+    pfets = devices.inside(nwell)
+    for polygon in pfets.not_inside(closed["ntap"]).not_inside(surrounded["ntap"]).each():
+        report.misses.append(f"guard ring missing: {top.name} n-well ring around {to_um(polygon.bbox().center())}")
     return report
 
 

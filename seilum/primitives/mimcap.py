@@ -67,12 +67,12 @@ class Mimcap:
     def roles(self):
         found = {}
         for role, make in (("C", lambda: magicgen.MimRequest(self.w, self.l)),
-                           ("MN", lambda: magicgen.Request("nfet", self.nfet_w, self.switch_l)),
+                           ("MN", lambda: magicgen.Request("nfet_lvt", self.nfet_w, self.switch_l)),
                            ("MP", lambda: magicgen.Request("pfet", self.pfet_w, self.switch_l))):
             try:
                 found[role] = make()
             except (magicgen.DeviceError, ValueError) as error:
-                device = "cap_mim_m3_1" if role == "C" else ("nfet" if role == "MN" else "pfet")
+                device = "cap_mim_m3_1" if role == "C" else ("nfet_lvt" if role == "MN" else "pfet")
                 text = str(error).removeprefix("cap_mim_m3_1 ")
                 raise MimcapError(f"cell {self.name}: {device} {text}") from error
         return found

@@ -49,7 +49,7 @@ The primitives built so far are listed below.
 | `mirror` | nfet_01v8 or pfet_01v8 | ratioed 1:N current mirror with its unit devices in a common-centroid pattern and dummies at every row end |
 | `ccpair` | nfet_01v8 or pfet_01v8 | matched pair A and B in a 1-D (`DABBAD`) or 2-D (`DABBAD/DBAABD`) common-centroid pattern, the V-to-I input device and its partner |
 | `resbias` | res_high_po_0p35 to _5p73 | bias resistor of series segments in one row, with a dummy segment on the body net at each end |
-| `mimcap` | cap_mim_m3_1, nfet_01v8, pfet_01v8 | sample-and-hold capacitor of unit MIMs with a ring of dummy units, top plates joined on `hold` in met4, and its transmission-gate switch |
+| `mimcap` | cap_mim_m3_1, nfet_01v8_lvt, pfet_01v8 | sample-and-hold capacitor of unit MIMs with a ring of dummy units, top plates joined on `hold` in met4, and its transmission-gate switch |
 
 Every primitive sits in a closed p+ ring on its substrate net, and the P
 devices of `stage` and of the `mimcap` switch sit in an n-well ring on
@@ -78,38 +78,49 @@ that lacks one (`ABBA/BAAB` is drawn as `DABBAD/DBAABD`).
 The res_high_po body is simulated at 325 ohm/sq, from
 `sw_sky130_fd_pr__res_high_po_rs` on line 17 of
 `libs.tech/combined/continuous/parameters_res_nom.spice`. Each segment adds
-two heads of 345.8 ohm/sq over (w + 0.156) x 1 um (`rhead_ps`, line 218 of
-`models_resistors.spice`), about 409 ohm each at w = 0.69 um. The
-2 kohm/sq device is res_xhigh_po, which the library does not use.
+one head of 345.8 ohm/sq over (w + 0.156) x 1 um (`rhead_ps`, line 218 of
+`models_resistors.spice`), about 409 ohm at w = 0.69 um. The 2 kohm/sq
+device is res_xhigh_po, which the library does not use.
 
 The benches of `signoff/primitives.toml` check each point after extraction at
-tt, ss and ff, as listed below.
+tt, ss and ff, and the rows of `ccpair`, `resbias` and `mimcap` also at -40,
+27 and 85 C, as listed below.
 
 | Row | Bench | Limit |
 |---|---|---|
 | `ccpair_match` | `benches/ccpair.sp`: drain current of A against B, gates and drains at 0.9 V | 1 % at most |
 | `mimcap_cap` | `benches/mimcap.sp`: hold node capacitance less the kit MIM and switch devices, in MIM units | -0.5 to 0.5 units |
 | `mimcap_track` | `benches/mimcap.sp`: hold against vin 200 ns after a step to 0.2 V and to 1.6 V | 0.35 mV at most |
-| `mimcap_hold` | `benches/mimcap.sp`: hold error over 16 us after SAMPLE falls, vin moved by 0.35 V | 0.7 mV at most |
+| `mimcap_hold` | `benches/mimcap.sp`: hold error over 16 us after SAMPLE falls, vin moved by 0.35 V | 0.5 mV at most |
 | `mirror_ratio` | `benches/mirror.sp`: output current against N times a 10 uA input, output at the diode voltage | 1 % at most |
 | `resbias_value` | `benches/resbias.sp`: cell resistance against a chain of kit devices of the same size | 5 % at most |
 | `stage_swing` | `benches/stage.sp`: settled output high minus low, tails at `vbn` = 0.7 V | 1.7 V at least |
 
 The hold row sets the size of the sample-and-hold. At 1440 counts/V a hold
-error of 0.7 mV is one count. Extraction gives 0.77 fF from `hold` to `vin`
-with the 0.84/1.68 um switch and 0.84 fF with 1/2 um, of which the switch
-devices' own source and drain metal is 0.42 fF in the smaller switch. Moving
-`vin` by 0.35 V then moves the 670 fF hold node of
-`mimcap_w10_l10_r3_c1_n0p84_p1p68_l0p15` by 0.40 mV, against 0.45 mV
-simulated at tt, so coupling is most of the error and charge injection and
-leakage the rest. Magic's extraction of the kit generator's MIM unit also
-adds a plate-to-plate parasitic of about 4.6 % (18 fF on a 14 um unit),
+error of 0.5 mV is 0.72 counts, which leaves the rest of the column's 2-count
+budget to quantization and to the EN and WIN edges. The switch nfet is the
+low-Vt device. In pre-layout runs with an ideal capacitor (not kept), a
+regular-Vt switch left the hold node several millivolts short of a mid-rail
+input after the 200 ns track time at ss and -40 C. Extraction
+gives 0.56 fF from `hold` to `vin` with the 0.42/0.84 um switch, of which
+the switch devices' own source and drain metal is most. Moving `vin` by
+0.35 V then moves the 880 fF hold node of
+`mimcap_w10_l10_r2_c2_n0p42_p0p84_l0p15` by 0.22 mV, against 0.21 mV
+simulated at tt and 27 C. Charge injection and leakage raise the worst case
+to 0.34 mV at ff and 85 C. Magic's extraction of the kit generator's MIM
+unit adds a plate-to-plate parasitic of about 4.6 % (18 fF on a 14 um unit),
 which the `mimcap_cap` row counts as wiring.
 
-`tests/test_bench_faults.py` plants four faults in copies of the schematic
-netlists and runs the benches at tt. Each fails its row: a missing MIM unit
-gives -1 unit, a missing pfet or nfet leaves the hold about 0.5 V from vin
-after 200 ns, and a shorted resbias segment reads 25 % low.
+The listed arrays are 49 to 73 um wide, so none fits the 20 um column of the
+column ADC's stretch row. A column of narrow units is left to the block.
+
+`tests/test_bench_faults.py` plants faults in copies of the schematic
+netlists and runs the benches with the kit's models. A missing MIM unit
+reads -1 unit, a missing pfet or nfet leaves the hold about 0.5 V from vin
+after 200 ns, a switch three times too wide reads 0.66 mV at ff and 85 C, and
+a shorted resbias segment reads 25 % low. A switch twice too wide reads
+0.475 mV and passes the hold row on the schematic, and is kept as a listed
+miss.
 
 ## 4 Repository
 
