@@ -6,7 +6,6 @@ import pytest
 
 from seilum.magicgen import DeviceError
 from seilum.primitives import Stage
-from seilum.checks import layout
 
 
 def test_typical_point_names_round_trip():

@@ -7,9 +7,8 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .. import tech
-from .layout import CONDUCTORS, CONTACTS, LABELS, CheckError, read
+from .layout import CONDUCTORS, CONTACTS, LABELS, CheckError, connectivity, read
 
-PLATES = ("via3", "met4", "capm")
 
 
 @dataclass
@@ -29,26 +28,13 @@ def units(path):
     layout, top = read(path)
     index = lambda name: layout.layer(*tech.layer(name))
 
-    # Connectivity from the drawn layers, nets named by their labels
-    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = {name: extractor.make_polygon_layer(index(name), name) for name in CONDUCTORS + PLATES + ("diff", "tap")}
-    layers["strip"] = layers["diff"] - layers["poly"]
-    extractor.register(layers["strip"], "strip")
-
     # A via3 inside capm lands on the top plate, not on the met3 bottom plate under it
-    layers["via3.capm"] = layers["via3"] & layers["capm"]
-    layers["via3.met3"] = layers["via3"] - layers["capm"]
-    extractor.register(layers["via3.capm"], "via3.capm")
-    extractor.register(layers["via3.met3"], "via3.met3")
-
-    for name in CONDUCTORS + ("strip", "tap", "met4", "capm"):
-        extractor.connect(layers[name])
-    for first, second in CONTACTS + (("met3", "via3.met3"), ("via3.met3", "met4"),
-                                     ("capm", "via3.capm"), ("via3.capm", "met4")):
-        extractor.connect(layers[first], layers[second])
-    for name in LABELS + ("met4",):
-        extractor.connect(layers[name], extractor.make_text_layer(index(f"{name}.label"), f"{name}.label"))
-    extractor.extract_netlist()
+    derived = {"strip": lambda made: made["diff"] - made["poly"],
+               "via3.capm": lambda made: made["via3"] & made["capm"],
+               "via3.met3": lambda made: made["via3"] - made["capm"]}
+    plates = (("met3", "via3.met3"), ("via3.met3", "met4"), ("capm", "via3.capm"), ("via3.capm", "met4"))
+    extractor, layers = connectivity(layout, top, CONDUCTORS + ("strip", "tap", "met4", "capm"), CONTACTS + plates,
+                                     derived=derived, sources=("diff", "via3"), labels=LABELS + ("met4",))
 
     def net(layer, centre):
         found = extractor.probe_net(layers[layer], db.DPoint(centre.x * layout.dbu, centre.y * layout.dbu))

@@ -48,23 +48,30 @@ def read(path):
     return layout, tops[0]
 
 
-def gates(path):
-    layout, top = read(path)
+def connectivity(layout, top, conductors, contacts, derived=None, sources=(), labels=LABELS):
+    """Nets of the drawn layers, named by their labels; derived layers are made from the others"""
     index = lambda name: layout.layer(*tech.layer(name))
-    flat = lambda name: db.Region(top.begin_shapes_rec(index(name)))
-
-    # Connectivity from the drawn layers, nets named by their labels
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = {name: extractor.make_polygon_layer(index(name), name) for name in CONDUCTORS + ("diff", "tap")}
-    layers["strip"] = layers["diff"] - layers["poly"]
-    extractor.register(layers["strip"], "strip")
-    for name in CONDUCTORS + ("strip", "tap"):
+    drawn = [name for name in dict.fromkeys(tuple(sources) + tuple(conductors)) if name not in (derived or {})]
+    layers = {name: extractor.make_polygon_layer(index(name), name) for name in drawn}
+    for name, make in (derived or {}).items():
+        layers[name] = make(layers)
+        extractor.register(layers[name], name)
+    for name in conductors:
         extractor.connect(layers[name])
-    for first, second in CONTACTS:
+    for first, second in contacts:
         extractor.connect(layers[first], layers[second])
-    for name in LABELS:
+    for name in labels:
         extractor.connect(layers[name], extractor.make_text_layer(index(f"{name}.label"), f"{name}.label"))
     extractor.extract_netlist()
+    return extractor, layers
+
+
+def gates(path):
+    layout, top = read(path)
+    flat = lambda name: db.Region(top.begin_shapes_rec(layout.layer(*tech.layer(name))))
+    extractor, layers = connectivity(layout, top, CONDUCTORS + ("strip", "tap"), CONTACTS, sources=("diff",),
+                                     derived={"strip": lambda made: made["diff"] - made["poly"]})
 
     def net(layer, box):
         centre = box.center()

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .. import tech
-from .layout import LABELS, CheckError, read
+from .layout import CheckError, connectivity, read
 
 CONDUCTORS = ("licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3")
 CONTACTS = (("head", "licon"), ("tap", "licon"), ("licon", "li"), ("li", "mcon"), ("mcon", "met1"),
@@ -29,17 +29,8 @@ def segments(path):
     index = lambda name: layout.layer(*tech.layer(name))
 
     # Connectivity with each body cut out of its poly, so that its two heads are apart
-    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = {name: extractor.make_polygon_layer(index(name), name) for name in CONDUCTORS + ("poly", "poly.res", "tap")}
-    layers["head"] = layers["poly"] - layers["poly.res"]
-    extractor.register(layers["head"], "head")
-    for name in CONDUCTORS + ("head", "tap"):
-        extractor.connect(layers[name])
-    for first, second in CONTACTS:
-        extractor.connect(layers[first], layers[second])
-    for name in LABELS:
-        extractor.connect(layers[name], extractor.make_text_layer(index(f"{name}.label"), f"{name}.label"))
-    extractor.extract_netlist()
+    extractor, layers = connectivity(layout, top, CONDUCTORS + ("head", "tap"), CONTACTS, sources=("poly", "poly.res"),
+                                     derived={"head": lambda made: made["poly"] - made["poly.res"]})
 
     def net(polygon):
         centre = polygon.bbox().center()

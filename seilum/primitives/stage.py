@@ -7,7 +7,7 @@ from dataclasses import dataclass, fields
 
 import klayout.db as db
 
-from .. import grid, magicgen, tech
+from .. import grid, magicgen
 from ..cell import Cell
 from ..magicgen import number, token
 from ..route import Channel, GuardRing, Router, connect
