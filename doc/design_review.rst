@@ -203,11 +203,15 @@ The findings and their cover are listed below.
      - The new primitive rows ran at 27 C only, while the column's rows hold
        at -40, 27 and 85 C. At ff and 85 C the sample-and-hold then sized
        read 0.782 mV against its own 0.7 mV row.
-     - The rows of ``ccpair``, ``resbias`` and ``mimcap`` run at -40, 27 and
-       85 C at each corner. The switch and the arrays were re-sized (see G2).
+     - The rows of ``ccpair``, ``mirror``, ``resbias`` and ``mimcap`` run at
+       -40, 27 and 85 C at each corner. The switch and the arrays were
+       re-sized (see G2).
      - ``signoff run signoff/primitives.toml`` (worst hold error 0.336 mV at
-       ff and 85 C). Open for ``mirror_ratio`` and ``stage_swing``, which
-       still run at 27 C.
+       ff and 85 C). ``mirror_ratio`` runs at the three temperatures too.
+       Open for ``stage_swing``, which still runs at 27 C. At ss and -40 C
+       the smallest stage point swings only 1.108 V against 1.7 V with the
+       bench's fixed ``vbn`` of 0.7 V, to be met with the stage bench of the
+       repairs issue.
    * - G2
      - high
      - A hold row of 0.7 mV is one count at 1440 counts/V, which leaves

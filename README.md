@@ -83,8 +83,8 @@ one head of 345.8 ohm/sq over (w + 0.156) x 1 um (`rhead_ps`, line 218 of
 device is res_xhigh_po, which the library does not use.
 
 The benches of `signoff/primitives.toml` check each point after extraction at
-tt, ss and ff, and the rows of `ccpair`, `resbias` and `mimcap` also at -40,
-27 and 85 C, as listed below.
+tt, ss and ff, and every row but `stage_swing` also at -40, 27 and 85 C, as
+listed below.
 
 | Row | Bench | Limit |
 |---|---|---|
