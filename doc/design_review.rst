@@ -206,7 +206,7 @@ The findings and their cover are listed below.
      - The rows of ``ccpair``, ``mirror``, ``resbias`` and ``mimcap`` run at
        -40, 27 and 85 C at each corner. The switch and the arrays were
        re-sized (see G2).
-     - ``signoff run signoff/primitives.toml`` (worst hold error 0.336 mV at
+     - ``signoff run signoff/primitives.toml`` (worst hold error 0.326 mV at
        ff and 85 C). ``mirror_ratio`` runs at the three temperatures too.
        Open for ``stage_swing``, which still runs at 27 C. At ss and -40 C
        the smallest stage point swings only 1.108 V against 1.7 V with the
@@ -219,17 +219,16 @@ The findings and their cover are listed below.
        WIN edges. Leakage was under 13 uV, so charge injection (0.46 fC at ff
        and 85 C) and coupling to ``vin`` (0.77 fF) set the size, not the
        34 pA of S1.
-     - The hold row is 0.5 mV. The switch is a 0.42 um nfet_01v8_lvt and a
-       0.84 um pfet_01v8, and the listed arrays hold 880 to 950 fF. The
-       regular-Vt nfet was dropped because a narrow regular-Vt switch does
-       not settle at mid-rail in 200 ns at ss and -40 C.
+     - The hold row is 0.5 mV. After G9 the switch is low-Vt on both sides
+       with a half-size dummy beside each device, and the listed arrays hold
+       1.24 to 1.34 pF at tt.
      - ``mimcap_hold`` in ``signoff/primitives.toml``. The column's share is
        open under ``coladc:spec:count_error``.
    * - G3
      - medium
-     - The listed ``mimcap`` cells are 49 to 73 um wide, so none fits the
+     - The listed ``mimcap`` cells were 49 to 73 um wide, so none fits the
        20 um column of the stretch row. The dummy ring alone forces three
-       unit columns.
+       unit columns. The narrowest point now listed is 30.9 um wide.
      - None in the primitive. The block chooses narrow units in a tall
        column.
      - Open, listed in ``signoff/pending`` under ``coladc:spec:width``.
@@ -275,19 +274,77 @@ The findings and their cover are listed below.
      - Hold faults are planted. ``ccpair_match`` stays a check of the
        wiring, and a layout that is not common-centroid is caught by the
        centroid invariant.
-     - ``tests/test_bench_faults.py`` (a switch three times too wide fails
-       the hold row, and one twice too wide, at 0.475 mV on the schematic, is
-       a listed miss). Mismatch of the pair is open with the block's
-       ``kvco_mc`` row.
+     - ``tests/test_bench_faults.py`` (at ff and 85 C the schematic's hold
+       error of 0.095 mV rises to 0.65 mV without the dummies and to 0.54 mV
+       and 1.13 mV with a switch two and three times too wide). A switch
+       twice too wide passed the row at 0.475 mV before the G9 redesign.
+       Mismatch of the pair is open with the block's ``kvco_mc`` row.
+   * - G9
+     - high
+     - The bench tracked and held only at 0.85 V and 1.2 V. Inside the
+       window the low-Vt nfet switch with a regular pfet was still 20 to
+       28 mV short of 0.95 V and 1.0 V after 200 ns at ss and -40 C, which
+       no row saw.
+     - The bench tracks a staircase of 0.25 V and 0.3 V steps over 0.75 V
+       to 1.3 V, 200 ns a level, and holds at four levels with vin moved by
+       0.35 V. The switch is nfet_01v8_lvt 0.84/0.15 and pfet_01v8_lvt
+       0.84/0.35 with half-size dummies.
+     - ``mimcap_track`` (worst 0.06 mV at ss and -40 C) and
+       ``mimcap_hold`` (worst 0.326 mV at ff and 85 C).
+   * - G10
+     - medium
+     - Other windows hide worse points (23.3 mV short at 1.0 V for a 1.0 V
+       to 1.35 V window at ss and -40 C with the switch of G9).
+     - The window is fixed at tt for every corner, so the rows cover the
+       pre-layout window of 0.85 V to 1.2 V with 0.1 V on each side.
+     - ``benches/mimcap.sp``. Open for the block if ``vin_lo`` is chosen
+       outside that range.
+   * - G11
+     - medium
+     - The stated reason for the low-Vt nfet was partly wrong. A regular-Vt
+       1.35/2.1 um switch at 1.2 pF met both edge tests, though it was
+       27.8 mV short at 0.95 V.
+     - The README and ``mimcap.py`` give the reason as it was found: no
+       regular-Vt switch tried settled near 1 V within 200 ns at ss and
+       -40 C.
+     - The reviewer's runs and the README.
+   * - G12
+     - low
+     - The settling margin at the 1.2 V edge was about 4 ns.
+     - Covered by the redesign of G9.
+     - ``mimcap_track``.
+   * - G13
+     - not a fault
+     - Leakage over the 16 us hold was at most 0.013 mV at ff and 85 C, and
+       the README gave it a share of the worst case.
+     - The README names coupling and the charge left by the switch only.
+     - None is needed.
+   * - G14
+     - not a fault
+     - DRC, LVS, the schematic symbol and the bench's reference devices of
+       the low-Vt switch were correct, and LVS told the flavours apart (a
+       schematic with nfet_01v8 failed).
+     - None is needed.
+     - ``signoff run signoff/primitives.toml``.
+   * - G15
+     - low
+     - The name did not carry the switch flavour or the pfet's length, and
+       no test pinned the flavour.
+     - The name carries both lengths (``_nWN_lnLN_pWP_lpLP``). The flavour
+       is fixed for the primitive.
+     - ``tests/test_mimcap.py`` (``test_switch_is_low_vt_with_half_size_dummies``).
 
 The cases of the second review come from a reading of the plan alone. No
 simulation was run for them, because the sample-and-hold, the buffers and the
 conversion bench do not exist yet.
 
-The G rows come from one reviewer who had no part in the work. The reviewer
+Rows G1 to G8 come from one reviewer and G9 to G15 from a second, neither of
+whom had a part in the work. The reviewer
 ran ``signoff run signoff/primitives.toml`` on a clone, ngspice decks on the
 extracted netlists at tt, ss and ff and -40, 27 and 85 C, the ring check on
 altered layouts and a scratch configuration with a ring-only cell, and read
-the plan, the model files and the README. The smaller switch of G2 was run
-before layout with an ideal capacitor, then extracted and signed off as
-listed.
+the plan, the model files and the README. The second reviewer ran its own
+decks with kit models and an ideal capacitor, the signed-off netlists with
+new stimuli, and LVS with the schematic's nfet flavour changed. The switch
+of G9 was run before layout with an ideal capacitor, then extracted and
+signed off as listed.

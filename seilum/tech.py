@@ -92,6 +92,7 @@ DEVICES = {
     "nfet": {"model": "sky130_fd_pr__nfet_01v8", "w_min": 0.42, "l_min": 0.15, "well": None},
     "nfet_lvt": {"model": "sky130_fd_pr__nfet_01v8_lvt", "w_min": 0.42, "l_min": 0.15, "well": None},
     "pfet": {"model": "sky130_fd_pr__pfet_01v8", "w_min": 0.42, "l_min": 0.15, "well": "nwell"},
+    "pfet_lvt": {"model": "sky130_fd_pr__pfet_01v8_lvt", "w_min": 0.42, "l_min": 0.35, "well": "nwell"},
 }
 
 # Magic's generator alternates gate contacts top and bottom below this length when nf > 1

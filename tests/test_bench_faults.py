@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -30,9 +31,14 @@ def _nfet_missing(text):
     return re.sub(r"^XMN ", "*XMN ", text, flags=re.M)
 
 
+def _dummies_missing(text):
+    return re.sub(r"^(XMND|XMPD) ", r"*\1 ", text, flags=re.M)
+
+
 def _switch_scaled(factor):
     def edit(text):
-        return text.replace("W=0.84 nf=1", f"W={0.84 * factor:g} nf=1").replace("W=0.42 nf=1", f"W={0.42 * factor:g} nf=1")
+        scale = lambda match: f"{match.group(1)}W={float(match.group(2)) * factor:g} "
+        return re.sub(r"^(XM[NP] .* )W=(\S+) ", scale, text, flags=re.M)
     edit.__name__ = f"_switch_times_{factor}"
     return edit
 
@@ -44,13 +50,12 @@ def _segment_shorted(text):
 
 TT, FF_HOT = ("tt", 27), ("ff", 85)
 FAULTS = [
-    ("mimcap", "mimcap_w10_l10_r2_c2_n0p42_p0p84_l0p15", _unit_missing, "cap_error_units", TT),
-    ("mimcap", "mimcap_w10_l10_r2_c2_n0p42_p0p84_l0p15", _pfet_missing, "track_error_mv", TT),
-    ("mimcap", "mimcap_w10_l10_r2_c2_n0p42_p0p84_l0p15", _nfet_missing, "track_error_mv", TT),
-    ("mimcap", "mimcap_w10_l10_r2_c2_n0p42_p0p84_l0p15", _switch_scaled(3), "hold_error_mv", FF_HOT),
-    pytest.param("mimcap", "mimcap_w10_l10_r2_c2_n0p42_p0p84_l0p15", _switch_scaled(2), "hold_error_mv", FF_HOT,
-                 marks=pytest.mark.xfail(strict=True, reason="listed miss: a doubled switch reads 0.475 mV on the "
-                                                             "schematic at ff 85 C, under the 0.5 mV row")),
+    ("mimcap", "mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35", _unit_missing, "cap_error_units", TT),
+    ("mimcap", "mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35", _pfet_missing, "track_error_mv", TT),
+    ("mimcap", "mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35", _nfet_missing, "track_error_mv", TT),
+    ("mimcap", "mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35", _dummies_missing, "hold_error_mv", FF_HOT),
+    ("mimcap", "mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35", _switch_scaled(2), "hold_error_mv", FF_HOT),
+    ("mimcap", "mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35", _switch_scaled(3), "hold_error_mv", FF_HOT),
     ("resbias", "resbias_w0p69_l17p17_s4", _segment_shorted, "resistance_error_pct", TT),
 ]
 
@@ -105,17 +110,20 @@ def _passes(bench, figure, values):
     return all(spec.get("min", -float("inf")) <= v <= spec.get("max", float("inf")) for v in values)
 
 
+# Every run of the module at once, two at a time
 @pytest.fixture(scope="module")
-def intact(tmp_path_factory):
-    runs = {(case[0], case[4]) for case in (getattr(f, "values", f) for f in FAULTS)}
-    return {run: _run(tmp_path_factory.mktemp(run[0]), *run) for run in sorted(runs)}
+def runs(tmp_path_factory):
+    jobs = {(bench, where, None): (bench, where) for bench, _, _, _, where in FAULTS}
+    jobs.update({(bench, where, edit.__name__): (bench, where, edit, cell) for bench, cell, edit, _, where in FAULTS})
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {key: pool.submit(_run, tmp_path_factory.mktemp(key[0]), *args) for key, args in jobs.items()}
+        return {key: future.result() for key, future in futures.items()}
 
 
 @pytest.mark.parametrize("bench, cell, edit, figure, where", FAULTS, ids=lambda x: getattr(x, "__name__", None))
-def test_fault_fails_its_row(intact, tmp_path, bench, cell, edit, figure, where):
-    assert _passes(bench, figure, intact[bench, where][cell][figure])
-    broken = _run(tmp_path, bench, where, edit, cell)
-    assert not _passes(bench, figure, broken[cell][figure])
+def test_fault_fails_its_row(runs, bench, cell, edit, figure, where):
+    assert _passes(bench, figure, runs[bench, where, None][cell][figure])
+    assert not _passes(bench, figure, runs[bench, where, edit.__name__][cell][figure])
 
 
 def test_figures_read_by_point():

@@ -16,8 +16,8 @@ from seilum.primitives.mimcap import MimcapError
 
 from conftest import CASES, edited
 
-MIMCAP_POINTS = [Mimcap(5.0, 5.0, 2, 2, 0.42, 0.84, 0.15), Mimcap(6.0, 4.0, 2, 3, 0.84, 1.68, 0.15),
-                 Mimcap(2.0, 2.0, 1, 1, 0.42, 0.42, 0.15)]
+MIMCAP_POINTS = [Mimcap(5.0, 5.0, 2, 2, 0.84, 0.15, 0.84, 0.35), Mimcap(6.0, 4.0, 2, 3, 1.0, 0.15, 1.68, 0.35),
+                 Mimcap(2.0, 2.0, 1, 1, 0.84, 0.15, 0.84, 0.35)]
 TYPICAL = MIMCAP_POINTS[0]
 SMALLEST = MIMCAP_POINTS[2]
 
@@ -30,8 +30,8 @@ def test_name_round_trip(point):
 
 
 def test_name_carries_the_point():
-    assert TYPICAL.name == "mimcap_w5_l5_r2_c2_n0p42_p0p84_l0p15"
-    assert from_name("mimcap_w2_l2_r1_c1_n0p42_p0p42_l0p15") == SMALLEST
+    assert TYPICAL.name == "mimcap_w5_l5_r2_c2_n0p84_ln0p15_p0p84_lp0p35"
+    assert from_name("mimcap_w2_l2_r1_c1_n0p84_ln0p15_p0p84_lp0p35") == SMALLEST
 
 
 def test_foreign_name_raises():
@@ -41,17 +41,17 @@ def test_foreign_name_raises():
 
 # Limits
 @pytest.mark.parametrize("args, message", [
-    ((5.0, 5.0, 0, 2), "cell mimcap_w5_l5_r0_c2_n0p42_p0p84_l0p15: cap_mim_m3_1 rows = 0 "
+    ((5.0, 5.0, 0, 2), "cell mimcap_w5_l5_r0_c2_n0p84_ln0p15_p0p84_lp0p35: cap_mim_m3_1 rows = 0 "
                        "must be a whole number of 1 or more"),
-    ((5.0, 5.0, 2, 0), "cell mimcap_w5_l5_r2_c0_n0p42_p0p84_l0p15: cap_mim_m3_1 columns = 0 "
+    ((5.0, 5.0, 2, 0), "cell mimcap_w5_l5_r2_c0_n0p84_ln0p15_p0p84_lp0p35: cap_mim_m3_1 columns = 0 "
                        "must be a whole number of 1 or more"),
-    ((1.99, 5.0, 2, 2), "cell mimcap_w1p99_l5_r2_c2_n0p42_p0p84_l0p15: cap_mim_m3_1 w = 1.99 um "
+    ((1.99, 5.0, 2, 2), "cell mimcap_w1p99_l5_r2_c2_n0p84_ln0p15_p0p84_lp0p35: cap_mim_m3_1 w = 1.99 um "
                         "is under the kit's minimum of 2 um"),
-    ((5.0, 1.99, 2, 2), "cell mimcap_w5_l1p99_r2_c2_n0p42_p0p84_l0p15: cap_mim_m3_1 l = 1.99 um "
+    ((5.0, 1.99, 2, 2), "cell mimcap_w5_l1p99_r2_c2_n0p84_ln0p15_p0p84_lp0p35: cap_mim_m3_1 l = 1.99 um "
                         "is under the kit's minimum of 2 um"),
-    ((5.005, 5.0, 2, 2), "cell mimcap_w5p005_l5_r2_c2_n0p42_p0p84_l0p15: cap_mim_m3_1 w = 5.005 um "
+    ((5.005, 5.0, 2, 2), "cell mimcap_w5p005_l5_r2_c2_n0p84_ln0p15_p0p84_lp0p35: cap_mim_m3_1 w = 5.005 um "
                          "is off the 0.01 um grid (the unit is drawn centred on its origin)"),
-    ((30.01, 5.0, 2, 2), "cell mimcap_w30p01_l5_r2_c2_n0p42_p0p84_l0p15: cap_mim_m3_1 w = 30.01 um "
+    ((30.01, 5.0, 2, 2), "cell mimcap_w30p01_l5_r2_c2_n0p84_ln0p15_p0p84_lp0p35: cap_mim_m3_1 w = 30.01 um "
                          "is over the generator's maximum of 30 um"),
 ])
 def test_bad_parameter_raises(args, message):
@@ -63,6 +63,29 @@ def test_bad_parameter_raises(args, message):
 def test_limits_pass_at_the_edge():
     Mimcap(2.0, 2.0, 1, 1)
     Mimcap(30.0, 30.0, 1, 1)
+
+
+@pytest.mark.parametrize("nfet_w, pfet_w, message", [
+    (0.82, 0.84, "nfet_lvt dummy w/fingers = 0.41 um is under the kit's minimum of 0.42 um for nfet_lvt"),
+    (0.84, 0.82, "pfet_lvt dummy w/fingers = 0.41 um is under the kit's minimum of 0.42 um for pfet_lvt"),
+    (0.85, 0.84, "nfet_lvt dummy w/fingers = 0.425 um is off the 0.01 um grid"),
+])
+def test_switch_too_small_for_its_dummy_raises(nfet_w, pfet_w, message):
+    with pytest.raises(MimcapError, match=message.replace("(", r"\(").replace(")", r"\)")):
+        Mimcap(5.0, 5.0, 1, 1, nfet_w, 0.15, pfet_w, 0.35)
+
+
+def test_pfet_under_its_low_vt_length_raises():
+    with pytest.raises(MimcapError, match="pfet_lvt l = 0.15 um is under the kit's minimum of 0.35 um"):
+        Mimcap(5.0, 5.0, 1, 1, 0.84, 0.15, 0.84, 0.15)
+
+
+# Devices
+def test_switch_is_low_vt_with_half_size_dummies():
+    roles = Mimcap(5.0, 5.0, 1, 1, 1.0, 0.15, 2.0, 0.35).roles()
+    assert {role: (r.model, r.w, r.l) for role, r in roles.items() if role != "C"} == {
+        "MN": ("sky130_fd_pr__nfet_01v8_lvt", 1.0, 0.15), "MND": ("sky130_fd_pr__nfet_01v8_lvt", 0.5, 0.15),
+        "MP": ("sky130_fd_pr__pfet_01v8_lvt", 2.0, 0.35), "MPD": ("sky130_fd_pr__pfet_01v8_lvt", 1.0, 0.35)}
 
 
 # Built cell

@@ -13,10 +13,11 @@ from ..magicgen import number, token
 from ..route import Channel, GuardRing, Router, connect
 
 PORTS = ("vin", "hold", "sample", "sampleb", "vdd", "vss")
-NAME = re.compile(r"^mimcap_w([0-9p]+)_l([0-9p]+)_r(\d+)_c(\d+)_n([0-9p]+)_p([0-9p]+)_l([0-9p]+)$")
+NAME = re.compile(r"^mimcap_w([0-9p]+)_l([0-9p]+)_r(\d+)_c(\d+)_n([0-9p]+)_ln([0-9p]+)_p([0-9p]+)_lp([0-9p]+)$")
 
 # Array spacing (um)
 COLUMN_GAP = 0.60
+DEVICE_GAP = 0.40
 ROW_GAP = 1.20
 BUS_WIDTH = 0.50
 BAR_GAP = 0.50
@@ -35,9 +36,10 @@ class Mimcap:
     l: float = 5.0
     rows: int = 2
     columns: int = 2
-    nfet_w: float = 0.42
+    nfet_w: float = 0.84
+    nfet_l: float = 0.15
     pfet_w: float = 0.84
-    switch_l: float = 0.15
+    pfet_l: float = 0.35
 
     def __post_init__(self):
         for key in ("rows", "columns"):
@@ -49,30 +51,34 @@ class Mimcap:
     @property
     def name(self):
         return (f"mimcap_w{token(self.w)}_l{token(self.l)}_r{self.rows}_c{self.columns}"
-                f"_n{token(self.nfet_w)}_p{token(self.pfet_w)}_l{token(self.switch_l)}")
+                f"_n{token(self.nfet_w)}_ln{token(self.nfet_l)}_p{token(self.pfet_w)}_lp{token(self.pfet_l)}")
 
     @classmethod
     def from_name(cls, name):
         match = NAME.match(name)
         if not match:
-            raise ValueError(f"cell {name} is not a mimcap name (mimcap_wW_lL_rROWS_cCOLUMNS_nWN_pWP_lL)")
-        w, l, rows, columns, nfet_w, pfet_w, switch_l = match.groups()
-        return cls(number(w), number(l), int(rows), int(columns), number(nfet_w), number(pfet_w), number(switch_l))
+            raise ValueError(f"cell {name} is not a mimcap name (mimcap_wW_lL_rROWS_cCOLUMNS_nWN_lnLN_pWP_lpLP)")
+        w, l, rows, columns, nfet_w, nfet_l, pfet_w, pfet_l = match.groups()
+        return cls(number(w), number(l), int(rows), int(columns), number(nfet_w), number(nfet_l), number(pfet_w),
+                   number(pfet_l))
 
     @property
     def units(self):
         return self.rows * self.columns
 
-    # Devices by role
+    # Devices by role. The switch is low-Vt, since no regular-Vt gate tried settled within 200 ns
+    # near 1 V at ss and -40 C. Half-size dummies with source and drain on hold take back the
+    # charge that each switch device lets go.
     def roles(self):
         found = {}
-        for role, make in (("C", lambda: magicgen.MimRequest(self.w, self.l)),
-                           ("MN", lambda: magicgen.Request("nfet_lvt", self.nfet_w, self.switch_l)),
-                           ("MP", lambda: magicgen.Request("pfet", self.pfet_w, self.switch_l))):
+        for role, device, make in (("C", "cap_mim_m3_1", lambda: magicgen.MimRequest(self.w, self.l)),
+                                   ("MN", "nfet_lvt", lambda: magicgen.Request("nfet_lvt", self.nfet_w, self.nfet_l)),
+                                   ("MP", "pfet_lvt", lambda: magicgen.Request("pfet_lvt", self.pfet_w, self.pfet_l)),
+                                   ("MND", "nfet_lvt dummy", lambda: magicgen.Request("nfet_lvt", self.nfet_w / 2, self.nfet_l)),
+                                   ("MPD", "pfet_lvt dummy", lambda: magicgen.Request("pfet_lvt", self.pfet_w / 2, self.pfet_l))):
             try:
                 found[role] = make()
             except (magicgen.DeviceError, ValueError) as error:
-                device = "cap_mim_m3_1" if role == "C" else ("nfet_lvt" if role == "MN" else "pfet")
                 text = str(error).removeprefix("cap_mim_m3_1 ")
                 raise MimcapError(f"cell {self.name}: {device} {text}") from error
         return found
@@ -83,7 +89,8 @@ class Mimcap:
     # Netlist
     def netlist_values(self):
         return {"model": None, "values": {"w": self.w, "l": self.l, "units": self.units,
-                                          "wn": self.nfet_w, "wp": self.pfet_w, "ls": self.switch_l}}
+                                          "wn": self.nfet_w, "ln": self.nfet_l, "wp": self.pfet_w, "lp": self.pfet_l,
+                                          "wnd": self.nfet_w / 2, "wpd": self.pfet_w / 2}}
 
     # Layout
     def build(self, devices):
@@ -103,18 +110,24 @@ class Mimcap:
         return cell
 
     def _switch(self, cell, router, roles):
-        pfet, nfet = roles["MP"], roles["MN"]
+        pfet, nfet, pdummy, ndummy = roles["MP"], roles["MN"], roles["MPD"], roles["MND"]
         width = max(pfet.bbox.width(), nfet.bbox.width())
-        centre = grid.nearest(width / 2)
+        step = grid.up(width + DEVICE_GAP)
+        column = lambda device, i: grid.nearest(i * step + width / 2 - device.bbox.center().x)
 
-        # P over N, P mirrored so that both gates face the gate channel
+        # P over N, P mirrored so that both gates face the gate channel. The dummies sit on opposite
+        # sides, since their gate stubs cross the channel and would meet in one column.
         upper = Channel(router, ["vin", "vss", "hold"], 0.0)
-        mp = cell.place("MP", pfet, grid.nearest(centre - pfet.bbox.center().x), upper.bottom + pfet.bbox.bottom, mirror=True)
-        gates = Channel(router, ["sampleb", "sample"], mp.bbox.bottom - GuardRing.reach("ntap"))
-        mn = cell.place("MN", nfet, grid.nearest(centre - nfet.bbox.center().x), gates.bottom - nfet.bbox.top)
-        lower = Channel(router, ["vin", "vss", "hold"], mn.bbox.bottom)
+        mp = cell.place("MP", pfet, column(pfet, 0), upper.bottom + pfet.bbox.bottom, mirror=True)
+        mpd = cell.place("MPD", pdummy, column(pdummy, 1), upper.bottom + pdummy.bbox.bottom, mirror=True)
+        gates = Channel(router, ["sampleb", "sample"], min(mp.bbox.bottom, mpd.bbox.bottom) - GuardRing.reach("ntap"))
+        mn = cell.place("MN", nfet, column(nfet, 0), gates.bottom - nfet.bbox.top)
+        mnd = cell.place("MND", ndummy, column(ndummy, -1), gates.bottom - ndummy.bbox.top)
+        lower = Channel(router, ["vin", "vss", "hold"], min(mn.bbox.bottom, mnd.bbox.bottom))
         connect(mp, gates, upper, "sampleb", "hold", "vin")
+        connect(mpd, gates, upper, "sample", "hold", "hold")
         connect(mn, gates, lower, "sample", "vin", "hold")
+        connect(mnd, gates, lower, "sampleb", "hold", "hold")
         for channel in (upper, gates, lower):
             channel.draw()
 
@@ -124,10 +137,10 @@ class Mimcap:
                       if abs(t.center().y - channel.ys[net]) < 1e-6]
             router.track("vss", channel.ys["vss"], min(t.left for t in tracks), max(t.right for t in tracks))
 
-        low = min(mp.bbox.left, mn.bbox.left)
-        high = max(mp.bbox.right, mn.bbox.right)
-        well = GuardRing(router, "vdd", "ntap", db.DBox(low, mp.bbox.bottom, high, upper.top), strap="top",
-                         bare=("bottom",))
+        low = min(p.bbox.left for p in (mp, mpd, mn, mnd))
+        high = max(p.bbox.right for p in (mp, mpd, mn, mnd))
+        well = GuardRing(router, "vdd", "ntap", db.DBox(low, min(mp.bbox.bottom, mpd.bbox.bottom), high, upper.top),
+                         strap="top", bare=("bottom",))
         well.close(widen=False)
         return db.DBox(low, lower.bottom, well.well.right, well.well.top)
 

@@ -49,7 +49,7 @@ The primitives built so far are listed below.
 | `mirror` | nfet_01v8 or pfet_01v8 | ratioed 1:N current mirror with its unit devices in a common-centroid pattern and dummies at every row end |
 | `ccpair` | nfet_01v8 or pfet_01v8 | matched pair A and B in a 1-D (`DABBAD`) or 2-D (`DABBAD/DBAABD`) common-centroid pattern, the V-to-I input device and its partner |
 | `resbias` | res_high_po_0p35 to _5p73 | bias resistor of series segments in one row, with a dummy segment on the body net at each end |
-| `mimcap` | cap_mim_m3_1, nfet_01v8_lvt, pfet_01v8 | sample-and-hold capacitor of unit MIMs with a ring of dummy units, top plates joined on `hold` in met4, and its transmission-gate switch |
+| `mimcap` | cap_mim_m3_1, nfet_01v8_lvt, pfet_01v8_lvt | sample-and-hold capacitor of unit MIMs with a ring of dummy units, top plates joined on `hold` in met4, and its transmission-gate switch with a half-size dummy beside each device |
 
 Every primitive sits in a closed p+ ring on its substrate net, and the P
 devices of `stage` and of the `mimcap` switch sit in an n-well ring on
@@ -65,7 +65,7 @@ back from the name. The names are formed as follows.
 | `mirror` | `mirror_KIND_wW_lL_fF_rN_PATTERN` | `mirror_pfet_w4_l1_f1_r1_dabbad` |
 | `ccpair` | `ccpair_KIND_wW_lL_fF_r1_PATTERN` | `ccpair_nfet_w2_l1_f2_r1_dabbad_dbaabd` |
 | `resbias` | `resbias_wW_lL_sSEGMENTS` (segment width and length) | `resbias_w0p69_l17p17_s4` |
-| `mimcap` | `mimcap_wW_lL_rROWS_cCOLUMNS_nWN_pWP_lL` (unit size, active array, switch sizes) | `mimcap_w10_l10_r2_c2_n1_p2_l0p15` |
+| `mimcap` | `mimcap_wW_lL_rROWS_cCOLUMNS_nWN_lnLN_pWP_lpLP` (unit size, active array, switch sizes) | `mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35` |
 | `stage` | `stage_pWP_nWN_lL_fpWP_fnWN_flL_tW_tlL_sW_slL_fF` (DP, FF, tail and start-up sizes, fingers) | `stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_f1` |
 
 Every primitive takes its total width `w`, as the kit's xschem symbols do.
@@ -90,37 +90,42 @@ listed below.
 |---|---|---|
 | `ccpair_match` | `benches/ccpair.sp`: drain current of A against B, gates and drains at 0.9 V | 1 % at most |
 | `mimcap_cap` | `benches/mimcap.sp`: hold node capacitance less the kit MIM and switch devices, in MIM units | -0.5 to 0.5 units |
-| `mimcap_track` | `benches/mimcap.sp`: hold against vin 200 ns after a step to 0.2 V and to 1.6 V | 0.35 mV at most |
-| `mimcap_hold` | `benches/mimcap.sp`: hold error over 16 us after SAMPLE falls, vin moved by 0.35 V | 0.5 mV at most |
+| `mimcap_track` | `benches/mimcap.sp`: hold against vin 200 ns after steps to 0.2 V and 1.6 V and after each step of a staircase over 0.75 V to 1.3 V | 0.35 mV at most |
+| `mimcap_hold` | `benches/mimcap.sp`: hold error over 16 us after SAMPLE falls, vin moved by 0.35 V within 0.75 V to 1.3 V | 0.5 mV at most |
 | `mirror_ratio` | `benches/mirror.sp`: output current against N times a 10 uA input, output at the diode voltage | 1 % at most |
 | `resbias_value` | `benches/resbias.sp`: cell resistance against a chain of kit devices of the same size | 5 % at most |
 | `stage_swing` | `benches/stage.sp`: settled output high minus low, tails at `vbn` = 0.7 V | 1.7 V at least |
 
-The hold row sets the size of the sample-and-hold. At 1440 counts/V a hold
-error of 0.5 mV is 0.72 counts, which leaves the rest of the column's 2-count
-budget to quantization and to the EN and WIN edges. The switch nfet is the
-low-Vt device. In pre-layout runs with an ideal capacitor (not kept), a
-regular-Vt switch left the hold node several millivolts short of a mid-rail
-input after the 200 ns track time at ss and -40 C. Extraction
-gives 0.56 fF from `hold` to `vin` with the 0.42/0.84 um switch, of which
-the switch devices' own source and drain metal is most. Moving `vin` by
-0.35 V then moves the 880 fF hold node of
-`mimcap_w10_l10_r2_c2_n0p42_p0p84_l0p15` by 0.22 mV, against 0.21 mV
-simulated at tt and 27 C. Charge injection and leakage raise the worst case
-to 0.34 mV at ff and 85 C. Magic's extraction of the kit generator's MIM
-unit adds a plate-to-plate parasitic of about 4.6 % (18 fF on a 14 um unit),
-which the `mimcap_cap` row counts as wiring.
+The sample-and-hold is checked over 0.75 V to 1.3 V, the pre-layout window
+of 0.85 V to 1.2 V with 0.1 V on each side. At 1440 counts/V a hold error of
+0.5 mV is 0.72 counts, which leaves the rest of the column's 2-count budget
+to quantization and to the EN and WIN edges. Both switch devices are low-Vt.
+In pre-layout runs with an ideal capacitor, which are not kept, none of the
+regular-Vt switches tried (up to 1.35/2.1 um) settled near 1 V within the
+200 ns track time at ss and -40 C. The half-size dummies, with source and drain on `hold` and the opposite
+clock, take back most of that charge. The hold capacitance is 1.24 to
+1.34 pF at tt.
 
-The listed arrays are 49 to 73 um wide, so none fits the 20 um column of the
-column ADC's stretch row. A column of narrow units is left to the block.
+Extraction gives 0.70 fF from `hold` to `vin` in
+`mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35`, most of it the switch
+devices' own source and drain metal. Moving `vin` by 0.35 V then moves the
+1258 fF hold node by 0.19 mV. At tt and 27 C the bench reads 0.27 mV for a
+downward move and 0.15 mV for an upward one, so coupling is their mean
+(0.21 mV) and the charge left by the switch is half their difference
+(0.06 mV). The worst case is 0.33 mV at ff and 85 C. Magic's extraction of
+the kit generator's MIM unit also adds a plate-to-plate parasitic of about
+4.6 % (18 fF on a 14 um unit), which the `mimcap_cap` row counts as wiring.
+
+The narrowest listed array, `mimcap_w6_l20_r5_c1_n1_ln0p15_p1_lp0p35`, is
+30.9 um wide and 162 um tall, so none fits the 20 um column of the column
+ADC's stretch row yet.
 
 `tests/test_bench_faults.py` plants faults in copies of the schematic
 netlists and runs the benches with the kit's models. A missing MIM unit
-reads -1 unit, a missing pfet or nfet leaves the hold about 0.5 V from vin
-after 200 ns, a switch three times too wide reads 0.66 mV at ff and 85 C, and
-a shorted resbias segment reads 25 % low. A switch twice too wide reads
-0.475 mV and passes the hold row on the schematic, and is kept as a listed
-miss.
+reads -1 unit, a missing pfet or nfet leaves the hold up to 0.44 V from vin
+after 200 ns, a shorted resbias segment reads 25 % low, and at ff and 85 C
+the hold error rises from 0.095 mV to 0.65 mV without the dummies, 0.54 mV
+with a switch twice too wide and 1.13 mV with one three times too wide.
 
 ## 4 Repository
 
