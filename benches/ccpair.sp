@@ -23,6 +23,8 @@ vb4 db4 d 0
 x4 da4 g vdd db4 g vdd vdd ccpair_pfet_w4_l0p5_f2_r1_dabbad_dbaabd
 
 .control
+* One thread a run, since runs go in parallel
+set num_threads=1
 op
 let error1 = abs(i(va1) / i(vb1) - 1) * 100
 let error2 = abs(i(va2) / i(vb2) - 1) * 100

@@ -13,8 +13,9 @@ vin     vin     0  pwl(0n 1.6 300n 1.6 301n 0.2 500n 0.2 501n 1.6 700n 1.6 701n 
 +                      901n 1.05 1100n 1.05 1101n 0.8 1300n 0.8 1301n 1.1 1500n 1.1 1501n 0.85 
 +                      1700n 0.85 1701n 1.15 1900n 1.15 1901n 0.9 2100n 0.9 2101n 1.2 2300n 1.2 
 +                      2301n 0.95 2500n 0.95 2501n 1.25 2700n 1.25 2701n 1.0 2900n 1.0 2901n 1.3 
-+                      3100n 1.3 3101n 0.95 3360n 0.95 3370n 1.3 19401n 1.3 19660n 1.3 19670n 0.95 
-+                      35701n 1.1 35960n 1.1 35970n 0.75 52001n 0.75 52260n 0.75 52270n 1.1)
++                      3100n 1.3 3101n 0.95 3360n 0.95 3370n 1.3 19400n 1.3 19401n 1.3 19660n 1.3 
++                      19670n 0.95 35700n 0.95 35701n 1.1 35960n 1.1 35970n 0.75 52000n 0.75 
++                      52001n 0.75 52260n 0.75 52270n 1.1 68300n 1.1)
 vsample sample  0  pwl(0n {vdd} 3300n {vdd} 3300.1n 0 19400n 0 19400.1n {vdd} 19600n {vdd} 
 +                      19600.1n 0 35700n 0 35700.1n {vdd} 35900n {vdd} 35900.1n 0 52000n 0 
 +                      52000.1n {vdd} 52200n {vdd} 52200.1n 0 68300n 0 68300.1n {vdd})
@@ -61,6 +62,8 @@ vw3 switch3 0 dc 0.9 ac 1
 .options reltol=1e-5 vntol=1e-8
 
 .control
+* One thread a run, since runs go in parallel
+set num_threads=1
 * Hold capacitance against the reference
 ac lin 1 1meg 1meg
 let scale = 2 * pi * 1meg

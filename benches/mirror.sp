@@ -30,6 +30,8 @@ e5 copy5 0 in5 0 1
 v5 out5 copy5 0
 
 .control
+* One thread a run, since runs go in parallel
+set num_threads=1
 op
 let error1 = abs(i(v1) / 10u - 1) * 100
 let error2 = abs(i(v2) / 10u - 1) * 100

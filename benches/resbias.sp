@@ -39,6 +39,8 @@ xb4 r4a 0 0 sky130_fd_pr__res_high_po_5p73 l=20
 vref4 q4 0 1
 
 .control
+* One thread a run, since runs go in parallel
+set num_threads=1
 op
 let r1 = -1 / i(v1)
 let r2 = -1 / i(v2)

@@ -12,6 +12,8 @@ x3 in in out3 vbn 0 vdd vdd 0 stage_p3p36_n0p84_l0p3_fp3p36_fn0p84_fl0p3_t2_tl2_
 c3 out3 0 5f
 
 .control
+* One thread a run, since runs go in parallel
+set num_threads=1
 tran 0.2n 420n
 meas tran high1 find v(out1) at=415n
 meas tran low1 find v(out1) at=315n

@@ -206,7 +206,7 @@ The findings and their cover are listed below.
      - The rows of ``ccpair``, ``mirror``, ``resbias`` and ``mimcap`` run at
        -40, 27 and 85 C at each corner. The switch and the arrays were
        re-sized (see G2).
-     - ``signoff run signoff/primitives.toml`` (worst hold error 0.326 mV at
+     - ``signoff run signoff/primitives.toml`` (worst hold error 0.352 mV at
        ff and 85 C). ``mirror_ratio`` runs at the three temperatures too.
        Open for ``stage_swing``, which still runs at 27 C. At ss and -40 C
        the smallest stage point swings only 1.108 V against 1.7 V with the
@@ -274,10 +274,10 @@ The findings and their cover are listed below.
      - Hold faults are planted. ``ccpair_match`` stays a check of the
        wiring, and a layout that is not common-centroid is caught by the
        centroid invariant.
-     - ``tests/test_bench_faults.py`` (at ff and 85 C the schematic's hold
-       error of 0.095 mV rises to 0.65 mV without the dummies and to 0.54 mV
-       and 1.13 mV with a switch two and three times too wide). A switch
-       twice too wide passed the row at 0.475 mV before the G9 redesign.
+     - ``tests/test_bench_faults.py`` (at ff and 85 C the hold row fails
+       without the dummies, with their clocks swapped and with a switch two
+       or three times too wide). A switch twice too wide passed the row at
+       0.475 mV before the G9 redesign.
        Mismatch of the pair is open with the block's ``kvco_mc`` row.
    * - G9
      - high
@@ -290,7 +290,7 @@ The findings and their cover are listed below.
        0.35 V. The switch is nfet_01v8_lvt 0.84/0.15 and pfet_01v8_lvt
        0.84/0.35 with half-size dummies.
      - ``mimcap_track`` (worst 0.06 mV at ss and -40 C) and
-       ``mimcap_hold`` (worst 0.326 mV at ff and 85 C).
+       ``mimcap_hold`` (worst 0.352 mV at ff and 85 C).
    * - G10
      - medium
      - Other windows hide worse points (23.3 mV short at 1.0 V for a 1.0 V
@@ -333,18 +333,66 @@ The findings and their cover are listed below.
      - The name carries both lengths (``_nWN_lnLN_pWP_lpLP``). The flavour
        is fixed for the primitive.
      - ``tests/test_mimcap.py`` (``test_switch_is_low_vt_with_half_size_dummies``).
+   * - G16
+     - medium
+     - The bench's vin did not stay still through the second hold but
+       ramped 0.15 V towards the next case, which hid the worst case
+       (0.326 mV read, 0.352 mV with vin held).
+     - Each hold keeps vin at its end level until SAMPLE rises.
+     - ``mimcap_hold`` (worst 0.352 mV at ff and 85 C).
+   * - G17
+     - not a fault
+     - Clock skew and edge rate. With SAMPLEB lagging by 0 to 200 ps and
+       0.1 ns or 0.3 ns edges the worst hold error stayed between 0.303 and
+       0.327 mV at ff and 85 C. A lag of 1, 2 and 5 ns read 0.271, 0.364 and
+       0.770 mV.
+     - None in the primitive. The column must keep SAMPLEB within about
+       1 ns of SAMPLE.
+     - Open with the column's clock drivers (``plan:block:counter`` and the
+       assembly).
+   * - G18
+     - low
+     - The dummies were the right way round (1.560 mV at ff and 85 C with
+       their clocks swapped), but no planted fault pinned them.
+     - A swapped-clocks fault is planted.
+     - ``tests/test_bench_faults.py`` (``_dummy_clocks_swapped``).
+   * - G19
+     - not a fault
+     - Leakage out of the hold node is 0.39 to 0.90 pA at ff and 85 C, at
+       most 13 uV over 16 us. The bench's default gmin adds about 3.3 pA,
+       which makes it pessimistic.
+     - None is needed.
+     - The reviewer's leakage decks.
+   * - G20
+     - medium
+     - ``mimcap_cap`` grows with the number of units, since Magic's
+       extraction adds a parasitic to every MIM unit (24.5 fF for each 6 x
+       20 um unit). The r5 c1 point reads 0.464 units at ff, and an array of
+       six or more such units would fail the row with nothing wrong.
+     - To be built: subtract the parasitic of one extracted kit unit, and
+       bound the coupling from ``hold`` to ``vin`` and to the clocks, which
+       sets the hold error.
+     - Open. No listed point is past the row.
+   * - G21
+     - low
+     - kT/C noise of the hold node (67 uV rms at 1.1 pF and 85 C, 0.096
+       counts) is in no budget, and the noise row's sources come from a
+       ``.noise`` run that does not produce sampled noise.
+     - To be added to the noise row by hand.
+     - Open with ``coladc:spec:count_noise``.
 
 The cases of the second review come from a reading of the plan alone. No
 simulation was run for them, because the sample-and-hold, the buffers and the
 conversion bench do not exist yet.
 
-Rows G1 to G8 come from one reviewer and G9 to G15 from a second, neither of
-whom had a part in the work. The reviewer
+Rows G1 to G8 come from one reviewer, G9 to G15 from a second and G16 to G21
+from a third, none of whom had a part in the work. The reviewer
 ran ``signoff run signoff/primitives.toml`` on a clone, ngspice decks on the
 extracted netlists at tt, ss and ff and -40, 27 and 85 C, the ring check on
 altered layouts and a scratch configuration with a ring-only cell, and read
 the plan, the model files and the README. The second reviewer ran its own
 decks with kit models and an ideal capacitor, the signed-off netlists with
-new stimuli, and LVS with the schematic's nfet flavour changed. The switch
-of G9 was run before layout with an ideal capacitor, then extracted and
-signed off as listed.
+new stimuli, and LVS with the schematic's nfet flavour changed. The third ran the
+extracted bench with skewed and slowed clocks, swapped dummy clocks and
+leakage decks. The switch of G9 was run before layout with an ideal
+capacitor, then extracted and signed off as listed.

@@ -35,6 +35,11 @@ def _dummies_missing(text):
     return re.sub(r"^(XMND|XMPD) ", r"*\1 ", text, flags=re.M)
 
 
+def _dummy_clocks_swapped(text):
+    text = re.sub(r"^XMPD hold sample hold ", "XMPD hold sampleb hold ", text, flags=re.M)
+    return re.sub(r"^XMND hold sampleb hold ", "XMND hold sample hold ", text, flags=re.M)
+
+
 def _switch_scaled(factor):
     def edit(text):
         scale = lambda match: f"{match.group(1)}W={float(match.group(2)) * factor:g} "
@@ -54,6 +59,7 @@ FAULTS = [
     ("mimcap", "mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35", _pfet_missing, "track_error_mv", TT),
     ("mimcap", "mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35", _nfet_missing, "track_error_mv", TT),
     ("mimcap", "mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35", _dummies_missing, "hold_error_mv", FF_HOT),
+    ("mimcap", "mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35", _dummy_clocks_swapped, "hold_error_mv", FF_HOT),
     ("mimcap", "mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35", _switch_scaled(2), "hold_error_mv", FF_HOT),
     ("mimcap", "mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35", _switch_scaled(3), "hold_error_mv", FF_HOT),
     ("resbias", "resbias_w0p69_l17p17_s4", _segment_shorted, "resistance_error_pct", TT),

@@ -109,10 +109,12 @@ clock, take back most of that charge. The hold capacitance is 1.24 to
 Extraction gives 0.70 fF from `hold` to `vin` in
 `mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35`, most of it the switch
 devices' own source and drain metal. Moving `vin` by 0.35 V then moves the
-1258 fF hold node by 0.19 mV. At tt and 27 C the bench reads 0.27 mV for a
-downward move and 0.15 mV for an upward one, so coupling is their mean
-(0.21 mV) and the charge left by the switch is half their difference
-(0.06 mV). The worst case is 0.33 mV at ff and 85 C. Magic's extraction of
+1258 fF hold node by 0.19 mV. At tt and 27 C the bench reads 0.27 to
+0.29 mV for a downward move and 0.13 to 0.15 mV for an upward one, so
+coupling is their mean (0.21 mV) and the charge left by the switch is half
+their difference (0.07 mV). The worst case is 0.35 mV at ff and 85 C. The
+dummies cancel only while SAMPLEB follows SAMPLE within about 1 ns (review
+row G17), which the column's clock drivers must keep. Magic's extraction of
 the kit generator's MIM unit also adds a plate-to-plate parasitic of about
 4.6 % (18 fF on a 14 um unit), which the `mimcap_cap` row counts as wiring.
 
@@ -124,8 +126,8 @@ ADC's stretch row yet.
 netlists and runs the benches with the kit's models. A missing MIM unit
 reads -1 unit, a missing pfet or nfet leaves the hold up to 0.44 V from vin
 after 200 ns, a shorted resbias segment reads 25 % low, and at ff and 85 C
-the hold error rises from 0.095 mV to 0.65 mV without the dummies, 0.54 mV
-with a switch twice too wide and 1.13 mV with one three times too wide.
+the hold error rises above the 0.5 mV row without the dummies, with their
+clocks swapped, and with a switch two or three times too wide.
 
 ## 4 Repository
 
