@@ -102,11 +102,13 @@ of 0.85 V to 1.2 V with 0.1 V on each side. At 1440 counts/V a hold error of
 to quantization and to the EN and WIN edges. Both switch devices are low-Vt.
 In pre-layout runs with an ideal capacitor, which are not kept, none of the
 regular-Vt switches tried (up to 1.35/2.1 um) settled near 1 V within the
-200 ns track time at ss and -40 C. The half-size dummies, with source and drain on `hold` and the opposite
-clock, take back most of that charge. The hold capacitance is 1.24 to
-1.34 pF at tt.
+200 ns track time at ss and -40 C. The half-size dummies, with source and
+drain on `hold` and the opposite clock, take back most of the charge that
+the switch lets go.
 
-Extraction gives 0.70 fF from `hold` to `vin` in
+The figures below come from `signoff run signoff/primitives.toml` at commit
+8254df1. The hold capacitance is 1.24 to 1.34 pF at tt. Extraction gives
+0.70 fF from `hold` to `vin` in
 `mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35`, most of it the switch
 devices' own source and drain metal. Moving `vin` by 0.35 V then moves the
 1258 fF hold node by 0.19 mV. At tt and 27 C the bench reads 0.27 to
@@ -114,9 +116,9 @@ devices' own source and drain metal. Moving `vin` by 0.35 V then moves the
 coupling is their mean (0.21 mV) and the charge left by the switch is half
 their difference (0.07 mV). The worst case is 0.35 mV at ff and 85 C. The
 dummies cancel only while SAMPLEB follows SAMPLE within about 1 ns (review
-row G17), which the column's clock drivers must keep. Magic's extraction of
-the kit generator's MIM unit also adds a plate-to-plate parasitic of about
-4.6 % (18 fF on a 14 um unit), which the `mimcap_cap` row counts as wiring.
+row G17), which the column's clock drivers must keep. Magic's extraction
+adds a parasitic to every MIM unit (24.5 fF on each 6 x 20 um unit, review
+row G20), which the `mimcap_cap` row counts as wiring.
 
 The narrowest listed array, `mimcap_w6_l20_r5_c1_n1_ln0p15_p1_lp0p35`, is
 30.9 um wide and 162 um tall, so none fits the 20 um column of the column
@@ -146,12 +148,12 @@ Build output is written to `build/` and is not committed.
 
 ## 5 Build time
 
-The wall time of `make` on a clean clone, after `make venv`, is given below.
-It covers the xschem netlists, one Magic run for all devices and the eight
-listed layouts.
+The wall times on a clean clone are given below. `make` covers the xschem
+netlists, one Magic run for all devices and the 19 listed layouts, after
+`make venv`.
 
 | Command | Cores | Wall time | Run |
 |---|---|---|---|
-| `make` | 8 | 1.2 s | `/usr/bin/time make` at commit ae215c4 |
-| `.ci/run` | 2 | 24 s | `taskset -c 0,1 bash .ci/run` with an empty HOME at commit 0739880 |
-| `signoff run signoff/primitives.toml` | 2 | 8.5 s | `taskset -c 0,1 signoff run signoff/primitives.toml` at commit 0739880 |
+| `make` | 6 | 1.5 s | `/usr/bin/time taskset -c 2-7 make` at commit 8254df1 |
+| `.ci/run` | 2 | 220 s | `taskset -c 0,1 bash .ci/run` with an empty HOME at commit 8254df1 |
+| `signoff run signoff/primitives.toml` | 2 | 138 s | `taskset -c 0,1 signoff run signoff/primitives.toml` at commit 8254df1 |
