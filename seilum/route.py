@@ -84,6 +84,14 @@ class Router:
                                        x + SPINE_WIDTH / 2, max(ys) + VIA2_MET3[1] / 2))
             x += grid.SPINE / 2
 
+    # Spines right of x0, the ring closed round them, ports labelled, spacing checked
+    def finish(self, ring, x0, ports, order=()):
+        self.spines(x0, order)
+        ring.close()
+        for port in ports:
+            self.label(port)
+        self.check()
+
     def label(self, net):
         if not self.conductors[net]:
             raise RouteError(f"port {net} has no track to carry its label")

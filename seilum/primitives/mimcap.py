@@ -102,11 +102,7 @@ class Mimcap:
 
         # Everything in the substrate ring, strap at the bottom, vss spine between hold and vin
         ring = GuardRing(router, "vss", "ptap")
-        router.spines(cell.bbox().right + SPINE_GAP, order=("hold", "vss", "vin"))
-        ring.close()
-        for port in PORTS:
-            router.label(port)
-        router.check()
+        router.finish(ring, cell.bbox().right + SPINE_GAP, PORTS, order=("hold", "vss", "vin"))
         return cell
 
     def _switch(self, cell, router, roles):
@@ -216,4 +212,3 @@ class Mimcap:
         vss_y = grid.nearest(sheet.bottom + LINK_STEP)
         router.via2("vss", vss_x, vss_y)
         router.track("vss", vss_y, vss_x - 0.25, vss_x + 0.25)
-        return placed

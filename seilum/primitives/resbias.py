@@ -118,9 +118,5 @@ class Resbias:
         margin = tech.rule("implant.space") + tech.rule("implant.diff.enclosure") - GuardRing.GAP
         ring = GuardRing(router, "b", "ptap", cell.bbox() + implants[1].enlarged(margin, margin))
         right = max(p.bbox.right for p in placed)
-        router.spines(right + SPINE_GAP)
-        ring.close()
-        for port in PORTS:
-            router.label(port)
-        router.check()
+        router.finish(ring, right + SPINE_GAP, PORTS)
         return cell

@@ -132,9 +132,5 @@ class Stage:
         GuardRing(router, "vdd", "ntap", db.DBox(low, p_bottom, high, upper.top), strap="top",
                   bare=("bottom",)).close(widen=False)
         ring = GuardRing(router, "vss", "ptap")
-        router.spines(high + SPINE_GAP)
-        ring.close()
-        for port in PORTS:
-            router.label(port)
-        router.check()
+        router.finish(ring, high + SPINE_GAP, PORTS)
         return cell

@@ -94,9 +94,5 @@ class UnitArray:
         # Body ring and well
         ring = GuardRing(router, "b", "ptap" if self.kind == "nfet" else "ntap")
         right = max(p.bbox.right for _, _, row in rows for _, p in row)
-        router.spines(right + SPINE_GAP)
-        ring.close()
-        for port in self.PORTS:
-            router.label(port)
-        router.check()
+        router.finish(ring, right + SPINE_GAP, self.PORTS)
         return cell
