@@ -44,9 +44,6 @@ class Cell:
         self.top.shapes(self.index(layer)).insert(box)
         return box
 
-    def rect(self, layer, x0, y0, x1, y1):
-        return self.box(layer, db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
     def label(self, net, layer, box):
         self.box(f"{layer}.pin", box)
         text = db.DText(net, db.DTrans(box.center().x, box.center().y))

@@ -26,11 +26,6 @@ def snap(value, pitch=MANUFACTURING, name="value"):
     return round(steps(value, pitch, name) * pitch, 6)
 
 
-def dbu(value, name="value"):
-    steps(value, MANUFACTURING, name)
-    return int(round(value / DBU))
-
-
 def up(value, pitch=PLACEMENT):
     return round(-(-round(value / DBU) // round(pitch / DBU)) * pitch, 6)
 

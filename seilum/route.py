@@ -30,6 +30,9 @@ VIA2_MET2 = (VIA2 + 2 * tech.rule("met2.via2.end"), VIA2 + 2 * tech.rule("met2.v
 VIA2_MET3 = (VIA2 + 2 * tech.rule("met3.via2.enclosure"), VIA2 + 2 * tech.rule("met3.via2.enclosure"))
 TRACK_WIDTH = 0.26
 SPINE_WIDTH = 0.34
+
+# Channel edge to outer track centre: half the 0.32 um via1 met1 pad plus met1 spacing, so that a
+# terminal of another net ending at the edge clears the pad
 TRACK_CLEARANCE = 0.30
 
 
@@ -39,7 +42,7 @@ class Router:
         self.shapes = defaultdict(lambda: defaultdict(list))
         self.conductors = defaultdict(list)
 
-    def own(self, layer, net, box):
+    def metal(self, layer, net, box):
         box = db.DBox(grid.snap(round(box.left, 6)), grid.snap(round(box.bottom, 6)),
                       grid.snap(round(box.right, 6)), grid.snap(round(box.top, 6)))
         self.cell.box(layer, box)
@@ -48,22 +51,22 @@ class Router:
 
     def via1(self, net, x, y):
         self.cell.box("via1", _centred(x, y, VIA1, VIA1))
-        self.own("met1", net, _centred(x, y, *VIA1_MET1))
-        self.own("met2", net, _centred(x, y, *VIA1_MET2))
+        self.metal("met1", net, _centred(x, y, *VIA1_MET1))
+        self.metal("met2", net, _centred(x, y, *VIA1_MET2))
 
     def via2(self, net, x, y):
         self.cell.box("via2", _centred(x, y, VIA2, VIA2))
-        self.own("met2", net, _centred(x, y, *VIA2_MET2))
-        self.own("met3", net, _centred(x, y, *VIA2_MET3))
+        self.metal("met2", net, _centred(x, y, *VIA2_MET2))
+        self.metal("met3", net, _centred(x, y, *VIA2_MET3))
 
     def via3(self, net, x, y):
         size = tech.rule("via3.size")
         self.cell.box("via3", _centred(x, y, size, size))
-        self.own("met3", net, _centred(x, y, size + 2 * tech.rule("met3.via3.end"), size + 2 * tech.rule("met3.via3.enclosure")))
-        self.own("met4", net, _centred(x, y, size + 2 * tech.rule("met4.via3.enclosure"), size + 2 * tech.rule("met4.via3.enclosure")))
+        self.metal("met3", net, _centred(x, y, size + 2 * tech.rule("met3.via3.end"), size + 2 * tech.rule("met3.via3.enclosure")))
+        self.metal("met4", net, _centred(x, y, size + 2 * tech.rule("met4.via3.enclosure"), size + 2 * tech.rule("met4.via3.enclosure")))
 
     def track(self, net, y, x0, x1):
-        box = self.own("met2", net, _box(x0, y - TRACK_WIDTH / 2, x1, y + TRACK_WIDTH / 2))
+        box = self.metal("met2", net, _box(x0, y - TRACK_WIDTH / 2, x1, y + TRACK_WIDTH / 2))
         self.conductors[net].append(box)
         return box
 
@@ -77,11 +80,11 @@ class Router:
             x += grid.SPINE / 2
             for track in tracks:
                 y = track.center().y
-                self.own("met2", net, _box(track.right, track.bottom, x + VIA2_MET2[0] / 2, track.top))
+                self.metal("met2", net, _box(track.right, track.bottom, x + VIA2_MET2[0] / 2, track.top))
                 self.via2(net, x, y)
             ys = [t.center().y for t in tracks]
-            self.own("met3", net, _box(x - SPINE_WIDTH / 2, min(ys) - VIA2_MET3[1] / 2,
-                                       x + SPINE_WIDTH / 2, max(ys) + VIA2_MET3[1] / 2))
+            self.metal("met3", net, _box(x - SPINE_WIDTH / 2, min(ys) - VIA2_MET3[1] / 2,
+                                         x + SPINE_WIDTH / 2, max(ys) + VIA2_MET3[1] / 2))
             x += grid.SPINE / 2
 
     # Spines right of x0, the ring closed round them, ports labelled, spacing checked
@@ -128,7 +131,7 @@ class Channel:
         self.top = grid.snap(top)
         self.ys = {net: grid.snap(self.top - TRACK_CLEARANCE - i * grid.TRACK) for i, net in enumerate(self.nets)}
         self.bottom = grid.snap(self.top - 2 * TRACK_CLEARANCE - (len(self.nets) - 1) * grid.TRACK)
-        self.taps = []
+        self.terminals = []
 
     def attach(self, net, terminal):
         if net not in self.ys:
@@ -139,24 +142,21 @@ class Channel:
             side = "below"
         else:
             raise RouteError(f"terminal {terminal} of {net} lies inside its channel ({self.bottom:g} to {self.top:g})")
-        self.taps.append((net, terminal, side))
+        self.terminals.append((net, terminal, side))
 
-    def draw(self, extend=None):
+    def draw(self):
         spans = defaultdict(list)
-        for net, terminal, side in self.taps:
+        for net, terminal, side in self.terminals:
             y = self.ys[net]
             x = grid.nearest(terminal.center().x)
             if side == "above":
-                self.router.own("met1", net, _box(terminal.left, terminal.top, terminal.right, y))
+                self.router.metal("met1", net, _box(terminal.left, terminal.top, terminal.right, y))
             else:
-                self.router.own("met1", net, _box(terminal.left, terminal.bottom, terminal.right, y))
+                self.router.metal("met1", net, _box(terminal.left, terminal.bottom, terminal.right, y))
             self.router.via1(net, x, y)
             spans[net].append(x)
         for net, xs in spans.items():
-            x1 = max(xs) + VIA1_MET2[0] / 2
-            if extend is not None:
-                x1 = max(x1, extend)
-            self.router.track(net, self.ys[net], min(xs) - VIA1_MET2[0] / 2, x1)
+            self.router.track(net, self.ys[net], min(xs) - VIA1_MET2[0] / 2, max(xs) + VIA1_MET2[0] / 2)
 
 
 class GuardRing:
@@ -190,8 +190,8 @@ class GuardRing:
             router.cell.box("mcon", _centred(x, y, self.size, self.size))
         met1_end = tech.rule("met1.mcon.end")
         self.met1_half = max(self.size / 2 + met1_end, VIA1 / 2 + tech.rule("met1.via1.end"))
-        router.own("met1", net, _box(xs[0] - self.size / 2 - met1_end, y - self.met1_half,
-                                     xs[-1] + self.size / 2 + met1_end, y + self.met1_half))
+        router.metal("met1", net, _box(xs[0] - self.size / 2 - met1_end, y - self.met1_half,
+                                       xs[-1] + self.size / 2 + met1_end, y + self.met1_half))
         vias = xs[::2]
         for x in vias:
             router.cell.box("via1", _centred(x, y, VIA1, VIA1))
@@ -253,7 +253,7 @@ class GuardRing:
             if side != self.strap:
                 for x, y in points:
                     cell.box("mcon", _centred(x, y, self.size, self.size))
-            self.router.own("met1", self.net, along(low, high, self.met1_half))
+            self.router.metal("met1", self.net, along(low, high, self.met1_half))
         if self.kind == "ntap":
             enclosure = tech.rule("nwell.ntap.enclosure")
             self.well = cell.box("nwell", outer.enlarged(enclosure, enclosure))

@@ -10,7 +10,6 @@ from seilum import grid
 def test_on_grid_values_pass():
     assert grid.snap(0.42) == 0.42
     assert grid.snap(1.005) == 1.005
-    assert grid.dbu(0.005) == 5
 
 
 @pytest.mark.parametrize("value", [0.4225, 0.001, 1.0049])

@@ -16,25 +16,25 @@ def _router():
 @pytest.mark.parametrize("first, second", [("a", "b"), ("b", "a")])
 def test_nets_one_step_too_close_fail(first, second):
     router = _router()
-    router.own("met1", first, db.DBox(0, 0, 0.2, 1))
-    router.own("met1", second, db.DBox(0.335, 0, 0.6, 1))
+    router.metal("met1", first, db.DBox(0, 0, 0.2, 1))
+    router.metal("met1", second, db.DBox(0.335, 0, 0.6, 1))
     with pytest.raises(RouteError, match="met1: nets a and b closer than 0.14"):
         router.check()
 
 
 def test_nets_at_spacing_pass():
     router = _router()
-    router.own("met1", "a", db.DBox(0, 0, 0.2, 1))
-    router.own("met1", "b", db.DBox(0.34, 0, 0.6, 1))
-    router.own("met2", "a", db.DBox(0, 0, 0.2, 1))
-    router.own("met2", "b", db.DBox(0.34, 0, 0.6, 1))
+    router.metal("met1", "a", db.DBox(0, 0, 0.2, 1))
+    router.metal("met1", "b", db.DBox(0.34, 0, 0.6, 1))
+    router.metal("met2", "a", db.DBox(0, 0, 0.2, 1))
+    router.metal("met2", "b", db.DBox(0.34, 0, 0.6, 1))
     router.check()
 
 
 def test_same_net_may_touch():
     router = _router()
-    router.own("met2", "a", db.DBox(0, 0, 0.2, 1))
-    router.own("met2", "a", db.DBox(0.2, 0, 0.6, 1))
+    router.metal("met2", "a", db.DBox(0, 0, 0.2, 1))
+    router.metal("met2", "a", db.DBox(0.2, 0, 0.6, 1))
     router.check()
 
 
@@ -90,7 +90,7 @@ def test_ring_around_a_line_has_a_contact_a_side():
 def test_ring_widens_over_later_shapes():
     router = _router()
     ring = GuardRing(router, "vss", "ptap", db.DBox(0, 0, 1, 1))
-    router.own("met2", "a", db.DBox(0, 0.4, 3, 0.6))
+    router.metal("met2", "a", db.DBox(0, 0.4, 3, 0.6))
     outer = ring.close()
     assert outer.right == pytest.approx(3 + GuardRing.GAP + 0.41)
     assert (outer.left, outer.bottom, outer.top) == pytest.approx((-0.75, -0.75, 1.75))

@@ -165,12 +165,12 @@ class Mimcap:
         # no met3 lies under the hold wiring in the row gaps
         for j in range(count_y):
             row = placed[0, j][1].bbox
-            router.own("met3", "vss", db.DBox(sheet.left, row.bottom, sheet.right, row.top))
+            router.metal("met3", "vss", db.DBox(sheet.left, row.bottom, sheet.right, row.top))
         for i in range(count_x):
             column = placed[i, 0][1].bbox
             contact = placed[i, 0][1].trans * unit.bottom_contact
             right = column.right + (COLUMN_GAP if i < count_x - 1 else 0.0)
-            router.own("met3", "vss", db.DBox(contact.left, sheet.bottom, right, sheet.top))
+            router.metal("met3", "vss", db.DBox(contact.left, sheet.bottom, right, sheet.top))
 
         # Dummy top plates strapped to their own bottom plate contact
         for (i, j), (active, device) in placed.items():
@@ -178,7 +178,7 @@ class Mimcap:
                 continue
             top = device.trans * unit.top
             contact = device.trans * unit.bottom_contact
-            router.own("met4", "vss", db.DBox(top.left, top.bottom, contact.right, top.top))
+            router.metal("met4", "vss", db.DBox(top.left, top.bottom, contact.right, top.top))
 
         # Hold buses in the row gaps, each serving the rows on both sides
         bar_left = grid.up(sheet.right + BAR_GAP)
@@ -188,24 +188,24 @@ class Mimcap:
             gap_bottom = placed[0, j][1].bbox.top
             centre = grid.nearest(gap_bottom + (pitch_y - unit.bbox.height()) / 2)
             bus = db.DBox(placed[1, j][1].bbox.left, centre - BUS_WIDTH / 2, bar_right, centre + BUS_WIDTH / 2)
-            buses.append(router.own("met4", "hold", bus))
+            buses.append(router.metal("met4", "hold", bus))
             for row in (j, j + 1):
                 if row > self.rows:
                     continue
                 for i in range(1, self.columns + 1):
                     top = placed[i, row][1].trans * unit.top
                     if row == j:
-                        router.own("met4", "hold", db.DBox(top.left, top.top - BUS_WIDTH, top.right, bus.bottom + BUS_WIDTH))
+                        router.metal("met4", "hold", db.DBox(top.left, top.top - BUS_WIDTH, top.right, bus.bottom + BUS_WIDTH))
                     else:
-                        router.own("met4", "hold", db.DBox(top.left, bus.top - BUS_WIDTH, top.right, top.bottom + BUS_WIDTH))
-        router.own("met4", "hold", db.DBox(bar_left, buses[0].bottom, bar_right, buses[-1].top))
+                        router.metal("met4", "hold", db.DBox(top.left, bus.top - BUS_WIDTH, top.right, top.bottom + BUS_WIDTH))
+        router.metal("met4", "hold", db.DBox(bar_left, buses[0].bottom, bar_right, buses[-1].top))
 
         # Links to the switch: hold down from the bar, vss from the sheet's corner
         hold_y = grid.nearest(buses[0].center().y)
         bar_x = grid.nearest((bar_left + bar_right) / 2)
         router.via3("hold", bar_x, hold_y)
         router.via2("hold", bar_x + LINK_STEP, hold_y)
-        router.own("met3", "hold", db.DBox(bar_x, hold_y - 0.16, bar_x + LINK_STEP, hold_y + 0.16))
+        router.metal("met3", "hold", db.DBox(bar_x, hold_y - 0.16, bar_x + LINK_STEP, hold_y + 0.16))
         router.track("hold", hold_y, bar_x + LINK_STEP - 0.25, bar_x + LINK_STEP + 0.25)
 
         vss_x = grid.nearest(sheet.right - LINK_STEP)

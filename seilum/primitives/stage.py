@@ -92,27 +92,24 @@ class Stage:
             centres.append(grid.nearest(x + width / 2))
             x = grid.up(x + width + COLUMN_GAP)
         x_of = {r: centres[i] for i, column in enumerate(columns) for r in column if r}
+        placed = {}
+
+        # A row hung from its top edge, its bottom edge returned
+        def row(names, top, mirror=False):
+            for r in names:
+                device = roles[r]
+                x = grid.nearest(x_of[r] - device.bbox.center().x)
+                y = top + device.bbox.bottom if mirror else top - device.bbox.top
+                placed[r] = cell.place(r, device, x, y, mirror=mirror)
+            return min(placed[r].bbox.bottom for r in names)
 
         # Rows from the top, P row mirrored so that gates face down
         upper = Channel(router, ["vddr", "out"], 0.0)
-        p_top = upper.bottom
-        placed = {}
-        for r in ("MPA", "MPB"):
-            device = roles[r]
-            placed[r] = cell.place(r, device, grid.nearest(x_of[r] - device.bbox.center().x), p_top + device.bbox.bottom, mirror=True)
-        p_bottom = min(placed[r].bbox.bottom for r in ("MPA", "MPB"))
-
+        p_bottom = row(("MPA", "MPB"), upper.bottom, mirror=True)
         gates = Channel(router, ["ina", "inb", "st"], p_bottom - GuardRing.reach("ntap"))
-        for r in ("MNA", "MNB", "MS"):
-            device = roles[r]
-            placed[r] = cell.place(r, device, grid.nearest(x_of[r] - device.bbox.center().x), gates.bottom - device.bbox.top)
-        n_bottom = min(placed[r].bbox.bottom for r in ("MNA", "MNB", "MS"))
-
+        n_bottom = row(("MNA", "MNB", "MS"), gates.bottom)
         middle = Channel(router, ["out", "ta", "tb", "vss"], n_bottom)
-        for r in ("MTA", "MTB"):
-            device = roles[r]
-            placed[r] = cell.place(r, device, grid.nearest(x_of[r] - device.bbox.center().x), middle.bottom + device.bbox.bottom, mirror=True)
-        t_bottom = min(placed[r].bbox.bottom for r in ("MTA", "MTB"))
+        t_bottom = row(("MTA", "MTB"), middle.bottom, mirror=True)
         bias = Channel(router, ["vbn"], t_bottom)
 
         # Terminals
