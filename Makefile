@@ -1,9 +1,11 @@
 # ----------------------------------------------------------------------------
-# Makefile: devices, layouts, netlists, tests and sign-off
+# Makefile: devices, layouts, netlists, benches, tests and sign-off
 # ----------------------------------------------------------------------------
 
-PYTHON     ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+PYTHON     := .venv/bin/python
+INSTALLED  := .venv/installed
 CONFIGS    := signoff/primitives.toml
+KINDS      := ccpair mimcap mirror resbias stage
 SCHEMATICS := $(wildcard xschem/*.sch)
 GENERIC    := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
@@ -11,20 +13,29 @@ GENERIC    := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
 all: gds
 
+# Python packages from pyproject, once
+$(INSTALLED): pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+venv: $(INSTALLED)
+
 # Generic netlists from xschem
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh
 	bash xschem/netlist.sh $* $@
 
-# Devices, layouts and concrete netlists
-gds: $(GENERIC)
+# Devices, layouts, concrete netlists and bench decks
+gds: $(GENERIC) $(INSTALLED)
 	$(PYTHON) -m seilum.build signoff/primitives.toml
 
-# Generated netlists to commit
+# Generated netlists to commit, with those of unlisted points removed
 cells: gds
+	rm -f $(foreach kind,$(KINDS),cells/$(kind)_*.spice)
 	cp build/xschem/*.spice build/cells/*.spice cells/
 
 # Guard rings closed and contacted on every built GDS
-check-guard-rings:
+check-guard-rings: $(INSTALLED)
 	$(PYTHON) -m seilum.checks.guardring $(CONFIGS)
 
 test: gds
@@ -34,10 +45,6 @@ test: gds
 
 signoff: gds
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
-
-venv:
-	python3 -m venv .venv
-	.venv/bin/pip install --quiet -e '.[test]'
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@ Design review table
 The table in this document tracks the findings of the design review of the
 plan (R1 to R12), of the second review of the plan (S1 and S2), of the first
 blocks built on it (L1 to L5) and of the review of the guard rings and the
-other primitives (G rows). Each row
+other primitives (G rows) and of the generated benches (H rows). Each row
 gives the failing case and its severity, the fix or the reason for none, and
 the test or run that covers it. A case that is not covered yet is marked open,
 with the step of the plan's order of work that will cover it.
@@ -191,13 +191,15 @@ The findings and their cover are listed below.
      - A listed primitive point signs off unmeasured (only a note), and the
        stage's row reads settled rail levels, so a stage with halved tails
        passes it (1.79998 V while its delay doubled).
-     - The plan's fix is benches generated from the cell list, with every
-       row able to fail. The rows of ``resbias`` and ``mimcap`` are shown to
-       fail on a broken part, while their benches still list the points by
-       hand.
-     - ``tests/test_bench_faults.py`` for ``resbias`` and ``mimcap`` (a
-       missing unit, either switch device missing, a shorted segment). Open
-       for ``stage_swing`` and for generated benches (the repairs issue).
+     - The build generates every bench deck from the cell list
+       (``seilum/benches.py``), and each deck prints ``point CELL`` ahead of
+       that point's figures. The stage bench has rows for drive against kit
+       devices, each input alone, starving, the gated rail and the start-up
+       device, and the mirror bench a row at the ring tails' bias.
+     - ``tests/test_benches.py`` (a listed cell in no deck) and
+       ``tests/test_bench_faults.py``, whose planted faults include halved
+       tails, bypassed tails, swapped inputs, pfets on ``vdd``, a missing
+       start-up device and a missing mirror output unit.
    * - G1
      - high
      - The new primitive rows ran at 27 C only, while the column's rows hold
@@ -207,11 +209,11 @@ The findings and their cover are listed below.
        -40, 27 and 85 C at each corner. The switch and the arrays were
        re-sized (see G2).
      - ``signoff run signoff/primitives.toml`` (worst hold error 0.352 mV at
-       ff and 85 C). ``mirror_ratio`` runs at the three temperatures too.
-       Open for ``stage_swing``, which still runs at 27 C. At ss and -40 C
-       the smallest stage point swings only 1.108 V against 1.7 V with the
-       bench's fixed ``vbn`` of 0.7 V, to be met with the stage bench of the
-       repairs issue.
+       ff and 85 C). ``mirror_ratio`` and every stage row run at the three
+       temperatures too. The stage bench now biases the tails at 1 uA from a
+       kit diode of the tail's size, as the ring will. With ``vbn`` fixed
+       at 0.7 V, the smallest stage point swung only 1.108 V at ss and
+       -40 C.
    * - G2
      - high
      - A hold row of 0.7 mV is one count at 1440 counts/V, which leaves
@@ -297,8 +299,8 @@ The findings and their cover are listed below.
        to 1.35 V window at ss and -40 C with the switch of G9).
      - The window is fixed at tt for every corner, so the rows cover the
        pre-layout window of 0.85 V to 1.2 V with 0.1 V on each side.
-     - ``benches/mimcap.sp``. Open for the block if ``vin_lo`` is chosen
-       outside that range.
+     - The mimcap deck of ``seilum/benches.py``. Open for the block if
+       ``vin_lo`` is chosen outside that range.
    * - G11
      - medium
      - The stated reason for the low-Vt nfet was partly wrong. A regular-Vt
@@ -380,13 +382,92 @@ The findings and their cover are listed below.
        ``.noise`` run that does not produce sampled noise.
      - To be added to the noise row by hand.
      - Open with ``coladc:spec:count_noise``.
+   * - H1
+     - high
+     - The start-up row could not catch a start-up nfet on the wrong net.
+       Its window had both inputs high and the header on, so the DP and FF
+       nfets pulled the output down without it. With the drain of ``MS`` on
+       ``ta`` the row read 2.3 uV.
+     - The start-up copy now floats high with both inputs low behind an
+       open header without the pull-down, so only ``MS`` can pull it down.
+     - ``stage_startup`` and the planted faults ``_startup_missing`` and
+       ``_startup_on_tail``.
+   * - H2
+     - medium
+     - ``stage_gated`` reads a floating node that the falling inputs kick
+       0.1 V to 0.2 V below ground, and its window opened 10 ns after the
+       kick.
+     - The row bounds the rise only, which a pfet sourced from ``vdd``
+       makes 1.8 V, and its window opens at the input fall. The README says
+       that the figure is negative in a sound cell.
+     - ``stage_gated`` and the planted fault ``_pfets_on_vdd``.
+   * - H3
+     - medium
+     - The bench pulls the gated rail down, but no primitive does, and the
+       plan leaves the P rail floating while the header is off. A lone cell
+       with a floating rail read 64 mV, while the block's rail carries four
+       stages and its wiring.
+     - None yet. The block must either pull its rail down or be benched
+       with the rail floating at its own capacitance.
+     - Open with ``plan:block:ffvco``.
+   * - H4
+     - medium
+     - The N gates of the DP and FF inverters cross-wired passed every row
+       (largest drive error 5e-4 %), since at 1 uA the tails set the
+       pull-down.
+     - Copies with the tails fully on measure the pull-down of both paths
+       and of each N path alone on a floating rail, in ``stage_pulldown``.
+     - ``stage_pulldown`` and the planted fault ``_nfet_gates_swapped``.
+   * - H5
+     - medium
+     - ``stage_drive`` at 15 % passes an FF pfet 12 % narrow (8.1 % and
+       12.05 %), since the extracted pull-up of the smallest point lost up to
+       10.5 % against kit devices.
+     - Most of that loss is the one p+ diffusion contact of a 0.42 um pfet,
+       585 ohm in Magic's ``sky130A.tech``. The kit devices of the bench now
+       carry the kit symbol's ``nrd`` and ``nrs`` of 0.29/W, which leaves
+       wiring at 3.5 % (pull-up) and 4.1 % (pull-down) at most, and both
+       rows are at 6 %.
+     - ``stage_drive``, ``stage_pulldown`` and the planted fault
+       ``_ff_pfet_narrow`` (12.2 %).
+   * - H6
+     - low
+     - The ratio of pull-down currents overstates the ratio of delays by up
+       to 2 times where the fast fall nears the input edge (88.0 against
+       44.8 on the smallest point at tt and 27 C).
+     - ``stage_starving`` asks for 4, which keeps the delay ratio at 2 or
+       more.
+     - ``stage_starving`` and the planted fault ``_tails_bypassed``.
+   * - H7
+     - low
+     - ``mirror_tail_ratio`` took the magnitude of an error that is always a
+       shortfall, so an extra output unit could cancel it.
+     - The figure is signed and the row is -15 % to 3 %.
+     - ``mirror_tail_ratio`` and the planted fault ``_output_unit_missing``.
+   * - H8
+     - low
+     - ``stage_swing`` and ``stage_follow`` read 1.788 V to 1.800 V in every
+       run and under every planted fault, so they catch only an open path.
+     - None. The drive copies check each input's sense and strength.
+     - ``stage_drive`` and ``stage_pulldown``.
+   * - H9
+     - low
+     - The kit's models stop on nfet_01v8 at W = 4, nf = 4 and L = 1 (Dsub
+       below zero in its bin), so the schematic netlist of
+       ``mirror_nfet_w4_l1_f4_r2_dbabd`` does not simulate. Its extracted
+       netlist, with each finger a device, does.
+     - None in the project, since the models are the kit's.
+     - Listed as a miss in ``tests/test_bench_faults.py``.
 
 The cases of the second review come from a reading of the plan alone. No
 simulation was run for them, because the sample-and-hold, the buffers and the
 conversion bench do not exist yet.
 
 Rows G1 to G8 come from one reviewer, G9 to G15 from a second and G16 to G21
-from a third, none of whom had a part in the work. The reviewer
+from a third, none of whom had a part in the work. Rows H1 to H8 come from a
+fourth, who ran the generated decks on copies of the schematic netlists at
+tt, ss and ff and -40, 27 and 85 C with faults planted in them, and H9 from
+the planted-fault tests. The first reviewer
 ran ``signoff run signoff/primitives.toml`` on a clone, ngspice decks on the
 extracted netlists at tt, ss and ff and -40, 27 and 85 C, the ring check on
 altered layouts and a scratch configuration with a ring-only cell, and read

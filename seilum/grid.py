@@ -2,6 +2,8 @@
 # grid.py: manufacturing grid, pitches and snapping
 # ----------------------------------------------------------------------------
 
+from .errors import SeilumError
+
 MANUFACTURING = 0.005
 DBU = 0.001
 
@@ -11,7 +13,7 @@ TRACK = 0.46
 SPINE = 0.68
 
 
-class GridError(ValueError):
+class GridError(SeilumError):
     pass
 
 

@@ -2,7 +2,10 @@
 # magicgen.py: Magic device generators in batch, cached
 # ----------------------------------------------------------------------------
 
+import functools
 import json
+import re
+import shutil
 import subprocess
 import tempfile
 from dataclasses import dataclass
@@ -11,12 +14,14 @@ from pathlib import Path
 import klayout.db as db
 
 from . import grid, tech
+from .errors import SeilumError
 
 CACHE = Path("build/devices")
 DEVICE_GRID = 2 * grid.MANUFACTURING
+VALUE = r"\d+(?:p\d+)?"
 
 
-class DeviceError(ValueError):
+class DeviceError(SeilumError):
     pass
 
 
@@ -127,6 +132,47 @@ class Resistor:
     gates = drains = sources = pads = ()
 
 
+# Cache key
+@functools.cache
+def _magic_version(path):
+    try:
+        result = subprocess.run([path, "--version"], capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise DeviceError(f"{path} --version did not run ({error})") from error
+    version = result.stdout.strip()
+    if result.returncode != 0 or not re.fullmatch(r"\d+(\.\d+)+", version):
+        raise DeviceError(f"{path} --version gave no version number ({version or result.stderr.strip()!r})")
+    return version
+
+
+def magic_version():
+    path = shutil.which("magic")
+    if path is None:
+        raise DeviceError("magic is not on PATH")
+    return _magic_version(path)
+
+
+def tools():
+    return {"magic": magic_version(), "kit": tech.kit_stamp()}
+
+
+def _recorded(request, folder):
+    gds = folder / (request.key + ".gds")
+    meta = folder / (request.key + ".json")
+    if not gds.is_file() or not meta.is_file():
+        return None
+    try:
+        record = json.loads(meta.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError):
+        return None
+    return record if isinstance(record, dict) else None
+
+
+def _current(request, record, stamps):
+    return record is not None and all(record.get(name) == value
+                                      for name, value in dict(stamps, gencell=request.gencell).items())
+
+
 # Magic batch
 def _script(requests, folder):
     lines = []
@@ -145,7 +191,7 @@ def _script(requests, folder):
     return "\n".join(lines) + "\n"
 
 
-def _run_magic(requests, folder):
+def _run_magic(requests, folder, stamps):
     with tempfile.TemporaryDirectory() as scratch:
         script = Path(scratch) / "devices.tcl"
         script.write_text(_script(requests, folder.resolve()))
@@ -164,16 +210,22 @@ def _run_magic(requests, folder):
         if request.key not in names or not gds.is_file():
             tail = "\n".join((result.stdout + result.stderr).splitlines()[-20:])
             raise DeviceError(f"Magic did not write {gds}:\n{tail}")
-        (folder / (request.key + ".json")).write_text(json.dumps({"cell": names[request.key]}) + "\n")
+        record = dict(cell=names[request.key], gencell=request.gencell, **stamps)
+        (folder / (request.key + ".json")).write_text(json.dumps(record, indent=1) + "\n")
 
 
 def generate(requests, folder=CACHE):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     unique = list(dict.fromkeys(requests))
-    missing = [r for r in unique if not (folder / (r.key + ".gds")).is_file() or not (folder / (r.key + ".json")).is_file()]
-    if missing:
-        _run_magic(missing, folder)
+    stamps = tools()
+
+    # A drawing is reused only under the gencell line, Magic and kit that drew it
+    stale = [r for r in unique if not _current(r, _recorded(r, folder), stamps)]
+    for request in stale:
+        (folder / (request.key + ".json")).unlink(missing_ok=True)
+    if stale:
+        _run_magic(stale, folder, stamps)
     return {request: read(request, folder) for request in unique}
 
 
@@ -270,9 +322,15 @@ def read(request, folder=CACHE):
     meta = folder / (request.key + ".json")
     if not gds.is_file() or not meta.is_file():
         raise DeviceError(f"device {request.key} is not generated ({gds})")
-    name = json.loads(meta.read_text())["cell"]
+    record = _recorded(request, folder)
+    name = record.get("cell") if record else None
+    if not isinstance(name, str):
+        raise DeviceError(f"{meta}: no cell name recorded")
     layout = db.Layout()
-    layout.read(str(gds))
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise DeviceError(f"{gds}: unreadable GDS ({str(error).splitlines()[0]})") from error
     if not layout.has_cell(name):
         raise DeviceError(f"{gds} holds no cell {name}")
     cell = layout.cell(name)

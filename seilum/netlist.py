@@ -5,12 +5,14 @@
 import re
 from pathlib import Path
 
+from .errors import SeilumError
+
 IDENTIFIER = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 GENERIC_MODEL = "sky130_fd_pr__nfet_01v8"
 
 
-class NetlistError(ValueError):
+class NetlistError(SeilumError):
     pass
 
 

@@ -4,10 +4,12 @@
 
 from fractions import Fraction
 
+from .errors import SeilumError
+
 LETTERS = set("ABD")
 
 
-class PatternError(ValueError):
+class PatternError(SeilumError):
     pass
 
 

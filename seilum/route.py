@@ -6,10 +6,10 @@ from collections import defaultdict
 
 import klayout.db as db
 
-from . import grid, tech
+from . import errors, grid, tech
 
 
-class RouteError(ValueError):
+class RouteError(errors.SeilumError):
     pass
 
 

@@ -2,11 +2,15 @@
 # tech.py: SKY130 layers and drawing rules
 # ----------------------------------------------------------------------------
 
+import json
 import os
 from pathlib import Path
 
+from .errors import SeilumError
+
 KIT = "sky130A"
 KIT_ROOT_VARIABLE = "PDK_ROOT"
+KIT_RECORD = Path(".config") / "nodeinfo.json"
 
 # GDS layers
 LAYERS = {
@@ -99,7 +103,7 @@ DEVICES = {
 SPLIT_GATE_L_MIN = 0.26
 
 
-class TechError(ValueError):
+class TechError(SeilumError):
     pass
 
 
@@ -125,6 +129,22 @@ def kit_root():
     if not path.is_dir():
         raise TechError(f"kit {KIT} not found under {KIT_ROOT_VARIABLE} ({root})")
     return path
+
+
+# The open_pdks commit that built the kit, which also wrote its Magic generators
+def kit_stamp():
+    path = kit_root() / KIT_RECORD
+    if not path.is_file():
+        raise TechError(f"{path} not found: the kit records no version")
+    try:
+        commit = json.loads(path.read_text())["commit"]["open_pdks"]
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise TechError(f"{path} is not JSON ({error})") from error
+    except (KeyError, TypeError):
+        commit = None
+    if not isinstance(commit, str) or not commit.strip():
+        raise TechError(f"{path} records no open_pdks commit")
+    return f"open_pdks {commit.strip()}"
 
 
 def magicrc():

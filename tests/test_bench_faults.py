@@ -12,6 +12,8 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from conftest import ROOT
+from seilum import benches
+from seilum.primitives import from_name
 
 CONFIG = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
 LIMITS = {spec["figure"]: spec for spec in CONFIG["spec"]}
@@ -53,7 +55,48 @@ def _segment_shorted(text):
     return text.replace("XR1_3 xr1_2 ", "XR1_3 xr1_1 ")
 
 
+def _tails_halved(text):
+    halve = lambda match: f"{match.group(1)}W={float(match.group(2)) / 2:g} "
+    return re.sub(r"^(XMT[AB] .* )W=(\S+) ", halve, text, flags=re.M)
+
+
+def _tails_bypassed(text):
+    return re.sub(r"^(XMN[AB] out in[ab]) t[ab] ", r"\1 vss ", text, flags=re.M)
+
+
+def _inputs_swapped(text):
+    swap = {"ina": "inb", "inb": "ina"}
+    return re.sub(r"^(XM[NP][AB] out) (in[ab]) ", lambda m: f"{m.group(1)} {swap[m.group(2)]} ", text, flags=re.M)
+
+
+def _pfets_on_vdd(text):
+    return re.sub(r"^(XMP[AB] out in[ab]) vddr ", r"\1 vdd ", text, flags=re.M)
+
+
+def _startup_missing(text):
+    return re.sub(r"^XMS ", "*XMS ", text, flags=re.M)
+
+
+def _startup_on_tail(text):
+    return re.sub(r"^XMS out ", "XMS ta ", text, flags=re.M)
+
+
+def _nfet_gates_swapped(text):
+    swap = {"ina": "inb", "inb": "ina"}
+    return re.sub(r"^(XMN[AB] out) (in[ab]) ", lambda m: f"{m.group(1)} {swap[m.group(2)]} ", text, flags=re.M)
+
+
+def _ff_pfet_narrow(text):
+    return re.sub(r"^(XMPB .* )W=1.68 ", r"\1W=1.48 ", text, flags=re.M)
+
+
+def _output_unit_missing(text):
+    return text.replace("m=2 mult=2", "m=1 mult=1")
+
+
 TT, FF_HOT = ("tt", 27), ("ff", 85)
+STAGE = "stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_f1"
+MIRROR = "mirror_pfet_w2_l0p5_f1_r2_dbabd_dbabd"
 FAULTS = [
     ("mimcap", "mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35", _unit_missing, "cap_error_units", TT),
     ("mimcap", "mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35", _pfet_missing, "track_error_mv", TT),
@@ -63,30 +106,48 @@ FAULTS = [
     ("mimcap", "mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35", _switch_scaled(2), "hold_error_mv", FF_HOT),
     ("mimcap", "mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35", _switch_scaled(3), "hold_error_mv", FF_HOT),
     ("resbias", "resbias_w0p69_l17p17_s4", _segment_shorted, "resistance_error_pct", TT),
+    ("stage", STAGE, _tails_halved, "pulldown_error_pct", TT),
+    ("stage", STAGE, _tails_bypassed, "starve_ratio", TT),
+    ("stage", STAGE, _inputs_swapped, "drive_error_pct", TT),
+    ("stage", STAGE, _pfets_on_vdd, "gated_out_v", TT),
+    ("stage", STAGE, _startup_missing, "start_out_v", TT),
+    ("stage", STAGE, _startup_on_tail, "start_out_v", TT),
+    ("stage", STAGE, _nfet_gates_swapped, "pulldown_error_pct", TT),
+    ("stage", STAGE, _ff_pfet_narrow, "drive_error_pct", TT),
+    ("mirror", MIRROR, _output_unit_missing, "ratio_error_pct", TT),
+    ("mirror", MIRROR, _output_unit_missing, "tail_ratio_error_pct", TT),
 ]
 
 
-# Bench on the schematic netlists at one corner, figures by point
-def _run(folder, bench, where=TT, edit=None, cell=None):
+# The stage bench's reference devices carry the kit symbol's contact estimates, which the LVS
+# netlist leaves out and extraction puts back, so the stage's copies get them too
+def _with_contacts(text):
+    def add(match):
+        w = float(match.group(2))
+        return f"{match.group(0)} nrd={0.29 / w:.6g} nrs={0.29 / w:.6g}"
+    return re.sub(r"^(XM\S+ .* W=(\S+) .*)$", add, text, flags=re.M)
+
+
+# Bench of one point on its schematic netlist at one corner, figures by point
+def _run(folder, bench, cell, where=TT, edit=None):
     if not shutil.which("ngspice"):
         pytest.fail("ngspice is not on PATH")
     kit = os.environ.get("PDK_ROOT")
     if not kit:
         pytest.fail("PDK_ROOT is not set")
-    cells = []
-    for path in sorted((ROOT / "cells").glob(f"{bench}_*.spice")):
-        text = path.read_text()
-        if path.stem == cell:
-            changed = edit(text)
-            assert changed != text, f"{edit.__name__} left {cell} unchanged"
-            text = changed
-        cells.append(text)
-    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    text = (ROOT / "cells" / f"{cell}.spice").read_text()
+    if edit:
+        changed = edit(text)
+        assert changed != text, f"{edit.__name__} left {cell} unchanged"
+        text = changed
+    if bench == "stage":
+        text = _with_contacts(text)
+    deck = benches.write([from_name(cell)], folder / "benches")[0].read_text()
     title, body = deck.split("\n", 1)
     run = folder / "run.sp"
     corner, temp = where
     run.write_text("\n".join([title, f".lib {kit}/sky130A/libs.tech/combined/sky130.lib.spice {corner}",
-                              ".param vdd=1.8", f".temp {temp}", *cells, body]))
+                              ".param vdd=1.8", f".temp {temp}", text, body]))
     result = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True, timeout=600)
     if result.returncode != 0:
         pytest.fail(f"ngspice failed on {bench}: {result.stderr[-400:]}")
@@ -97,7 +158,7 @@ def _figures(output):
     found, point = {}, None
     for line in output.splitlines():
         line = line.strip()
-        named = re.match(r"^(?:point )?((?:mimcap|resbias)_\w+)", line)
+        named = re.match(r"^point (\w+)$", line)
         if named:
             point = named.group(1)
             continue
@@ -119,17 +180,17 @@ def _passes(bench, figure, values):
 # Every run of the module at once, two at a time
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    jobs = {(bench, where, None): (bench, where) for bench, _, _, _, where in FAULTS}
-    jobs.update({(bench, where, edit.__name__): (bench, where, edit, cell) for bench, cell, edit, _, where in FAULTS})
+    jobs = {(cell, where, None): (bench, cell, where) for bench, cell, _, _, where in FAULTS}
+    jobs.update({(cell, where, edit.__name__): (bench, cell, where, edit) for bench, cell, edit, _, where in FAULTS})
     with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {key: pool.submit(_run, tmp_path_factory.mktemp(key[0]), *args) for key, args in jobs.items()}
+        futures = {key: pool.submit(_run, tmp_path_factory.mktemp(args[0]), *args) for key, args in jobs.items()}
         return {key: future.result() for key, future in futures.items()}
 
 
 @pytest.mark.parametrize("bench, cell, edit, figure, where", FAULTS, ids=lambda x: getattr(x, "__name__", None))
 def test_fault_fails_its_row(runs, bench, cell, edit, figure, where):
-    assert _passes(bench, figure, runs[bench, where, None][cell][figure])
-    assert not _passes(bench, figure, runs[bench, where, edit.__name__][cell][figure])
+    assert _passes(bench, figure, runs[cell, where, None][cell][figure])
+    assert not _passes(bench, figure, runs[cell, where, edit.__name__][cell][figure])
 
 
 def test_figures_read_by_point():
@@ -145,3 +206,12 @@ def test_garbled_figure_fails():
 @pytest.mark.parametrize("values, passes", [([0.5], True), ([0.51], False), ([-0.51, 0.0], False), ([0.0, -0.51], False)])
 def test_limit_edges(values, passes):
     assert _passes("mimcap", "cap_error_units", values) is passes
+
+
+# Listed miss: the kit's models stop on nfet_01v8 at W = 4, nf = 4 and L = 1 (Dsub below zero in
+# its bin), so this point simulates only extracted, where each finger is a device of its own
+@pytest.mark.xfail(strict=True, reason="kit models: Dsub below zero for nfet_01v8 W=4 nf=4 L=1")
+def test_schematic_of_four_finger_mirror_simulates(tmp_path):
+    assert _run(tmp_path, "mirror", "mirror_nfet_w4_l1_f4_r2_dbabd")
+
+

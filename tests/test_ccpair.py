@@ -7,6 +7,7 @@ import pytest
 
 from seilum import grid, magicgen
 from seilum.checks import layout
+from seilum.errors import PointError
 from seilum.pattern import PatternError
 from seilum.primitives import Ccpair, from_name
 from seilum.primitives.ccpair import DRAINS
@@ -23,8 +24,9 @@ def test_name_round_trips():
 
 
 def test_garbled_name_raises():
-    with pytest.raises(ValueError, match="not a ccpair name"):
+    with pytest.raises(PointError) as error:
         Ccpair.from_name("ccpair_nfet_w2")
+    assert str(error.value) == "cell ccpair_nfet_w2: not a ccpair name (ccpair_<nfet|pfet>_w<W>_l<L>_f<N>_r<N>_<ROWS>)"
 
 
 def test_pattern_off_ratio_raises():

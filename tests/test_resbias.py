@@ -10,6 +10,7 @@ import pytest
 from seilum import magicgen, tech
 from seilum.checks import resistor
 from seilum.checks.layout import CheckError
+from seilum.errors import PointError
 from seilum.magicgen import DeviceError, ResistorRequest
 from seilum.primitives import Resbias, from_name
 
@@ -34,8 +35,9 @@ def test_name_carries_the_point():
 
 
 def test_foreign_name_raises():
-    with pytest.raises(ValueError, match="is not a resbias name"):
+    with pytest.raises(PointError) as error:
         Resbias.from_name("resbias_w0p69_l18")
+    assert str(error.value) == "cell resbias_w0p69_l18: not a resbias name (resbias_w<W>_l<L>_s<N>)"
 
 
 # Limits
@@ -50,7 +52,7 @@ def test_foreign_name_raises():
                     "must be a whole number of 1 or more"),
 ])
 def test_bad_parameter_raises(w, l, segments, message):
-    with pytest.raises(ValueError) as error:
+    with pytest.raises(PointError) as error:
         Resbias(w, l, segments)
     assert str(error.value) == message
 

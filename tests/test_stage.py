@@ -4,6 +4,7 @@
 
 import pytest
 
+from seilum.errors import PointError
 from seilum.magicgen import DeviceError
 from seilum.primitives import Stage
 
@@ -30,9 +31,31 @@ def test_fingers_need_long_gates():
     Stage(3.36, 0.84, 0.3, 3.36, 0.84, 0.3, 2.0, 2.0, 0.42, 0.15, 2)
 
 
+@pytest.mark.parametrize("name, device, message", [
+    ("stage_p0p41_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_f1", "DP pfet",
+     "w/fingers = 0.41 um is under the kit's minimum of 0.42 um for pfet"),
+    ("stage_p1p68_n0p415_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_f1", "DP nfet",
+     "w/fingers = 0.415 um is off the 0.01 um grid (w/fingers = 0.415/1 and l must lie on the 0.01 um grid)"),
+    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p14_t1_tl2_s0p42_sl0p15_f1", "FF pfet",
+     "l = 0.14 um is under the kit's minimum of 0.15 um for pfet"),
+    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p41_fl0p15_t1_tl2_s0p42_sl0p15_f1", "FF nfet",
+     "w/fingers = 0.41 um is under the kit's minimum of 0.42 um for nfet"),
+    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl0p14_s0p42_sl0p15_f1", "tail nfet",
+     "l = 0.14 um is under the kit's minimum of 0.15 um for nfet"),
+    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p41_sl0p15_f1", "start-up nfet",
+     "w/fingers = 0.41 um is under the kit's minimum of 0.42 um for nfet"),
+])
+def test_size_error_names_the_device(name, device, message):
+    with pytest.raises(DeviceError) as error:
+        Stage.from_name(name)
+    assert str(error.value) == f"cell {name}: {device}: {message}"
+
+
 def test_garbled_name_raises():
-    with pytest.raises(ValueError, match="not a stage name"):
+    with pytest.raises(PointError) as error:
         Stage.from_name("stage_p1_n1")
+    assert str(error.value) == ("cell stage_p1_n1: not a stage name "
+                                "(stage_p<W>_n<W>_l<L>_fp<W>_fn<W>_fl<L>_t<W>_tl<L>_s<W>_sl<L>_f<N>)")
 
 
 def test_stage_ports_are_labelled(built):

@@ -2,6 +2,7 @@
 # primitives: parameterised analog cells
 # ----------------------------------------------------------------------------
 
+from ..errors import PointError
 from .ccpair import Ccpair
 from .mimcap import Mimcap
 from .mirror import Mirror
@@ -14,5 +15,5 @@ KINDS = {"ccpair": Ccpair, "mimcap": Mimcap, "mirror": Mirror, "resbias": Resbia
 def from_name(name):
     kind = name.split("_", 1)[0]
     if kind not in KINDS:
-        raise ValueError(f"cell {name}: unknown primitive '{kind}' (known: {', '.join(sorted(KINDS))})")
+        raise PointError(f"cell {name}: unknown primitive '{kind}' (known: {', '.join(sorted(KINDS))})")
     return KINDS[kind].from_name(name)

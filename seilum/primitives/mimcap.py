@@ -9,11 +9,12 @@ import klayout.db as db
 
 from .. import grid, magicgen
 from ..cell import Cell
-from ..magicgen import number, token
+from ..errors import PointError
+from ..magicgen import VALUE, number, token
 from ..route import Channel, GuardRing, Router, connect
 
 PORTS = ("vin", "hold", "sample", "sampleb", "vdd", "vss")
-NAME = re.compile(r"^mimcap_w([0-9p]+)_l([0-9p]+)_r(\d+)_c(\d+)_n([0-9p]+)_ln([0-9p]+)_p([0-9p]+)_lp([0-9p]+)$")
+NAME = re.compile(rf"^mimcap_w({VALUE})_l({VALUE})_r(\d+)_c(\d+)_n({VALUE})_ln({VALUE})_p({VALUE})_lp({VALUE})$")
 
 # Array spacing (um)
 COLUMN_GAP = 0.60
@@ -26,7 +27,7 @@ ARRAY_GAP = 1.00
 SPINE_GAP = 0.50
 
 
-class MimcapError(ValueError):
+class MimcapError(PointError):
     pass
 
 
@@ -57,7 +58,7 @@ class Mimcap:
     def from_name(cls, name):
         match = NAME.match(name)
         if not match:
-            raise ValueError(f"cell {name} is not a mimcap name (mimcap_wW_lL_rROWS_cCOLUMNS_nWN_lnLN_pWP_lpLP)")
+            raise MimcapError(f"cell {name}: not a mimcap name (mimcap_w<W>_l<L>_r<N>_c<N>_n<W>_ln<L>_p<W>_lp<L>)")
         w, l, rows, columns, nfet_w, nfet_l, pfet_w, pfet_l = match.groups()
         return cls(number(w), number(l), int(rows), int(columns), number(nfet_w), number(nfet_l), number(pfet_w),
                    number(pfet_l))

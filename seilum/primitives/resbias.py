@@ -7,7 +7,8 @@ from dataclasses import dataclass
 
 from .. import grid, magicgen, tech
 from ..cell import Cell
-from ..magicgen import number, token
+from ..errors import PointError
+from ..magicgen import VALUE, number, token
 from ..route import Channel, GuardRing, Router
 
 # The simulated sheet resistance is 325 ohm/sq (sw_sky130_fd_pr__res_high_po_rs, line 17 of
@@ -23,7 +24,7 @@ L_MIN = 0.51
 SEGMENT_SPACE = 0.48
 SPINE_GAP = 0.5
 PORTS = ("p", "n", "b")
-NAME = re.compile(r"^resbias_w(\w+?)_l(\w+?)_s(\d+)$")
+NAME = re.compile(rf"^resbias_w({VALUE})_l({VALUE})_s(\d+)$")
 
 
 def _tracks(nets):
@@ -40,17 +41,17 @@ class Resbias:
     def __post_init__(self):
         model = self.model
         if token(self.w) not in WIDTHS:
-            raise ValueError(f"cell {self.name}: w = {self.w:g} um is not a width of {MODEL} "
+            raise PointError(f"cell {self.name}: w = {self.w:g} um is not a width of {MODEL} "
                              f"({', '.join(f'{w:g}' for w in WIDTHS.values())})")
         if not isinstance(self.segments, int) or self.segments < 1:
-            raise ValueError(f"cell {self.name}: segments = {self.segments!r} of {model} must be a whole number of 1 or more")
+            raise PointError(f"cell {self.name}: segments = {self.segments!r} of {model} must be a whole number of 1 or more")
         try:
             grid.steps(self.l, magicgen.DEVICE_GRID, name="l")
         except grid.GridError:
-            raise ValueError(f"cell {self.name}: l = {self.l:g} um of {model} is off the "
+            raise PointError(f"cell {self.name}: l = {self.l:g} um of {model} is off the "
                              f"{magicgen.DEVICE_GRID:g} um grid") from None
         if self.l < L_MIN - 1e-9:
-            raise ValueError(f"cell {self.name}: l = {self.l:g} um is under the kit's minimum of {L_MIN:g} um for {model}")
+            raise PointError(f"cell {self.name}: l = {self.l:g} um is under the kit's minimum of {L_MIN:g} um for {model}")
 
     @property
     def model(self):
@@ -64,7 +65,7 @@ class Resbias:
     def from_name(cls, name):
         match = NAME.match(name)
         if not match:
-            raise ValueError(f"cell {name} is not a resbias name (resbias_wW_lL_sN)")
+            raise PointError(f"cell {name}: not a resbias name (resbias_w<W>_l<L>_s<N>)")
         w, l, segments = match.groups()
         return cls(number(w), number(l), int(segments))
 

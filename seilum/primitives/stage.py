@@ -9,7 +9,8 @@ import klayout.db as db
 
 from .. import grid, magicgen
 from ..cell import Cell
-from ..magicgen import number, token
+from ..errors import PointError
+from ..magicgen import VALUE, number, token
 from ..route import Channel, GuardRing, Router, connect
 
 COLUMN_GAP = 0.40
@@ -17,6 +18,8 @@ SPINE_GAP = 0.5
 PORTS = ("ina", "inb", "out", "vbn", "st", "vddr", "vdd", "vss")
 NAME_KEYS = (("dp_wp", "p"), ("dp_wn", "n"), ("dp_l", "l"), ("ff_wp", "fp"), ("ff_wn", "fn"), ("ff_l", "fl"),
              ("tail_w", "t"), ("tail_l", "tl"), ("start_w", "s"), ("start_l", "sl"), ("fingers", "f"))
+FIELDS = "stage_" + "_".join(short + ("<N>" if key == "fingers" else "<L>" if key.endswith("_l") else "<W>")
+                             for key, short in NAME_KEYS)
 
 
 @dataclass(frozen=True)
@@ -46,27 +49,31 @@ class Stage:
 
     @classmethod
     def from_name(cls, name):
-        pattern = "^stage_" + "_".join(f"{short}([0-9p]+)" for _, short in NAME_KEYS) + "$"
+        pattern = "^stage_" + "_".join(short + (r"(\d+)" if key == "fingers" else f"({VALUE})") for key, short in NAME_KEYS) + "$"
         match = re.match(pattern, name)
         if not match:
-            raise ValueError(f"cell {name} is not a stage name ({pattern})")
+            raise PointError(f"cell {name}: not a stage name ({FIELDS})")
         values = {}
         for (key, _), text in zip(NAME_KEYS, match.groups()):
             values[key] = int(text) if key == "fingers" else number(text)
         return cls(**values)
 
-    # Devices by role
+    # Devices by role, each error naming the stage's device
     def roles(self):
         f = self.fingers
-        return {
-            "MPA": magicgen.Request("pfet", self.dp_wp, self.dp_l, f),
-            "MNA": magicgen.Request("nfet", self.dp_wn, self.dp_l, f),
-            "MTA": magicgen.Request("nfet", self.tail_w, self.tail_l, f),
-            "MPB": magicgen.Request("pfet", self.ff_wp, self.ff_l, f),
-            "MNB": magicgen.Request("nfet", self.ff_wn, self.ff_l, f),
-            "MTB": magicgen.Request("nfet", self.tail_w, self.tail_l, f),
-            "MS": magicgen.Request("nfet", self.start_w, self.start_l, 1),
-        }
+        found = {}
+        for role, device, kind, w, l, fingers in (("MPA", "DP", "pfet", self.dp_wp, self.dp_l, f),
+                                                  ("MNA", "DP", "nfet", self.dp_wn, self.dp_l, f),
+                                                  ("MTA", "tail", "nfet", self.tail_w, self.tail_l, f),
+                                                  ("MPB", "FF", "pfet", self.ff_wp, self.ff_l, f),
+                                                  ("MNB", "FF", "nfet", self.ff_wn, self.ff_l, f),
+                                                  ("MTB", "tail", "nfet", self.tail_w, self.tail_l, f),
+                                                  ("MS", "start-up", "nfet", self.start_w, self.start_l, 1)):
+            try:
+                found[role] = magicgen.Request(kind, w, l, fingers)
+            except (magicgen.DeviceError, grid.GridError) as error:
+                raise magicgen.DeviceError(f"cell {self.name}: {device} {kind}: {error}") from error
+        return found
 
     def requests(self):
         return list(self.roles().values())

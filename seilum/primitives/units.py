@@ -7,7 +7,8 @@ from dataclasses import dataclass
 
 from .. import grid, magicgen, pattern, tech
 from ..cell import Cell
-from ..magicgen import number, token
+from ..errors import PointError
+from ..magicgen import VALUE, number, token
 from ..route import Channel, GuardRing, Router, connect
 
 UNIT_GAP = 0.40
@@ -33,7 +34,7 @@ class UnitArray:
     def __post_init__(self):
         tech.device(self.kind)
         if not isinstance(self.ratio, int) or self.ratio < 1:
-            raise ValueError(f"ratio = {self.ratio!r} must be a whole number N of 1 or more (1:N)")
+            raise PointError(f"ratio = {self.ratio!r} must be a whole number N of 1 or more (1:N)")
         magicgen.Request(self.kind, self.w, self.l, self.fingers)
         pattern.check(self.pattern, self.ratio)
 
@@ -48,9 +49,9 @@ class UnitArray:
 
     @classmethod
     def from_name(cls, name):
-        match = re.match(rf"^{cls.PREFIX}_(nfet|pfet)_w(\w+?)_l(\w+?)_f(\d+)_r(\d+)_([abd_]+)$", name)
+        match = re.match(rf"^{cls.PREFIX}_(nfet|pfet)_w({VALUE})_l({VALUE})_f(\d+)_r(\d+)_([abd_]+)$", name)
         if not match:
-            raise ValueError(f"cell {name} is not a {cls.PREFIX} name ({cls.PREFIX}_KIND_wW_lL_fF_rN_PATTERN)")
+            raise PointError(f"cell {name}: not a {cls.PREFIX} name ({cls.PREFIX}_<nfet|pfet>_w<W>_l<L>_f<N>_r<N>_<ROWS>)")
         kind, w, l, fingers, ratio, rows = match.groups()
         return cls(kind, number(w), number(l), int(fingers), int(ratio), rows.replace("_", "/").upper())
 

@@ -1,0 +1,70 @@
+# ----------------------------------------------------------------------------
+# test_benches.py: every listed point in a generated deck
+# ----------------------------------------------------------------------------
+
+import tomllib
+
+import pytest
+
+from conftest import ROOT
+from seilum import benches
+from seilum.benches import BenchError
+from seilum.primitives import from_name
+
+CONFIG = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
+NAMES = CONFIG["library"]["cells"]
+EXTRA = "mirror_nfet_w2_l0p5_f1_r4_dbbabbd"
+
+
+def _decks(tmp_path, names):
+    return benches.write([from_name(name) for name in names], tmp_path / "benches")
+
+
+def test_every_listed_cell_is_measured(tmp_path):
+    assert benches.unmeasured(NAMES, _decks(tmp_path, NAMES)) == []
+
+
+def test_cell_in_no_deck_is_found(tmp_path):
+    names = [name for name in NAMES if name != EXTRA]
+    decks = _decks(tmp_path, names)
+    assert benches.unmeasured(names + [EXTRA], decks) == [EXTRA]
+    assert benches.unmeasured(names + [EXTRA], _decks(tmp_path, names + [EXTRA])) == []
+
+
+def test_instance_without_point_line_is_unmeasured(tmp_path):
+    deck = tmp_path / "mirror.sp"
+    deck.write_text(f"* mirror\nx1 in out 0 0 {EXTRA}\n.end\n")
+    assert benches.unmeasured([EXTRA], [deck]) == [EXTRA]
+    deck.write_text(f'* mirror\n.control\necho "point {EXTRA}"\n.endc\n.end\n')
+    assert benches.unmeasured([EXTRA], [deck]) == [EXTRA]
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(BenchError, match="absent.sp: deck not readable"):
+        benches.unmeasured(NAMES, [tmp_path / "absent.sp"])
+
+
+def test_kind_without_points_leaves_no_deck(tmp_path):
+    decks = _decks(tmp_path, NAMES)
+    assert {path.stem for path in decks} == {"ccpair", "mimcap", "mirror", "resbias", "stage"}
+    stale = tmp_path / "benches" / "mirror.sp"
+    assert stale.exists()
+    assert {path.stem for path in _decks(tmp_path, [n for n in NAMES if not n.startswith("mirror_")])} == \
+        {"ccpair", "mimcap", "resbias", "stage"}
+    assert not stale.exists()
+
+
+def test_mirror_tail_bias_follows_the_pattern(tmp_path):
+    deck = _decks(tmp_path, ["mirror_nfet_w2_l1_f2_r1_dabbad_dbaabd"])[0].read_text()
+    assert "it1 vdd tin1 dc 4u" in deck
+    assert "i(vt1) / 4u" in deck
+    assert "vt1 low tout1 0" in deck
+
+
+def test_stage_reference_takes_the_name_sizes(tmp_path):
+    name = "stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_f1"
+    deck = _decks(tmp_path, [name])[0].read_text()
+    assert "xrdown1ta xrdown1a vbn1 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 " in deck
+    assert "xdiode1 vbn1 vbn1 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 " in deck
+    assert "xrdpup1pa rdpup1 0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=1.68 nf=1 " in deck
+    assert "xrdpup1pb rdpup1 vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 " in deck

@@ -9,29 +9,35 @@ schematics. The library is first proven on `coladc`, a VCO-based column ADC.
 
 The following tools must be on PATH: `magic`, `netgen`, `klayout`, `xschem`,
 `ngspice` and `signoff`, the project's sign-off command. The sky130A PDK is
-expected at `$PDK_ROOT/sky130A`.
+expected at `$PDK_ROOT/sky130A`, and Python 3.11 or later as `python3`.
 
-The library needs Python 3.11 with klayout, numpy and pytest. They are
-installed from PyPI into `.venv` by
-
-    make venv
-
-CI runs `.ci/run`, which installs the Python packages, prints
-`signoff/pending` and calls `make test`.
-
-## 2 Build and test
-
-The two commands are listed below.
+The main job and the tests are run by the two commands below, from a fresh
+clone.
 
 | Command | Action |
 |---|---|
-| `make` | builds `build/gds/CELL.gds` for every primitive point listed in `signoff/primitives.toml`, and the concrete netlists |
+| `make` | creates `.venv` from `pyproject.toml` when it is missing, then builds the devices, `build/gds/CELL.gds`, the concrete netlists and the bench decks for every point listed in `signoff/primitives.toml` |
 | `make test` | runs pytest, then `make check-guard-rings`, then `signoff run signoff/primitives.toml` |
+
+signoff compares the project's locked files with `../shared/lock` when a
+`shared` folder stands beside the checkout. CI runs `.ci/run`, which installs
+what is missing, prints `signoff/pending` and calls `make test`.
+
+## 2 Build and test
+
+A build starts by removing the GDS and netlists of every primitive point
+from `build/gds` and `build/cells`, so that a point taken off the list leaves
+nothing behind. Each point is written aside and moved into place whole. A
+point that fails leaves no file, and the build prints `CONFIG: CELL: message`
+and exits 1 after building the others. Devices are cached in
+`build/devices`, keyed on the gencell command, the Magic version and the
+open_pdks commit in `$PDK_ROOT/sky130A/.config/nodeinfo.json`, and a device
+whose key differs is drawn again.
 
 `make check-guard-rings` reads every built GDS and prints `guard ring open:
 CELL side S` for a ring side with a gap or without a contact, exiting 1. A
-clean run says how many rings and sides it read. `make cells` copies the
-generated netlists into `cells/` for committing.
+clean run says how many rings and sides it read. `make cells` replaces the
+netlists in `cells/` with those just generated, for committing.
 signoff's `rebuilt` check fails when a committed netlist differs from the one
 just generated.
 
@@ -82,19 +88,59 @@ one head of 345.8 ohm/sq over (w + 0.156) x 1 um (`rhead_ps`, line 218 of
 `models_resistors.spice`), about 409 ohm at w = 0.69 um. The 2 kohm/sq
 device is res_xhigh_po, which the library does not use.
 
-The benches of `signoff/primitives.toml` check each point after extraction at
-tt, ss and ff, and every row but `stage_swing` also at -40, 27 and 85 C, as
-listed below.
+The build writes one bench deck a primitive into `build/benches`, with every
+listed point of that primitive in it, from `seilum/benches.py`. Each deck
+prints `point CELL` ahead of the figures of that point. signoff checks each
+point after extraction at tt, ss and ff and at -40, 27 and 85 C, against the
+rows listed below.
 
 | Row | Bench | Limit |
 |---|---|---|
-| `ccpair_match` | `benches/ccpair.sp`: drain current of A against B, gates and drains at 0.9 V | 1 % at most |
-| `mimcap_cap` | `benches/mimcap.sp`: hold node capacitance less the kit MIM and switch devices, in MIM units | -0.5 to 0.5 units |
-| `mimcap_track` | `benches/mimcap.sp`: hold against vin 200 ns after steps to 0.2 V and 1.6 V and after each step of a staircase over 0.75 V to 1.3 V | 0.35 mV at most |
-| `mimcap_hold` | `benches/mimcap.sp`: hold error over 16 us after SAMPLE falls, vin moved by 0.35 V within 0.75 V to 1.3 V | 0.5 mV at most |
-| `mirror_ratio` | `benches/mirror.sp`: output current against N times a 10 uA input, output at the diode voltage | 1 % at most |
-| `resbias_value` | `benches/resbias.sp`: cell resistance against a chain of kit devices of the same size | 5 % at most |
-| `stage_swing` | `benches/stage.sp`: settled output high minus low, tails at `vbn` = 0.7 V | 1.7 V at least |
+| `ccpair_match` | drain current of A against B, gates and drains at 0.9 V | 1 % at most |
+| `mimcap_cap` | hold node capacitance less the kit MIM and switch devices, in MIM units | -0.5 to 0.5 units |
+| `mimcap_track` | hold against vin 200 ns after steps to 0.2 V and 1.6 V and after each step of a staircase over 0.75 V to 1.3 V | 0.35 mV at most |
+| `mimcap_hold` | hold error over 16 us after SAMPLE falls, vin moved by 0.35 V within 0.75 V to 1.3 V | 0.5 mV at most |
+| `mirror_ratio` | output current against N times a 10 uA input, output at the diode voltage | 1 % at most |
+| `mirror_tail_ratio` | output current against N times the input at 1 uA a diode unit, output 0.2 V from its source rail, signed | -15 % to 3 % |
+| `resbias_value` | cell resistance against a chain of kit devices of the same size | 5 % at most |
+| `stage_drive` | output current at mid-rail against the same kit devices, both inputs low and each input alone low, tails at 1 uA | 6 % at most |
+| `stage_pulldown` | as `stage_drive` with both inputs high (tails at 1 uA and fully on), and each N path alone on a floating rail | 6 % at most |
+| `stage_swing` | settled output high minus low, both inputs switched, tails at 1 uA each | 1.7 V at least |
+| `stage_follow` | settled output swing with one input switched and the other held high, for each input | 1.7 V at least |
+| `stage_starving` | pull-down current at mid-rail with `vbn` at 0.9 V over that at 0.6 V | 4 at least |
+| `stage_gated` | highest output after both inputs fall with the rail header off and the rail pulled down | 0.1 V at most |
+| `stage_startup` | highest output from 20 ns after `st` rises, both inputs low and the rail floating high | 0.1 V at most |
+
+The stage bench biases each point's tails from a kit diode of the tail's
+size at 1 uA, the unit current of the ring. Its gated copy draws `vddr`
+through a pfet header 2/0.15 um, with an nfet 1/0.15 um that pulls the rail
+down while the header is off. The output then floats and the falling inputs
+kick it 0.1 V to 0.2 V below ground, so the `stage_gated` figure is
+negative in a sound cell. For the start-up row the header opens without the
+pull-down, so that only the start-up device can pull the output and the
+rail down.
+
+The drive copies compare the extracted cell with the same devices from the
+kit at the same bias. The kit devices carry the kit symbol's estimates of
+contact resistance (`nrd` and `nrs` of 0.29/W), since Magic extracts 585 ohm
+for each p+ diffusion contact (`sky130A.tech`) and a 0.42 um pfet has only
+one. A wrong size, a swapped input or a halved tail moves the drive by 7 %
+to 100 %, while the rest of the wiring costs 4.1 % at most. The pre-layout
+netlists, written for LVS, leave the contact resistance out, so a schematic
+stage pulls up 6 % to 9 % harder than the extracted one. The starving ratio is read
+from pull-down currents, since at ss and -40 C the smallest point's fall at
+`vbn` = 0.6 V outlasts any transient that CI can afford. Where a fall nears
+the input edge, the ratio of currents can overstate the ratio of delays by
+up to 2 times, so the row asks for 4.
+
+The mirror's tail row holds the output where a ring tail sits, so that the
+output conductance counts. Every listed point delivers 4.4 % to 13.4 % less
+than N times its input there, the tail diode unit
+`mirror_nfet_w1_l2_f1_r1_dabbad` 6.8 % at most. A shortfall of 15 % keeps
+the ring's frequency span above its 16 MHz row with margin, since the
+pre-layout study of the plan found 25.8 MHz with 5 fF a node. An excess of
+more than 3 % means a wrong ratio. A mirror of 0.42/0.15 um units fell 42 %
+to 58 % short, so it was taken off the list as no mirror for a tail.
 
 The sample-and-hold is checked over 0.75 V to 1.3 V, the pre-layout window
 of 0.85 V to 1.2 V with 0.1 V on each side. At 1440 counts/V a hold error of
@@ -131,22 +177,57 @@ after 200 ns, a shorted resbias segment reads 25 % low, and at ff and 85 C
 the hold error rises above the 0.5 mV row without the dummies, with their
 clocks swapped, and with a switch two or three times too wide.
 
-## 4 Repository
+## 4 Adding a parameter point
+
+A point is added by listing its name and building, as follows.
+
+1. Add the name to `cells` under `[library]` in `signoff/primitives.toml`.
+2. Run `make`. It draws the point, writes its netlist to `build/cells` and
+   puts it in its primitive's bench deck.
+3. Run `make cells` and commit the new netlist in `cells/`.
+4. Run `make test`. The log of each bench prints the point's figures under
+   `point CELL`.
+
+The fields of the names of `mirror` and `stage` are given below. Sizes are in
+um, with `p` for the decimal point (`0p42`).
+
+| Primitive | Field | Meaning |
+|---|---|---|
+| `mirror` | `nfet` or `pfet` | device type |
+| | `wW` | total width of one unit, over all its fingers |
+| | `lL` | gate length |
+| | `fF` | fingers a unit |
+| | `rN` | ratio 1:N of input to output |
+| | pattern | rows of units joined by `_`, such as `dabbad_dbaabd` |
+| `stage` | `pW`, `nW`, `lL` | DP inverter pfet and nfet widths and their length |
+| | `fpW`, `fnW`, `flL` | FF inverter pfet and nfet widths and their length |
+| | `tW`, `tlL` | each tail's width and length |
+| | `sW`, `slL` | start-up nfet width and length |
+| | `fF` | fingers of every device but the start-up nfet |
+
+In a pattern, `a` is a unit of the diode (input) device, `b` a unit of the
+output device and `d` a dummy on the body net. Every row carries a dummy at
+each end, the rows are equally long, and the centroids of A and B must
+coincide. B must hold N times as many units as A. For example,
+`mirror_nfet_w2_l0p5_f1_r4_dbbabbd` is an nfet 1:4 mirror with one diode unit
+between four output units in one row.
+
+## 5 Repository
 
 The repository is organised as follows.
 
 | Directory | Contents |
 |---|---|
-| `seilum/` | the library (technology, grid, cells, routing, patterns, netlists, primitives) |
+| `seilum/` | the library (technology, grid, cells, routing, patterns, netlists, primitives, bench decks, layout checks) |
 | `xschem/` | one schematic and symbol for each primitive and block |
 | `cells/` | SPICE netlisted from xschem at concrete parameter points |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `tests/` | pytest tests, with inputs in `tests/cases` and outside files in `tests/fixtures` |
-| `doc/` | the design review table and reports |
+| `tests/` | pytest tests, with their inputs in `tests/cases` and the planted faults in `tests/faults` |
+| `doc/` | the design review table (`doc/design_review.rst`) |
 
 Build output is written to `build/` and is not committed.
 
-## 5 Build time
+## 6 Build time
 
 The wall times on a clean clone are given below. `make` covers the xschem
 netlists, one Magic run for all devices and the 19 listed layouts, after
