@@ -64,9 +64,17 @@ def _tails_bypassed(text):
     return re.sub(r"^(XMN[AB] out in[ab]) t[ab] ", r"\1 vss ", text, flags=re.M)
 
 
-def _inputs_swapped(text):
-    swap = {"ina": "inb", "inb": "ina"}
-    return re.sub(r"^(XM[NP][AB] out) (in[ab]) ", lambda m: f"{m.group(1)} {swap[m.group(2)]} ", text, flags=re.M)
+def _gates_swapped(types, name):
+    def edit(text):
+        swap = {"ina": "inb", "inb": "ina"}
+        return re.sub(rf"^(XM[{types}][AB] out) (in[ab]) ", lambda m: f"{m.group(1)} {swap[m.group(2)]} ", text,
+                      flags=re.M)
+    edit.__name__ = name
+    return edit
+
+
+_inputs_swapped = _gates_swapped("NP", "_inputs_swapped")
+_nfet_gates_swapped = _gates_swapped("N", "_nfet_gates_swapped")
 
 
 def _pfets_on_vdd(text):
@@ -79,11 +87,6 @@ def _startup_missing(text):
 
 def _startup_on_tail(text):
     return re.sub(r"^XMS out ", "XMS ta ", text, flags=re.M)
-
-
-def _nfet_gates_swapped(text):
-    swap = {"ina": "inb", "inb": "ina"}
-    return re.sub(r"^(XMN[AB] out) (in[ab]) ", lambda m: f"{m.group(1)} {swap[m.group(2)]} ", text, flags=re.M)
 
 
 def _ff_pfet_narrow(text):

@@ -127,7 +127,7 @@ for each p+ diffusion contact (`sky130A.tech`) and a 0.42 um pfet has only
 one. A wrong size, a swapped input or a halved tail moves the drive by 7 %
 to 100 %, while the rest of the wiring costs 4.1 % at most. The pre-layout
 netlists, written for LVS, leave the contact resistance out, so a schematic
-stage pulls up 6 % to 9 % harder than the extracted one. The starving ratio is read
+stage pulls up 6 % to 11 % harder than the extracted one. The starving ratio is read
 from pull-down currents, since at ss and -40 C the smallest point's fall at
 `vbn` = 0.6 V outlasts any transient that CI can afford. Where a fall nears
 the input edge, the ratio of currents can overstate the ratio of delays by
@@ -229,12 +229,16 @@ Build output is written to `build/` and is not committed.
 
 ## 6 Build time
 
-The wall times on a clean clone are given below. `make` covers the xschem
-netlists, one Magic run for all devices and the 19 listed layouts, after
-`make venv`.
+The wall times on a clean clone are given below. The first `make` covers
+`.venv`, the xschem netlists, one Magic run for all devices, the 19 listed
+layouts and the bench decks.
 
 | Command | Cores | Wall time | Run |
 |---|---|---|---|
-| `make` | 6 | 1.5 s | `/usr/bin/time taskset -c 2-7 make` at commit 8254df1 |
-| `.ci/run` | 2 | 220 s | `taskset -c 0,1 bash .ci/run` with an empty HOME at commit 8254df1 |
-| `signoff run signoff/primitives.toml` | 2 | 138 s | `taskset -c 0,1 signoff run signoff/primitives.toml` at commit 8254df1 |
+| `make`, first | 2 | 11.1 s | `/usr/bin/time taskset -c 2,3 make` on a clone at commit 2954d8b |
+| `make`, again | 2 | 0.5 s | the same, repeated |
+| `.ci/run` | 2 | 609 s | `taskset -c 0,1 bash .ci/run` with an empty HOME at commit 2954d8b |
+
+In that run of `.ci/run`, signoff's `spec` check took 285 s and its two
+faults 237 s. The stage and mirror figures of section 3 come from the same
+run.
