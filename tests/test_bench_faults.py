@@ -25,16 +25,17 @@ def _unit_missing(text):
     return text.replace("m=4 mult=4", "m=3 mult=3")
 
 
-def _pfet_missing(text):
-    return re.sub(r"^XMP ", "*XMP ", text, flags=re.M)
+def _removed(name, *devices):
+    def edit(text):
+        return re.sub(rf"^({'|'.join(devices)}) ", r"*\1 ", text, flags=re.M)
+    edit.__name__ = name
+    return edit
 
 
-def _nfet_missing(text):
-    return re.sub(r"^XMN ", "*XMN ", text, flags=re.M)
-
-
-def _dummies_missing(text):
-    return re.sub(r"^(XMND|XMPD) ", r"*\1 ", text, flags=re.M)
+_pfet_missing = _removed("_pfet_missing", "XMP")
+_nfet_missing = _removed("_nfet_missing", "XMN")
+_dummies_missing = _removed("_dummies_missing", "XMND", "XMPD")
+_startup_missing = _removed("_startup_missing", "XMS")
 
 
 def _dummy_clocks_swapped(text):
@@ -79,10 +80,6 @@ _nfet_gates_swapped = _gates_swapped("N", "_nfet_gates_swapped")
 
 def _pfets_on_vdd(text):
     return re.sub(r"^(XMP[AB] out in[ab]) vddr ", r"\1 vdd ", text, flags=re.M)
-
-
-def _startup_missing(text):
-    return re.sub(r"^XMS ", "*XMS ", text, flags=re.M)
 
 
 def _startup_on_tail(text):
