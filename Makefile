@@ -4,12 +4,13 @@
 
 PYTHON     := .venv/bin/python
 INSTALLED  := .venv/installed
-CONFIGS    := signoff/primitives.toml
+CONFIGS    := signoff/primitives.toml signoff/coladc.toml
+BLOCKS     := ffvco ckload
 KINDS      := ccpair mimcap mirror resbias stage
 SCHEMATICS := $(wildcard xschem/*.sch)
 GENERIC    := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all gds cells test signoff check-guard-rings venv clean
+.PHONY: all gds cells test signoff signoff-long check-guard-rings venv clean
 
 all: gds
 
@@ -22,17 +23,17 @@ $(INSTALLED): pyproject.toml
 venv: $(INSTALLED)
 
 # Generic netlists from xschem
-build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh xschem/xschemrc
 	bash xschem/netlist.sh $* $@
 
 # Devices, layouts, concrete netlists and bench decks
 gds: $(GENERIC) $(INSTALLED)
-	$(PYTHON) -m seilum.build signoff/primitives.toml
+	$(PYTHON) -m seilum.build $(CONFIGS)
 
 # Generated netlists to commit, with those of unlisted points removed
 cells: gds
-	rm -f $(foreach kind,$(KINDS),cells/$(kind)_*.spice)
-	cp build/xschem/*.spice build/cells/*.spice cells/
+	rm -f $(foreach kind,$(KINDS),cells/$(kind)_*.spice) $(foreach block,$(BLOCKS),cells/$(block).spice)
+	cp $(KINDS:%=build/xschem/%.spice) build/cells/*.spice cells/
 
 # Guard rings closed and contacted on every built GDS
 check-guard-rings: $(INSTALLED)
@@ -48,3 +49,7 @@ signoff: gds
 
 clean:
 	rm -rf build
+
+# Long-form benches, outside CI
+signoff-long: gds
+	signoff run signoff/coladc.toml -D form=long

@@ -5,10 +5,11 @@ Design review table
 The table in this document tracks the findings of the design review of the
 plan (R1 to R12), of the second review of the plan (S1 and S2), of the first
 blocks built on it (L1 to L5) and of the review of the guard rings and the
-other primitives (G rows) and of the generated benches (H rows). Each row
-gives the failing case and its severity, the fix or the reason for none, and
-the test or run that covers it. A case that is not covered yet is marked open,
-with the step of the plan's order of work that will cover it.
+other primitives (G rows), of the generated benches (H rows) and of the
+block-building change (B rows). Each row gives the failing case and its severity,
+the fix or the reason for none, and the test or run that covers it. A case
+that is not covered yet is marked open, with the step of the plan's order of
+work that will cover it.
 
 1 Findings
 ==========
@@ -458,6 +459,58 @@ The findings and their cover are listed below.
        netlist, with each finger a device, does.
      - None in the project, since the models are the kit's.
      - Listed as a miss in ``tests/test_bench_faults.py``.
+   * - B1
+     - high
+     - A bus drop from a pin ran across another instance. ``Router.check``
+       sees only the shapes that the router drew, so two stacked mirrors had
+       ``a_out`` and ``b_out`` shorted with no error.
+     - Every met3 drop, riser and met4 track is checked against the boundary
+       of each instance of the block's own cells, and raises on a crossing.
+     - ``tests/test_cell.py``: ``test_drop_across_an_instance_raises`` (both
+       orders), ``test_riser_across_an_instance_raises`` and
+       ``test_drop_that_meets_only_the_bus_passes``.
+   * - B2
+     - high
+     - A clean ``make`` stopped at ``build/xschem/ckload.spice``, because the
+       netlist rule needs a symbol and ``ckload`` had none. ``make cells``
+       copied two files named ``ckload.spice`` and kept the raw one.
+     - ``xschem/ckload.sym`` and ``xschem/ffvco.sym`` are drawn. ``make
+       cells`` copies only the primitives' generic netlists beside the built
+       ones.
+     - ``.ci/run`` on a clean clone, and
+       ``tests/test_build.py::test_every_schematic_has_its_symbol``.
+   * - B3
+     - high
+     - The guard-ring check failed ``make test`` on ``coladc.toml``. It asked
+       for a ring round each device in the kit's standard cells and failed on
+       the unbuilt ``coladc``.
+     - Devices inside sky130_fd_sc_hd cells need no ring. A cell that the
+       build lists as planned and that has no layout is printed as not built
+       and counted. Any other missing layout still fails.
+     - ``tests/test_guardring.py``: ``test_kit_cells_need_no_ring``,
+       ``test_planned_cell_is_printed_not_failed`` and
+       ``test_missing_layout_fails``.
+   * - B4
+     - high
+     - ``ffvco`` had no pins on its boundary, so a column could not attach
+       it. ``read_pins`` read every nested label, and ``ckload`` had each port
+       on one edge only.
+     - Block ports run on met3 from edge to edge with a pin at both ends.
+       ``read_pins`` reads the top cell unless asked to read deeper.
+     - ``tests/test_cell.py::test_block_pins_are_its_own_and_not_its_instances``
+       and ``tests/test_ffvco.py::test_ports_are_pins_on_both_edges``.
+   * - B5
+     - medium
+     - Block wiring that passed ``Router.check`` failed DRC. The block ring's
+       implant came within 0.29 um of a primitive's (0.38 um rule), tracks
+       with one drop were under the minimum area, and a lift of GCLK on
+       dlclkp_1 put its pad 0.025 um from the VGND rail.
+     - The block ring clears every instance by 1.36 um, tracks and drops are
+       at least 0.72 um long, and ``lift`` raises when its pad comes within
+       0.14 um of the cell's rails, other met1 pins or obstructions.
+     - ``tests/test_cell.py``: ``test_one_via_track_meets_the_minimum_area``
+       and ``test_lift_keeps_clear_of_the_rails``. ``signoff run
+       signoff/coladc.toml`` (drc of ``ffvco`` and ``ckload``).
 
 The cases of the second review come from a reading of the plan alone. No
 simulation was run for them, because the sample-and-hold, the buffers and the
@@ -477,3 +530,12 @@ new stimuli, and LVS with the schematic's nfet flavour changed. The third ran th
 extracted bench with skewed and slowed clocks, swapped dummy clocks and
 leakage decks. The switch of G9 was run before layout with an ideal
 capacitor, then extracted and signed off as listed.
+
+Rows B1 to B5 come from a fifth reviewer, who had no part in the
+block-building change. The reviewer read the plan and the new code, built
+cases with scratch scripts (two stacked mirrors with a bus between them, a
+variant of ``ffvco`` on the primitives of the time, lifts of kit cell pins),
+extracted them with klayout.db region checks, ran ``signoff run`` DRC and LVS
+on the variant and ``ckload`` in a scratch configuration, and ran ``make -n``
+on a copy with an empty build folder. PEX, the benches and ``coladc`` were not
+reviewed.

@@ -8,6 +8,7 @@ from pathlib import Path
 from . import pattern, tech
 from .errors import SeilumError
 from .primitives import KINDS
+from .primitives.resbias import SWITCH_L
 
 NFET = tech.device("nfet")["model"]
 PFET = tech.device("pfet")["model"]
@@ -25,12 +26,11 @@ MIRROR_INPUT = 10e-6
 TAIL_UNIT = 1e-6
 TAIL_HEADROOM = 0.2
 
-# Stage stimulus (A, V, fF) and the rail header
+# Stage stimulus (A, V, fF) and the rail pull-down
 STAGE_TAIL = 1e-6
 STARVED_VBN = 0.6
 OPEN_VBN = 0.9
 STAGE_LOAD = 5
-HEADER = f"{PFET} L=0.15 W=2 nf=1"
 PULL_DOWN = f"{NFET} L=0.15 W=1 nf=1"
 
 
@@ -69,35 +69,43 @@ def ccpair(points):
 # mirror
 # ----------------------------------------------------------------------------
 def mirror(points):
-    deck = _title("mirror", "ratio error of every listed mirror point at two biases")
+    deck = _title("mirror", "ratio error and clamped output of every listed mirror point")
     deck += ["", "vdd vdd 0 {vdd}",
              f"vlow  low  0 {TAIL_HEADROOM:g}",
              f"vhigh high 0 {{vdd - {TAIL_HEADROOM:g}}}"]
-    deck += ["", "* Each point is biased twice. The first copy holds its output at the diode voltage at",
+    deck += ["", "* Each point is biased three times. The first copy holds its output at the diode voltage at",
              f"* {_si(MIRROR_INPUT)}A, the second runs at {_si(TAIL_UNIT)}A a unit with the output "
-             f"{TAIL_HEADROOM:g} V from its source rail, as a ring tail."]
+             f"{TAIL_HEADROOM:g} V from its source rail, as a ring tail.",
+             f"* Both have the clamp off. The third has it on, with {_si(MIRROR_INPUT)}A still forced into in "
+             "and the output at the far rail."]
     for i, point in enumerate(points, 1):
         units = pattern.counts(point.rows)
         tail = TAIL_UNIT * units["A"]
         deck += ["", f"* {point.name}"]
         if point.kind == "nfet":
-            deck += [f"i{i} vdd in{i} dc {_si(MIRROR_INPUT)}", f"x{i} in{i} out{i} 0 0 {point.name}",
+            deck += [f"i{i} vdd in{i} dc {_si(MIRROR_INPUT)}", f"x{i} in{i} out{i} 0 0 0 {point.name}",
                      f"e{i} copy{i} 0 in{i} 0 1", f"v{i} copy{i} out{i} 0",
-                     f"it{i} vdd tin{i} dc {_si(tail)}", f"xt{i} tin{i} tout{i} 0 0 {point.name}",
-                     f"vt{i} low tout{i} 0"]
+                     f"it{i} vdd tin{i} dc {_si(tail)}", f"xt{i} tin{i} tout{i} 0 0 0 {point.name}",
+                     f"vt{i} low tout{i} 0",
+                     f"io{i} vdd oin{i} dc {_si(MIRROR_INPUT)}", f"xo{i} oin{i} oout{i} vdd 0 0 {point.name}",
+                     f"vo{i} vdd oout{i} 0"]
         else:
-            deck += [f"i{i} in{i} 0 dc {_si(MIRROR_INPUT)}", f"x{i} in{i} out{i} vdd vdd {point.name}",
+            deck += [f"i{i} in{i} 0 dc {_si(MIRROR_INPUT)}", f"x{i} in{i} out{i} vdd vdd vdd {point.name}",
                      f"e{i} copy{i} 0 in{i} 0 1", f"v{i} out{i} copy{i} 0",
-                     f"it{i} tin{i} 0 dc {_si(tail)}", f"xt{i} tin{i} tout{i} vdd vdd {point.name}",
-                     f"vt{i} tout{i} high 0"]
+                     f"it{i} tin{i} 0 dc {_si(tail)}", f"xt{i} tin{i} tout{i} vdd vdd vdd {point.name}",
+                     f"vt{i} tout{i} high 0",
+                     f"io{i} oin{i} 0 dc {_si(MIRROR_INPUT)}", f"xo{i} oin{i} oout{i} 0 vdd vdd {point.name}",
+                     f"vo{i} oout{i} 0 0"]
     deck += ["", ".control", "set num_threads=1", "op"]
     for i, point in enumerate(points, 1):
         units = pattern.counts(point.rows)
         tail = TAIL_UNIT * units["A"]
         deck += [f"let error{i} = abs(i(v{i}) / {_si(MIRROR_INPUT * point.ratio)} - 1) * 100",
                  f"let tail{i} = (i(vt{i}) / {_si(tail * point.ratio)} - 1) * 100",
+                 f"let off{i} = abs(i(vo{i})) / 1n",
                  f'echo "point {point.name}"', f'echo "ratio_error_pct = $&error{i}"',
-                 f'echo "tail_ratio_error_pct = $&tail{i}"']
+                 f'echo "tail_ratio_error_pct = $&tail{i}"',
+                 f'echo "off_current_na = $&off{i}"']
     return deck + [".endc", ".end"]
 
 
@@ -105,21 +113,28 @@ def mirror(points):
 # resbias
 # ----------------------------------------------------------------------------
 def resbias(points):
-    deck = _title("resbias", "extracted resistance of every listed resbias point against kit devices")
-    deck += ["", "* Each cell is held at 1 V beside a reference chain of kit devices with the same width, segment",
-             "* length and segment count, so that the heads match and only wiring and drawn sizes remain."]
+    deck = _title("resbias", "resistance and off current of every listed resbias point")
+    deck += ["", "vdd vdd 0 {vdd}",
+             "", "* Each cell is held at 1 V with its switch on beside a reference chain of kit devices with the",
+             "* same width, segment length and segment count and the same switch, so that the heads and the",
+             "* switch match and only wiring and drawn sizes remain. A second copy has its switch off and",
+             "* the supply across it."]
     for i, point in enumerate(points, 1):
-        deck += ["", f"* {point.name}", f"x{i} p{i} 0 0 {point.name}", f"v{i} p{i} 0 1"]
-        nodes = [f"q{i}"] + [f"r{i}_{k}" for k in range(1, point.segments)] + ["0"]
+        deck += ["", f"* {point.name}", f"x{i} p{i} 0 vdd 0 {point.name}", f"v{i} p{i} 0 1"]
+        nodes = [f"q{i}"] + [f"r{i}_{k}" for k in range(1, point.segments)] + [f"s{i}"]
         for k in range(point.segments):
             deck.append(f"xr{i}_{k} {nodes[k]} {nodes[k + 1]} 0 {point.model} l={point.l:g}")
-        deck.append(f"vref{i} q{i} 0 1")
+        deck += [_fet(f"xs{i}", f"s{i}", "vdd", "0", "0", NFET, point.switch_w, SWITCH_L),
+                 f"vref{i} q{i} 0 1",
+                 f"xo{i} po{i} 0 0 0 {point.name}", f"vo{i} po{i} 0 {{vdd}}"]
     deck += ["", ".control", "set num_threads=1", "op"]
     for i, point in enumerate(points, 1):
         deck += [f"let r{i} = -1 / i(v{i})", f"let ref{i} = -1 / i(vref{i})",
                  f"let error{i} = abs(r{i} / ref{i} - 1) * 100",
+                 f"let off{i} = abs(i(vo{i})) / 1n",
                  f'echo "point {point.name}"', f'echo "cell $&r{i} ohm, reference $&ref{i} ohm"',
-                 f'echo "resistance_error_pct = $&error{i}"']
+                 f'echo "resistance_error_pct = $&error{i}"',
+                 f'echo "off_current_na = $&off{i}"']
     return deck + [".endc", ".end"]
 
 
@@ -227,26 +242,26 @@ def mimcap(points):
 # ----------------------------------------------------------------------------
 # stage
 # ----------------------------------------------------------------------------
-# Transient copies of each point, by the nets on ina, inb, vbn, st and vddr
+# Transient copies of each point, by the nets on ina, inb, vbn, st and enb, each on a rail of its own
 STAGE_COPIES = {
-    "both":    ("in", "in", "vbn{i}", "0", "vdd"),
-    "dp":      ("in", "vdd", "vbn{i}", "0", "vdd"),
-    "ff":      ("vdd", "in", "vbn{i}", "0", "vdd"),
-    "gated":   ("gin", "gin", "vbn{i}", "st", "rail{i}"),
+    "both":    ("in", "in", "vbn{i}", "0", "0"),
+    "dp":      ("in", "vdd", "vbn{i}", "0", "0"),
+    "ff":      ("vdd", "in", "vbn{i}", "0", "0"),
+    "gated":   ("gin", "gin", "vbn{i}", "st", "enb"),
 }
 
-# Drive copies with the output held at mid-rail, by the nets on ina, inb, vbn and vddr. The
-# copies on a floating rail measure one N path alone, with its tail fully on.
+# Drive copies with the output held at mid-rail, by the nets on ina, inb, vbn and enb. The
+# copies with the header off measure one N path alone, with its tail fully on.
 STAGE_DRIVES = {
-    "up":       ("0", "0", "vbn{i}", "vdd"),
-    "down":     ("vdd", "vdd", "vbn{i}", "vdd"),
-    "dpup":     ("0", "vdd", "vbn{i}", "vdd"),
-    "ffup":     ("vdd", "0", "vbn{i}", "vdd"),
-    "downfull": ("vdd", "vdd", "vdd", "vdd"),
-    "dpdown":   ("vdd", "0", "vdd", "float{i}"),
-    "ffdown":   ("0", "vdd", "vdd", "float{i}"),
-    "starved":  ("vdd", "vdd", "vbnlow", "vdd"),
-    "open":     ("vdd", "vdd", "vbnhigh", "vdd"),
+    "up":       ("0", "0", "vbn{i}", "0"),
+    "down":     ("vdd", "vdd", "vbn{i}", "0"),
+    "dpup":     ("0", "vdd", "vbn{i}", "0"),
+    "ffup":     ("vdd", "0", "vbn{i}", "0"),
+    "downfull": ("vdd", "vdd", "vdd", "0"),
+    "dpdown":   ("vdd", "0", "vdd", "vdd"),
+    "ffdown":   ("0", "vdd", "vdd", "vdd"),
+    "starved":  ("vdd", "vdd", "vbnlow", "0"),
+    "open":     ("vdd", "vdd", "vbnhigh", "0"),
 }
 STAGE_REFERENCED = ("up", "down", "dpup", "ffup", "downfull", "dpdown", "ffdown")
 STAGE_PULL_DOWN = ("down", "downfull", "dpdown", "ffdown")
@@ -262,9 +277,10 @@ def _fet(name, d, g, s, b, model, w, l, nf=1):
             f"nrd={0.29 / w:.6g} nrs={0.29 / w:.6g}")
 
 
-def _stage_reference(name, out, ina, inb, vbn, vddr, p):
+def _stage_reference(name, out, ina, inb, vbn, enb, vddr, p):
     f = p.fingers
-    return [_fet(f"{name}pa", out, ina, vddr, "vdd", PFET, p.dp_wp, p.dp_l, f),
+    return [_fet(f"{name}h", vddr, enb, "vdd", "vdd", PFET, p.header_w, p.header_l),
+            _fet(f"{name}pa", out, ina, vddr, "vdd", PFET, p.dp_wp, p.dp_l, f),
             _fet(f"{name}na", out, ina, f"{name}a", "0", NFET, p.dp_wn, p.dp_l, f),
             _fet(f"{name}ta", f"{name}a", vbn, "0", "0", NFET, p.tail_w, p.tail_l, f),
             _fet(f"{name}pb", out, inb, vddr, "vdd", PFET, p.ff_wp, p.ff_l, f),
@@ -277,11 +293,11 @@ def stage(points):
     deck = _title("stage", "drive, levels, starving, rail gate and start-up of every listed stage point")
     deck += [""] + _section("Supplies and timing")
     deck += ["* Tails are biased as in the ring, from a diode of the tail's size at 1 uA, except for the",
-             "* starving and full-tail copies, whose vbn is fixed. in toggles at 5 MHz. The gated copy draws",
-             "* its P side through a pfet header. It goes low, then the header opens and the rail is pulled",
-             "* down, and its inputs fall. The rail comes back and pulls it high, and the header opens again",
-             "* without the pull-down, so that output and rail float high with both inputs low until st",
-             "* rises and the start-up device alone can pull them down.",
+             "* starving and full-tail copies, whose vbn is fixed. in toggles at 5 MHz. The gated copy goes",
+             "* low, then its header opens (enb high) and its rail is pulled down, and its inputs fall. The",
+             "* rail comes back and pulls it high, and the header opens again without the pull-down, so that",
+             "* output and rail float high with both inputs low until st rises and the start-up device alone",
+             "* can pull them down.",
              "vdd     vdd     0  {vdd}",
              "vmid    mid     0  {vdd / 2}",
              f"vbnlow  vbnlow  0  {STARVED_VBN:g}",
@@ -294,31 +310,25 @@ def stage(points):
 
     deck += [""] + _section("Points")
     deck += ["* The drive copies hold the output at mid-rail, all but the starving pair beside the same",
-             "* devices from the kit with the kit symbol's junction estimates, so that what remains is wiring.",
+             "* devices from the kit, header included, with the kit symbol's junction estimates, so that what",
+             "* remains is wiring.",
              "* The starving ratio is that of the pull-down currents. The other copies run in time."]
     for i, p in enumerate(points, 1):
         deck += [f"* {p.name}",
                  f"ibias{i} vdd vbn{i} dc {_si(STAGE_TAIL)}",
                  _fet(f"xdiode{i}", f"vbn{i}", f"vbn{i}", "0", "0", NFET, p.tail_w, p.tail_l, p.fingers)]
         for drive, nets in STAGE_DRIVES.items():
-            ina, inb, vbn, vddr = (net.format(i=i) for net in nets)
-            floating = vddr != "vdd"
-            deck += [f"x{drive}{i} {ina} {inb} o{drive}{i} {vbn} 0 {drive}{vddr} vdd 0 {p.name}" if floating else
-                     f"x{drive}{i} {ina} {inb} o{drive}{i} {vbn} 0 {vddr} vdd 0 {p.name}",
+            ina, inb, vbn, enb = (net.format(i=i) for net in nets)
+            deck += [f"x{drive}{i} {ina} {inb} o{drive}{i} {vbn} 0 {enb} {drive}rail{i} vdd 0 {p.name}",
                      f"vo{drive}{i} o{drive}{i} mid 0"]
-            if floating:
-                deck.append(f"r{drive}{i} {drive}{vddr} 0 1T")
             if drive in STAGE_REFERENCED:
-                rail = f"r{drive}{vddr}" if floating else vddr
-                deck += _stage_reference(f"xr{drive}{i}", f"r{drive}{i}", ina, inb, vbn, rail, p)
+                deck += _stage_reference(f"xr{drive}{i}", f"r{drive}{i}", ina, inb, vbn, enb, f"r{drive}rail{i}", p)
                 deck.append(f"vr{drive}{i} r{drive}{i} mid 0")
-                if floating:
-                    deck.append(f"rr{drive}{i} {rail} 0 1T")
         for copy, nets in STAGE_COPIES.items():
-            ina, inb, vbn, st, vddr = (net.format(i=i) for net in nets)
-            deck += [f"x{copy}{i} {ina} {inb} {copy}{i} {vbn} {st} {vddr} vdd 0 {p.name}",
+            ina, inb, vbn, st, enb = (net.format(i=i) for net in nets)
+            deck += [f"x{copy}{i} {ina} {inb} {copy}{i} {vbn} {st} {enb} {copy}rail{i} vdd 0 {p.name}",
                      f"c{copy}{i} {copy}{i} 0 {STAGE_LOAD}f"]
-        deck += [f"xheader{i} rail{i} enb vdd vdd {HEADER}", f"xpull{i} rail{i} pull 0 0 {PULL_DOWN}"]
+        deck.append(f"xpull{i} gatedrail{i} pull 0 0 {PULL_DOWN}")
 
     deck += ["", ".control", "set num_threads=1", "op"]
     for i, _ in enumerate(points, 1):

@@ -10,9 +10,10 @@ import tempfile
 import tomllib
 from pathlib import Path
 
-from . import benches, magicgen, netlist
+from . import benches, cell, magicgen, netlist
 from .errors import SeilumError
-from .primitives import KINDS, from_name
+from .blocks import BLOCKS, PLANNED
+from .primitives import KINDS, from_name as primitive
 
 CELL_PREFIX = re.compile(r"^cell [^\s:]+: ")
 
@@ -43,18 +44,29 @@ def listed(config):
     return names
 
 
+def from_name(name):
+    if name in BLOCKS:
+        return BLOCKS[name]()
+    return primitive(name)
+
+
 # Outputs
 def clear(folder, suffix):
-    for kind in KINDS:
-        for path in folder.glob(f"{kind}_*{suffix}"):
-            if path.is_file():
-                path.unlink()
+    paths = [p for kind in KINDS for p in folder.glob(f"{kind}_*{suffix}")]
+    paths += [folder / f"{name}{suffix}" for name in BLOCKS]
+    for path in paths:
+        if path.is_file():
+            path.unlink()
 
 
 def _write(point, generic, devices, gds, cells, scratch):
-    kind = point.name.split("_", 1)[0]
-    spice = netlist.write(point, Path(generic) / f"{kind}.spice", scratch["cells"])
-    layout = point.build(devices).write(scratch["gds"] / f"{point.name}.gds")
+    if point.name in BLOCKS:
+        parts = [p.name for p in point.parts()] if hasattr(point, "parts") else []
+        spice = netlist.write_block(point.name, generic, scratch["cells"], parts)
+    else:
+        kind = point.name.split("_", 1)[0]
+        spice = netlist.write(point, Path(generic) / f"{kind}.spice", scratch["cells"])
+    layout = cell.current().get(point, devices).write(scratch["gds"] / f"{point.name}.gds")
     os.replace(spice, cells / spice.name)
     os.replace(layout, gds / layout.name)
 
@@ -66,7 +78,7 @@ def _report(config, name, error):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m seilum.build")
-    parser.add_argument("config")
+    parser.add_argument("config", nargs="+")
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--generic", default="build/xschem")
     parser.add_argument("--cells", default="build/cells")
@@ -80,48 +92,57 @@ def main(argv=None):
         folder.mkdir(parents=True, exist_ok=True)
         clear(folder, suffix)
 
-    try:
-        names = listed(args.config)
-    except ConfigError as error:
-        _report(args.config, None, error)
-        return 1
-
-    # Points from their names
+    # Points from their names, each built once however many lists name it
     failed = False
     points = []
-    for name in names:
+    for config in args.config:
         try:
-            point = from_name(name)
-            if point.name != name:
-                raise ConfigError(f"reads back as {point.name}, which is the name to list")
-            points.append(point)
-        except SeilumError as error:
-            _report(args.config, name, error)
+            names = listed(config)
+        except ConfigError as error:
+            _report(config, None, error)
             failed = True
+            continue
+        for name in names:
+            if name in PLANNED:
+                print(f"{config}: {name}: not built yet ({PLANNED[name]})")
+                continue
+            if any(p.name == name for p, _ in points):
+                continue
+            try:
+                point = from_name(name)
+                if point.name != name:
+                    raise ConfigError(f"reads back as {point.name}, which is the name to list")
+                points.append((point, config))
+            except SeilumError as error:
+                _report(config, name, error)
+                failed = True
     if not points:
         return 1
+    configs = {p.name: config for p, config in points}
+    points = [p for p, _ in points]
 
     try:
         devices = magicgen.generate([r for p in points for r in p.requests()], args.devices)
     except SeilumError as error:
-        _report(args.config, None, error)
+        _report(" ".join(args.config), None, error)
         return 1
 
     # Each point is written aside and moved into place whole, and a failed point leaves no file
     with tempfile.TemporaryDirectory(prefix=".build-", dir=gds) as gds_scratch, \
-         tempfile.TemporaryDirectory(prefix=".build-", dir=cells) as cells_scratch:
+         tempfile.TemporaryDirectory(prefix=".build-", dir=cells) as cells_scratch, cell.library():
         scratch = {"gds": Path(gds_scratch), "cells": Path(cells_scratch)}
         for point in points:
             try:
                 _write(point, args.generic, devices, gds, cells, scratch)
             except SeilumError as error:
-                _report(args.config, point.name, error)
+                _report(configs[point.name], point.name, error)
                 failed = True
                 continue
             print(f"built {point.name}")
 
-    for path in benches.write(points, args.benches):
-        print(f"wrote {path}")
+    if any(p.name not in BLOCKS for p in points):
+        for path in benches.write([p for p in points if p.name not in BLOCKS], args.benches):
+            print(f"wrote {path}")
     return 1 if failed else 0
 
 

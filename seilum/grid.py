@@ -7,8 +7,9 @@ from .errors import SeilumError
 MANUFACTURING = 0.005
 DBU = 0.001
 
-# Pitches (um)
-PLACEMENT = 0.01
+# Pitches (um): devices inside a cell, cell boundaries and pins, met2 tracks, met3 spines
+DEVICE = 0.01
+PLACEMENT = 0.34
 TRACK = 0.46
 SPINE = 0.68
 
@@ -28,8 +29,12 @@ def snap(value, pitch=MANUFACTURING, name="value"):
     return round(steps(value, pitch, name) * pitch, 6)
 
 
-def up(value, pitch=PLACEMENT):
+def up(value, pitch=DEVICE):
     return round(-(-round(value / DBU) // round(pitch / DBU)) * pitch, 6)
+
+
+def down(value, pitch=DEVICE):
+    return round((round(value / DBU) // round(pitch / DBU)) * pitch, 6)
 
 
 def nearest(value, pitch=MANUFACTURING):

@@ -30,6 +30,7 @@ VIA2_MET2 = (VIA2 + 2 * tech.rule("met2.via2.end"), VIA2 + 2 * tech.rule("met2.v
 VIA2_MET3 = (VIA2 + 2 * tech.rule("met3.via2.enclosure"), VIA2 + 2 * tech.rule("met3.via2.enclosure"))
 TRACK_WIDTH = 0.26
 SPINE_WIDTH = 0.34
+PIN_DEPTH = 0.34
 
 # Channel edge to outer track centre: half the 0.32 um via1 met1 pad plus met1 spacing, so that a
 # terminal of another net ending at the edge clears the pad
@@ -70,12 +71,17 @@ class Router:
         self.conductors[net].append(box)
         return box
 
-    # Nets on several tracks
-    def spines(self, x0, order=()):
-        x = grid.up(x0)
-        for net in list(order) + sorted(set(self.conductors) - set(order)):
+    # Nets on several tracks, and every port, each on a met3 spine right of x0
+    def spines(self, x0, order=(), ports=()):
+        x = grid.up(x0, grid.PLACEMENT)
+        made = {}
+        for net in list(order) + sorted((set(self.conductors) | set(ports)) - set(order)):
             tracks = self.conductors[net]
-            if len(tracks) < 2:
+            if not tracks:
+                if net in ports:
+                    raise RouteError(f"port {net} has no track to carry its pin")
+                continue
+            if len(tracks) < 2 and net not in ports:
                 continue
             x += grid.SPINE / 2
             for track in tracks:
@@ -83,23 +89,23 @@ class Router:
                 self.metal("met2", net, _box(track.right, track.bottom, x + VIA2_MET2[0] / 2, track.top))
                 self.via2(net, x, y)
             ys = [t.center().y for t in tracks]
-            self.metal("met3", net, _box(x - SPINE_WIDTH / 2, min(ys) - VIA2_MET3[1] / 2,
-                                         x + SPINE_WIDTH / 2, max(ys) + VIA2_MET3[1] / 2))
+            made[net] = self.metal("met3", net, _box(x - SPINE_WIDTH / 2, min(ys) - VIA2_MET3[1] / 2,
+                                                     x + SPINE_WIDTH / 2, max(ys) + VIA2_MET3[1] / 2))
             x += grid.SPINE / 2
+        return made
 
-    # Spines right of x0, the ring closed round them, ports labelled, spacing checked
+    # Spines right of x0, the ring closed round them, the boundary, and each port's spine run to pins at
+    # the top and bottom edges
     def finish(self, ring, x0, ports, order=()):
-        self.spines(x0, order)
+        spines = self.spines(x0, order, ports)
         ring.close()
+        boundary = self.cell.enclose()
         for port in ports:
-            self.label(port)
+            spine = spines[port]
+            self.metal("met3", port, _box(spine.left, boundary.bottom, spine.right, boundary.top))
+            for y0, y1 in ((boundary.top - PIN_DEPTH, boundary.top), (boundary.bottom, boundary.bottom + PIN_DEPTH)):
+                self.cell.pin(port, "met3", _box(spine.left, y0, spine.right, y1))
         self.check()
-
-    def label(self, net):
-        if not self.conductors[net]:
-            raise RouteError(f"port {net} has no track to carry its label")
-        track = min(self.conductors[net], key=lambda b: (b.left, b.bottom))
-        self.cell.label(net, "met2", track)
 
     # Spacing between nets
     def check(self):
@@ -267,3 +273,124 @@ def connect(placed, gate_channel, strip_channel, g, d, s):
         strip_channel.attach(d, box)
     for box in placed.sources:
         strip_channel.attach(s, box)
+
+
+# ----------------------------------------------------------------------------
+# Block wiring: met4 buses between rows of cells, met3 drops and risers
+# ----------------------------------------------------------------------------
+
+BUS_PITCH = 0.68
+BUS_WIDTH = 0.34
+BUS_CLEARANCE = 0.68
+DROP_WIDTH = 0.34
+JOG_WIDTH = 0.26
+
+# Shortest met3 or met4 piece that meets the minimum area at 0.34 um wide
+MIN_LENGTH = 0.72
+
+
+class Bus:
+    def __init__(self, router, nets, top):
+        if len(set(nets)) != len(nets):
+            raise RouteError(f"bus nets repeat: {nets}")
+        self.router = router
+        self.nets = list(nets)
+        self.top = grid.snap(top)
+        self.ys = {net: grid.snap(self.top - BUS_CLEARANCE - i * BUS_PITCH) for i, net in enumerate(self.nets)}
+        self.bottom = grid.snap(self.top - 2 * BUS_CLEARANCE - (len(self.nets) - 1) * BUS_PITCH)
+        self.xs = defaultdict(list)
+        self.tracks = {}
+
+    @classmethod
+    def above(cls, router, nets, bottom):
+        return cls(router, nets, grid.snap(bottom + 2 * BUS_CLEARANCE + (len(nets) - 1) * BUS_PITCH))
+
+    # Block wiring stays off every instance of ours, whose inside may hold any metal
+    def _clear(self, layer, net, box):
+        for instance in self.router.cell.instances:
+            if instance.cell.__class__.__name__ != "Cell":
+                continue
+            overlap = box & instance.boundary
+            if not overlap.empty() and overlap.width() > 1e-6 and overlap.height() > 1e-6:
+                raise RouteError(f"{layer} of {net} at {box} crosses instance {instance.name}")
+
+    def _track_y(self, net):
+        if net not in self.ys:
+            raise RouteError(f"net {net} has no track in bus {self.nets}")
+        return self.ys[net]
+
+    # A met3 drop from (x, y) to the net's track
+    def drop(self, net, x, y):
+        track = self._track_y(net)
+        length = max(abs(y - track), MIN_LENGTH)
+        if abs(y - track) < 1e-6:
+            low = track - length / 2
+        else:
+            low = y - length if y > track else y
+        box = _box(x - DROP_WIDTH / 2, low, x + DROP_WIDTH / 2, low + length)
+        if abs(y - track) > 1e-6:
+            self._clear("met3", net, box)
+        self.router.metal("met3", net, box)
+        self.router.via3(net, x, track)
+        self.xs[net].append(x)
+
+    # A cell pin facing the bus: a bottom pin above it or a top pin below it
+    def attach(self, net, pin):
+        if pin.side == "bottom" and pin.box.bottom >= self.top - 1e-6:
+            y = pin.box.bottom
+        elif pin.side == "top" and pin.box.top <= self.bottom + 1e-6:
+            y = pin.box.top
+        else:
+            raise RouteError(f"pin {pin.net} on side {pin.side} at {pin.box} does not face the bus ({self.bottom:g} to {self.top:g})")
+        self.drop(net, pin.box.center().x, y)
+
+    def draw(self):
+        for net, xs in self.xs.items():
+            y = self.ys[net]
+            left, right = min(xs) - BUS_WIDTH / 2, max(xs) + BUS_WIDTH / 2
+            if right - left < MIN_LENGTH:
+                left = grid.nearest((left + right - MIN_LENGTH) / 2)
+                right = left + MIN_LENGTH
+            box = _box(left, y - BUS_WIDTH / 2, right, y + BUS_WIDTH / 2)
+            self._clear("met4", net, box)
+            self.tracks[net] = self.router.metal("met4", net, box)
+
+    def label(self, net):
+        if net not in self.tracks:
+            raise RouteError(f"net {net} has no track drawn in bus {self.nets}")
+        track = self.tracks[net]
+        self.router.cell.probe(net, "met4", _box(track.left, track.bottom, track.left + BUS_WIDTH, track.top))
+
+
+# A met3 riser joining one net's tracks in several buses
+def riser(net, x, buses, low=None, high=None):
+    ys = [bus._track_y(net) for bus in buses]
+    for bus in buses:
+        bus.drop(net, x, bus.ys[net])
+    box = _box(x - DROP_WIDTH / 2, min(ys) if low is None else low, x + DROP_WIDTH / 2, max(ys) if high is None else high)
+    buses[0]._clear("met3", net, box)
+    return buses[0].router.metal("met3", net, box)
+
+
+# A kit cell's pin taken up to met3 at (x, its access point's y), through a met2 jog where x differs
+def lift(router, net, instance, pin, x=None):
+    rects = [box for layer, box in instance.pins_of(pin)]
+    box = max(rects, key=lambda b: (min(b.width(), b.height()), b.area()))
+    centre = db.DPoint(grid.nearest(box.center().x), grid.nearest(box.center().y))
+    layer = instance.layer_of(pin)
+    size = tech.rule("mcon.size")
+
+    # The met1 pad keeps its spacing to the cell's rails and other met1
+    pad = _centred(centre.x, centre.y, *VIA1_MET1)
+    space = tech.rule("met1.space")
+    for other in instance.pins:
+        if other.layer == "met1" and other.net != pin and not (other.box & pad.enlarged(space - 1e-6, space - 1e-6)).empty():
+            raise RouteError(f"{instance.name}: {pin} lifted at {centre} comes within {space:g} um of its {other.net or 'obstruction'} met1")
+    if layer == "li":
+        router.cell.box("mcon", _centred(centre.x, centre.y, size, size))
+    router.via1(net, centre.x, centre.y)
+    x = centre.x if x is None else grid.nearest(x)
+    if abs(x - centre.x) > 1e-6:
+        router.metal("met2", net, _box(min(x, centre.x), centre.y - JOG_WIDTH / 2, max(x, centre.x), centre.y + JOG_WIDTH / 2))
+    router.via2(net, x, centre.y)
+    return db.DPoint(x, centre.y)

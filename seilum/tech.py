@@ -83,12 +83,14 @@ RULES = {
     "met3.via2.enclosure":     0.065,
     "met3.width":              0.30,
     "met3.space":              0.30,
+    "met3.area":               0.24,
     "via3.size":               0.20,
     "met3.via3.enclosure":     0.06,
     "met3.via3.end":           0.09,
     "met4.via3.enclosure":     0.065,
     "met4.width":              0.30,
     "met4.space":              0.30,
+    "met4.area":               0.24,
 }
 
 # Devices the library draws

@@ -36,6 +36,7 @@ _pfet_missing = _removed("_pfet_missing", "XMP")
 _nfet_missing = _removed("_nfet_missing", "XMN")
 _dummies_missing = _removed("_dummies_missing", "XMND", "XMPD")
 _startup_missing = _removed("_startup_missing", "XMS")
+_clamp_missing = _removed("_clamp_missing", "XMC")
 
 
 def _dummy_clocks_swapped(text):
@@ -54,6 +55,11 @@ def _switch_scaled(factor):
 def _segment_shorted(text):
     text = re.sub(r"^XR1_2 .*\n", "", text, flags=re.M)
     return text.replace("XR1_3 xr1_2 ", "XR1_3 xr1_1 ")
+
+
+# p is the only net of the cell that the off copy holds high
+def _switch_gate_tied_high(text):
+    return re.sub(r"^XMS switch en ", "XMS switch p ", text, flags=re.M)
 
 
 def _tails_halved(text):
@@ -82,6 +88,10 @@ def _pfets_on_vdd(text):
     return re.sub(r"^(XMP[AB] out in[ab]) vddr ", r"\1 vdd ", text, flags=re.M)
 
 
+def _header_always_on(text):
+    return re.sub(r"^(XMH vddr) enb ", r"\1 vss ", text, flags=re.M)
+
+
 def _startup_on_tail(text):
     return re.sub(r"^XMS out ", "XMS ta ", text, flags=re.M)
 
@@ -95,8 +105,10 @@ def _output_unit_missing(text):
 
 
 TT, FF_HOT = ("tt", 27), ("ff", 85)
-STAGE = "stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_f1"
+STAGE = "stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_h4_hl0p15_f1"
 MIRROR = "mirror_pfet_w2_l0p5_f1_r2_dbabd_dbabd"
+TAIL_DIODES = "mirror_nfet_w1_l2_f1_r1_dabbaabbad"
+RESBIAS = "resbias_w0p69_l17p17_s4_e0p42"
 FAULTS = [
     ("mimcap", "mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35", _unit_missing, "cap_error_units", TT),
     ("mimcap", "mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35", _pfet_missing, "track_error_mv", TT),
@@ -105,17 +117,21 @@ FAULTS = [
     ("mimcap", "mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35", _dummy_clocks_swapped, "hold_error_mv", FF_HOT),
     ("mimcap", "mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35", _switch_scaled(2), "hold_error_mv", FF_HOT),
     ("mimcap", "mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35", _switch_scaled(3), "hold_error_mv", FF_HOT),
-    ("resbias", "resbias_w0p69_l17p17_s4", _segment_shorted, "resistance_error_pct", TT),
+    ("resbias", RESBIAS, _segment_shorted, "resistance_error_pct", TT),
+    ("resbias", RESBIAS, _switch_gate_tied_high, "off_current_na", TT),
     ("stage", STAGE, _tails_halved, "pulldown_error_pct", TT),
     ("stage", STAGE, _tails_bypassed, "starve_ratio", TT),
     ("stage", STAGE, _inputs_swapped, "drive_error_pct", TT),
     ("stage", STAGE, _pfets_on_vdd, "gated_out_v", TT),
+    ("stage", STAGE, _header_always_on, "gated_out_v", TT),
     ("stage", STAGE, _startup_missing, "start_out_v", TT),
     ("stage", STAGE, _startup_on_tail, "start_out_v", TT),
     ("stage", STAGE, _nfet_gates_swapped, "pulldown_error_pct", TT),
     ("stage", STAGE, _ff_pfet_narrow, "drive_error_pct", TT),
     ("mirror", MIRROR, _output_unit_missing, "ratio_error_pct", TT),
     ("mirror", MIRROR, _output_unit_missing, "tail_ratio_error_pct", TT),
+    ("mirror", MIRROR, _clamp_missing, "off_current_na", TT),
+    ("mirror", TAIL_DIODES, _clamp_missing, "off_current_na", TT),
 ]
 
 

@@ -61,10 +61,41 @@ def test_mirror_tail_bias_follows_the_pattern(tmp_path):
     assert "vt1 low tout1 0" in deck
 
 
+@pytest.mark.parametrize("name, ratio, clamped", [
+    ("mirror_nfet_w1_l2_f1_r1_dabbaabbad", "x1 in1 out1 0 0 0 ", "xo1 oin1 oout1 vdd 0 0 "),
+    ("mirror_pfet_w4_l1_f1_r1_dabbad", "x1 in1 out1 vdd vdd vdd ", "xo1 oin1 oout1 0 vdd vdd "),
+])
+def test_mirror_clamp_off_and_on(tmp_path, name, ratio, clamped):
+    deck = _decks(tmp_path, [name])[0].read_text()
+    assert f"{ratio}{name}\n" in deck
+    assert f"{clamped}{name}\n" in deck
+    assert "let off1 = abs(i(vo1)) / 1n" in deck
+
+
+def test_resbias_reference_carries_the_switch(tmp_path):
+    name = "resbias_w0p69_l18_s4_e2"
+    deck = _decks(tmp_path, [name])[0].read_text()
+    assert f"x1 p1 0 vdd 0 {name}\n" in deck
+    assert "xr1_3 r1_3 s1 0 sky130_fd_pr__res_high_po_0p69 l=18\n" in deck
+    assert "xs1 s1 vdd 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 " in deck
+    assert f"xo1 po1 0 0 0 {name}\nvo1 po1 0 {{vdd}}\n" in deck
+
+
 def test_stage_reference_takes_the_name_sizes(tmp_path):
-    name = "stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_f1"
+    name = "stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_h4_hl0p15_f1"
     deck = _decks(tmp_path, [name])[0].read_text()
     assert "xrdown1ta xrdown1a vbn1 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 " in deck
     assert "xdiode1 vbn1 vbn1 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 " in deck
-    assert "xrdpup1pa rdpup1 0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=1.68 nf=1 " in deck
-    assert "xrdpup1pb rdpup1 vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 " in deck
+    assert "xrdpup1h rdpuprail1 0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 " in deck
+    assert "xrdpup1pa rdpup1 0 rdpuprail1 vdd sky130_fd_pr__pfet_01v8 L=0.3 W=1.68 nf=1 " in deck
+    assert "xrdpup1pb rdpup1 vdd rdpuprail1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 " in deck
+
+
+def test_stage_header_follows_its_copy(tmp_path):
+    name = "stage_p0p42_n0p42_l0p15_fp0p42_fn0p42_fl0p15_t0p42_tl0p15_s0p42_sl0p15_h0p42_hl0p15_f1"
+    deck = _decks(tmp_path, [name])[0].read_text()
+    assert f"xdpdown1 vdd 0 odpdown1 vdd 0 vdd dpdownrail1 vdd 0 {name}" in deck
+    assert "xrdpdown1h rdpdownrail1 vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 " in deck
+    assert f"xgated1 gin gin gated1 vbn1 st enb gatedrail1 vdd 0 {name}" in deck
+    assert "xpull1 gatedrail1 pull 0 0 " in deck
+    assert "xheader" not in deck

@@ -4,6 +4,7 @@
 
 import subprocess
 import sys
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -22,9 +23,9 @@ from conftest import ROOT
 
 MIRROR = "mirror_nfet_w0p42_l0p15_f1_r1_dabbad"
 CCPAIR = "ccpair_nfet_w0p42_l0p15_f1_r1_dabbad"
-RESBIAS = "resbias_w0p35_l0p51_s1"
+RESBIAS = "resbias_w0p35_l0p51_s1_e4"
 PMIRROR = "mirror_pfet_w4_l1_f1_r1_dabbad"
-STAGE_FIELDS = "stage_p<W>_n<W>_l<L>_fp<W>_fn<W>_fl<L>_t<W>_tl<L>_s<W>_sl<L>_f<N>"
+STAGE_FIELDS = "stage_p<W>_n<W>_l<L>_fp<W>_fn<W>_fl<L>_t<W>_tl<L>_s<W>_sl<L>_h<W>_hl<L>_f<N>"
 
 
 def _config(tmp_path, names):
@@ -103,10 +104,13 @@ def test_unknown_primitive_fails(tmp_path, devices, capsys):
 
 @pytest.mark.parametrize("name, message", [
     ("stage_p1_n1", f"not a stage name ({STAGE_FIELDS})"),
-    ("stage_pp_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_f1", f"not a stage name ({STAGE_FIELDS})"),
+    ("stage_pp_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_h4_hl0p15_f1",
+     f"not a stage name ({STAGE_FIELDS})"),
+    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_f1", f"not a stage name ({STAGE_FIELDS})"),
     ("mirror_nfet_w4", "not a mirror name (mirror_<nfet|pfet>_w<W>_l<L>_f<N>_r<N>_<ROWS>)"),
     ("ccpair_nfet_wx_l1_f1_r1_dabbad", "not a ccpair name (ccpair_<nfet|pfet>_w<W>_l<L>_f<N>_r<N>_<ROWS>)"),
-    ("resbias_w0p69_l18", "not a resbias name (resbias_w<W>_l<L>_s<N>)"),
+    ("resbias_w0p69_l18", "not a resbias name (resbias_w<W>_l<L>_s<N>_e<W>)"),
+    ("resbias_w0p69_l18_s4", "not a resbias name (resbias_w<W>_l<L>_s<N>_e<W>)"),
     ("mimcap_w2_l2_r1_c1", "not a mimcap name (mimcap_w<W>_l<L>_r<N>_c<N>_n<W>_ln<L>_p<W>_lp<L>)"),
 ])
 def test_bad_name_gives_field_template(tmp_path, devices, capsys, name, message):
@@ -116,13 +120,15 @@ def test_bad_name_gives_field_template(tmp_path, devices, capsys, name, message)
 
 
 @pytest.mark.parametrize("name, message", [
-    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p41_fl0p15_t1_tl2_s0p42_sl0p15_f1",
+    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p41_fl0p15_t1_tl2_s0p42_sl0p15_h4_hl0p15_f1",
      "FF nfet: w/fingers = 0.41 um is under the kit's minimum of 0.42 um for nfet"),
-    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p14_f1",
+    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p14_h4_hl0p15_f1",
      "start-up nfet: l = 0.14 um is under the kit's minimum of 0.15 um for nfet"),
     ("mirror_nfet_w0p425_l1_f1_r1_dabbad",
      "w/fingers = 0.425 um is off the 0.01 um grid (w/fingers = 0.425/1 and l must lie on the 0.01 um grid)"),
-    ("resbias_w0p5_l18_s4", "w = 0.5 um is not a width of sky130_fd_pr__res_high_po (0.35, 0.69, 1.41, 2.85, 5.73)"),
+    ("resbias_w0p5_l18_s4_e2", "w = 0.5 um is not a width of sky130_fd_pr__res_high_po (0.35, 0.69, 1.41, 2.85, 5.73)"),
+    ("resbias_w0p69_l18_s4_e0p41",
+     "enable switch nfet: w/fingers = 0.41 um is under the kit's minimum of 0.42 um for nfet"),
 ])
 def test_size_error_names_the_cell(tmp_path, devices, capsys, name, message):
     config = _config(tmp_path, [name])
@@ -131,7 +137,7 @@ def test_size_error_names_the_cell(tmp_path, devices, capsys, name, message):
 
 
 def test_command_prints_no_traceback(tmp_path):
-    name = "stage_p1p68_n0p42_l0p3_fp1p68_fn0p41_fl0p15_t1_tl2_s0p42_sl0p15_f1"
+    name = "stage_p1p68_n0p42_l0p3_fp1p68_fn0p41_fl0p15_t1_tl2_s0p42_sl0p15_h4_hl0p15_f1"
     config = _config(tmp_path, [name])
     command = [sys.executable, "-m", "seilum.build", str(config), "--gds", str(tmp_path / "gds"),
                "--cells", str(tmp_path / "cells"), "--benches", str(tmp_path / "benches")]
@@ -204,3 +210,9 @@ def test_failed_device_generation_leaves_no_file(tmp_path, devices, capsys, monk
     assert _run(tmp_path, config, devices) == 1
     assert capsys.readouterr().err == f"{config}: Magic did not write nfet_w0p42_l0p15_f1.gds\n"
     assert not any(path.exists() for path in _outputs(tmp_path, MIRROR))
+
+
+def test_every_schematic_has_its_symbol():
+    root = Path(__file__).resolve().parent.parent / "xschem"
+    missing = [p.name for p in root.glob("*.sch") if not p.with_suffix(".sym").is_file()]
+    assert missing == []

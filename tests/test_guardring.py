@@ -191,7 +191,7 @@ def _config(tmp_path, cells):
 def test_command_counts_and_passes(built, tmp_path, capsys):
     shutil.copy(built(MIRROR), tmp_path / f"{MIRROR.name}.gds")
     assert guardring.main([str(_config(tmp_path, [MIRROR.name]))]) == 0
-    assert "1 rings and 4 sides read in 1 cells, 0 misses" in capsys.readouterr().out
+    assert "1 rings and 4 sides read in 1 cells, 0 planned cells not built, 0 misses" in capsys.readouterr().out
 
 
 def test_command_prints_open_side(built, tmp_path, capsys):
@@ -205,7 +205,7 @@ def test_command_with_unbuilt_cell_fails(tmp_path, capsys):
     assert "no such layout" in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("text, message", [(None, "not found"), ("[library\n", "cells.toml"), ("[library]\n", "no [library]")])
+@pytest.mark.parametrize("text, message", [(None, "not found"), ("[library\n", "cells.toml"), ("[library]\n", "no cells are listed")])
 def test_command_with_bad_config_fails(tmp_path, capsys, text, message):
     path = tmp_path / "cells.toml"
     if text is not None:
@@ -219,3 +219,31 @@ def test_command_reports_every_cell_past_a_broken_one(built, tmp_path, capsys):
     assert guardring.main([str(_config(tmp_path, ["mirror_absent", MIRROR.name]))]) == 1
     out = capsys.readouterr().out
     assert "no such layout" in out and f"guard ring open: {MIRROR.name} side bottom" in out
+
+
+# Blocks: kit cells, planned cells and missing layouts
+def _block_config(tmp_path, cells, layout="build/gds/{cell}.gds"):
+    path = tmp_path / "block.toml"
+    path.write_text(f'[library]\nlayout = "{layout}"\ncells = {cells!r}\n'.replace("'", '"'))
+    return path
+
+
+def test_kit_cells_need_no_ring(tmp_path, capsys):
+    from seilum import cell as cells
+    from seilum.blocks import Ckload
+
+    with cells.library():
+        Ckload().build({}).write(tmp_path / "ckload.gds")
+    assert guardring.main([str(_block_config(tmp_path, ["ckload"], str(tmp_path / "{cell}.gds")))]) == 0
+    assert "read in 1 cells, 0 planned cells not built, 0 misses" in capsys.readouterr().out
+
+
+def test_planned_cell_is_printed_not_failed(tmp_path, capsys):
+    assert guardring.main([str(_block_config(tmp_path, ["coladc"], str(tmp_path / "{cell}.gds")))]) == 0
+    out = capsys.readouterr().out
+    assert "guard ring check: coladc not built yet" in out and "1 planned cells not built, 0 misses" in out
+
+
+def test_missing_layout_fails(tmp_path, capsys):
+    assert guardring.main([str(_block_config(tmp_path, ["ffvco"], str(tmp_path / "{cell}.gds")))]) == 1
+    assert "guard ring check failed" in capsys.readouterr().out

@@ -16,6 +16,7 @@ from conftest import CASES, ROOT, edited
 
 LISTED = build.listed(ROOT / "signoff" / "primitives.toml")
 DRAINS = {"ccpair": ccpair.DRAINS, "mirror": mirror.DRAINS}
+BESIDE = {"mirror": mirror.BESIDE_GATES}
 
 
 @pytest.mark.parametrize("name", LISTED)
@@ -25,8 +26,8 @@ def test_listed_point_keeps_its_invariants(built, name):
     assert layout.check_grid(path) == []
     assert guardring.check(path).misses == []
     if kind in DRAINS:
-        assert layout.check_dummies(path) == []
-        assert layout.check_centroids(path, DRAINS[kind]) == []
+        assert layout.check_dummies(path, BESIDE.get(kind, ())) == []
+        assert layout.check_centroids(path, DRAINS[kind], beside=BESIDE.get(kind, ())) == []
     elif kind == "resbias":
         assert resistor.check_dummies(path) == []
     elif kind == "mimcap":

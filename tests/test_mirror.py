@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_mirror.py: dummies and centroids read from the mirror's GDS
+# test_mirror.py: dummies, centroids and clamp read from the mirror's GDS
 # ----------------------------------------------------------------------------
 
 import shutil
@@ -11,7 +11,7 @@ from seilum import grid, magicgen
 from seilum.checks import layout
 from seilum.checks.layout import CheckError
 from seilum.primitives import Mirror
-from seilum.primitives.mirror import DRAINS
+from seilum.primitives.mirror import BESIDE_GATES, DRAINS
 from seilum.primitives.units import UNIT_GAP
 
 from conftest import CASES, edited, instances
@@ -35,14 +35,38 @@ class Misplaced(Mirror):
 @pytest.mark.parametrize("point", POINTS, ids=lambda p: p.name)
 def test_built_mirror_keeps_invariants(built, point):
     path = built(point)
-    assert layout.check_dummies(path) == []
-    assert layout.check_centroids(path, DRAINS) == []
-    assert len(layout.rows(layout.gates(path))) == len(point.rows)
+    assert layout.check_dummies(path, BESIDE_GATES) == []
+    assert layout.check_centroids(path, DRAINS, beside=BESIDE_GATES) == []
+    assert len(layout.rows(layout.array(path, BESIDE_GATES))) == len(point.rows)
 
 
 def test_centroids_come_from_the_wiring(built):
-    misses = layout.check_centroids(built(Misplaced()), DRAINS)
+    misses = layout.check_centroids(built(Misplaced()), DRAINS, beside=BESIDE_GATES)
     assert len(misses) == 1 and "centroid of B" in misses[0]
+
+
+# Clamp
+@pytest.mark.parametrize("point", POINTS, ids=lambda p: p.name)
+def test_clamp_sits_after_the_first_row(built, point):
+    found = layout.gates(built(point))
+    clamps = [gate for gate in found if gate.net == "clamp"]
+    assert len(clamps) == 1
+    clamp = clamps[0]
+    assert clamp.strips == {"in", "s"}
+    assert clamp.box.width() == pytest.approx(0.15, abs=1e-6)
+    assert clamp.box.height() == pytest.approx(0.42, abs=1e-6)
+    first = layout.rows(layout.array(built(point), BESIDE_GATES))[0]
+    assert clamp.box.left > first[-1].box.right
+    assert first[0].box.top >= clamp.box.top > first[0].box.bottom
+
+
+# The clamp drains into in, so an array check that kept it would count it as a unit of A
+def test_clamp_is_seen_when_not_left_out(built):
+    path = built(POINTS[0])
+    assert layout.check_dummies(path) == ["row 0 starts with a gate on clamp, not a dummy",
+                                          "row 0 ends with a gate on clamp, not a dummy"]
+    misses = layout.check_centroids(path, DRAINS)
+    assert len(misses) == 1 and misses[0].startswith("centroid of B")
 
 
 # Centroids
@@ -55,22 +79,22 @@ def _moved(letter, index, dx):
 @pytest.mark.parametrize("letter", ["A", "B"])
 def test_one_grid_step_off_fails(built, tmp_path, letter):
     path = edited(built(POINTS[0]), tmp_path / "moved.gds", _moved(letter, 0, 5))
-    misses = layout.check_centroids(path, DRAINS)
+    misses = layout.check_centroids(path, DRAINS, beside=BESIDE_GATES)
     assert len(misses) == 1 and "centroid of B" in misses[0]
 
 
 def test_moved_by_zero_passes(built, tmp_path):
     path = edited(built(POINTS[0]), tmp_path / "same.gds", _moved("A", 0, 0))
-    assert layout.check_centroids(path, DRAINS) == []
+    assert layout.check_centroids(path, DRAINS, beside=BESIDE_GATES) == []
 
 
 def test_two_dimensional_row_moved_fails(built, tmp_path):
     path = edited(built(POINTS[1]), tmp_path / "moved.gds", _moved("B", 3, -5))
-    assert layout.check_centroids(path, DRAINS)
+    assert layout.check_centroids(path, DRAINS, beside=BESIDE_GATES)
 
 
 def test_absent_device_fails(built):
-    misses = layout.check_centroids(built(POINTS[0]), {"A": "in", "B": "nowhere"})
+    misses = layout.check_centroids(built(POINTS[0]), {"A": "in", "B": "nowhere"}, beside=BESIDE_GATES)
     assert misses[0].startswith("no gates of device B")
 
 
@@ -84,13 +108,13 @@ def _dropped(index):
 @pytest.mark.parametrize("index, end", [(0, "starts"), (1, "ends")])
 def test_missing_dummy_fails(built, tmp_path, index, end):
     path = edited(built(POINTS[0]), tmp_path / "dropped.gds", _dropped(index))
-    misses = layout.check_dummies(path)
+    misses = layout.check_dummies(path, BESIDE_GATES)
     assert len(misses) == 1 and end in misses[0]
 
 
 def test_missing_dummy_in_second_row_fails(built, tmp_path):
     path = edited(built(POINTS[1]), tmp_path / "dropped.gds", _dropped(3))
-    assert layout.check_dummies(path) == ["row 1 ends with a gate on in, not a dummy"]
+    assert layout.check_dummies(path, BESIDE_GATES) == ["row 1 ends with a gate on in, not a dummy"]
 
 
 # Inputs
@@ -132,7 +156,7 @@ def test_centroid_against_hand_calculation(built, devices):
 
     # DABBAD: A on units 1 and 4, B on 2 and 3, gates centred on each unit's origin
     expected = 2.5 * pitch - unit.bbox.left
-    centre = layout.centroids(built(point), DRAINS)
+    centre = layout.centroids(built(point), DRAINS, BESIDE_GATES)
     assert centre["A"][0] == pytest.approx(expected, abs=1e-6)
     assert centre["B"][0] == pytest.approx(expected, abs=1e-6)
     assert centre["D"][0] == pytest.approx(expected, abs=1e-6)

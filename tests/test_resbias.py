@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_resbias.py: resbias names, limits, terminals and dummies
+# test_resbias.py: resbias names, limits, terminals, switch and dummies
 # ----------------------------------------------------------------------------
 
 import shutil
@@ -16,13 +16,15 @@ from seilum.primitives import Resbias, from_name
 
 from conftest import CASES, edited, instances
 
-POINTS = [Resbias(0.35, 0.51, 1), Resbias(0.69, 17.17, 4), Resbias(1.41, 6.0, 8), Resbias(5.73, 20.0, 2)]
+POINTS = [Resbias(0.35, 0.51, 1, 4.0), Resbias(0.69, 17.17, 4, 0.42), Resbias(1.41, 6.0, 8, 4.0),
+          Resbias(5.73, 20.0, 2, 10.0), Resbias(0.69, 18.0, 4, 2.0)]
 TYPICAL = POINTS[1]
 
 
 # Names
-@pytest.mark.parametrize("name", ["resbias_w0p35_l0p51_s1", "resbias_w0p69_l17p17_s4",
-                                  "resbias_w1p41_l6_s8", "resbias_w5p73_l20_s2", "resbias_w2p85_l100_s12"])
+@pytest.mark.parametrize("name", ["resbias_w0p35_l0p51_s1_e4", "resbias_w0p69_l17p17_s4_e0p42",
+                                  "resbias_w1p41_l6_s8_e4", "resbias_w5p73_l20_s2_e10", "resbias_w0p69_l18_s4_e2",
+                                  "resbias_w2p85_l100_s12_e20"])
 def test_name_round_trip(name):
     point = from_name(name)
     assert isinstance(point, Resbias)
@@ -30,25 +32,27 @@ def test_name_round_trip(name):
 
 
 def test_name_carries_the_point():
-    assert from_name("resbias_w1p41_l6_s8") == Resbias(1.41, 6.0, 8)
+    assert from_name("resbias_w1p41_l6_s8_e4") == Resbias(1.41, 6.0, 8, 4.0)
+    assert from_name("resbias_w0p69_l18_s4_e2p5").switch_w == 2.5
     assert Resbias(2.85, 0.51, 3).model == "sky130_fd_pr__res_high_po_2p85"
 
 
-def test_foreign_name_raises():
+@pytest.mark.parametrize("name", ["resbias_w0p69_l18", "resbias_w0p69_l18_s4", "resbias_w0p69_l18_s4_e"])
+def test_foreign_name_raises(name):
     with pytest.raises(PointError) as error:
-        Resbias.from_name("resbias_w0p69_l18")
-    assert str(error.value) == "cell resbias_w0p69_l18: not a resbias name (resbias_w<W>_l<L>_s<N>)"
+        Resbias.from_name(name)
+    assert str(error.value) == f"cell {name}: not a resbias name (resbias_w<W>_l<L>_s<N>_e<W>)"
 
 
 # Limits
 @pytest.mark.parametrize("w, l, segments, message", [
-    (0.5, 18.0, 4, "cell resbias_w0p5_l18_s4: w = 0.5 um is not a width of sky130_fd_pr__res_high_po "
+    (0.5, 18.0, 4, "cell resbias_w0p5_l18_s4_e2: w = 0.5 um is not a width of sky130_fd_pr__res_high_po "
                    "(0.35, 0.69, 1.41, 2.85, 5.73)"),
-    (0.69, 0.5, 4, "cell resbias_w0p69_l0p5_s4: l = 0.5 um is under the kit's minimum of 0.51 um "
+    (0.69, 0.5, 4, "cell resbias_w0p69_l0p5_s4_e2: l = 0.5 um is under the kit's minimum of 0.51 um "
                    "for sky130_fd_pr__res_high_po_0p69"),
-    (0.69, 18.005, 4, "cell resbias_w0p69_l18p005_s4: l = 18.005 um of sky130_fd_pr__res_high_po_0p69 "
+    (0.69, 18.005, 4, "cell resbias_w0p69_l18p005_s4_e2: l = 18.005 um of sky130_fd_pr__res_high_po_0p69 "
                       "is off the 0.01 um grid"),
-    (0.69, 18.0, 0, "cell resbias_w0p69_l18_s0: segments = 0 of sky130_fd_pr__res_high_po_0p69 "
+    (0.69, 18.0, 0, "cell resbias_w0p69_l18_s0_e2: segments = 0 of sky130_fd_pr__res_high_po_0p69 "
                     "must be a whole number of 1 or more"),
 ])
 def test_bad_parameter_raises(w, l, segments, message):
@@ -57,9 +61,21 @@ def test_bad_parameter_raises(w, l, segments, message):
     assert str(error.value) == message
 
 
+@pytest.mark.parametrize("switch_w, message", [
+    (0.41, "cell resbias_w0p69_l18_s4_e0p41: enable switch nfet: w/fingers = 0.41 um is under the kit's "
+           "minimum of 0.42 um for nfet"),
+    (2.005, "cell resbias_w0p69_l18_s4_e2p005: enable switch nfet: w/fingers = 2.005 um is off the 0.01 um grid "
+            "(w/fingers = 2.005/1 and l must lie on the 0.01 um grid)"),
+])
+def test_bad_switch_raises(switch_w, message):
+    with pytest.raises(DeviceError) as error:
+        Resbias(0.69, 18.0, 4, switch_w)
+    assert str(error.value) == message
+
+
 def test_limits_pass_at_the_edge():
-    Resbias(0.35, 0.51, 1)
-    Resbias(0.69, 18.01, 1)
+    Resbias(0.35, 0.51, 1, 0.42)
+    Resbias(0.69, 18.01, 1, 0.43)
 
 
 def test_off_grid_request_raises():
@@ -89,7 +105,9 @@ def test_drawn_body_against_request_raises(devices, tmp_path):
 
 def test_mos_request_is_unchanged():
     assert "nf 2 m 1 guard 0 topc 1 botc 0" in magicgen.Request("nfet", 2.0, 1.0, 2).gencell
-    assert "nx 1 m 1 guard 0" in TYPICAL.requests()[0].gencell
+    resistor_request, switch = TYPICAL.requests()
+    assert "nx 1 m 1 guard 0" in resistor_request.gencell
+    assert switch == magicgen.Request("nfet", 0.42, 0.15, 1)
 
 
 # Built cell
@@ -97,8 +115,8 @@ def _labels(path):
     layout = db.Layout()
     layout.read(str(path))
     top = layout.top_cells()[0]
-    texts = top.shapes(layout.layer(*tech.layer("met2.label"))).each()
-    return sorted(shape.text.string for shape in texts if shape.is_text())
+    texts = top.shapes(layout.layer(*tech.layer("met3.label"))).each()
+    return sorted({shape.text.string for shape in texts if shape.is_text()})
 
 
 def _chain(path):
@@ -113,13 +131,34 @@ def _chain(path):
 @pytest.mark.parametrize("point", POINTS, ids=lambda p: p.name)
 def test_built_cell_terminals(built, point):
     path = built(point)
-    assert _labels(path) == ["b", "n", "p"]
+    assert _labels(path) == ["b", "en", "n", "p"]
     last, real = _chain(path)
-    assert last == "n" and len(real) == point.segments
+    assert last not in ("b", "en", "n", "p") and len(real) == point.segments
     for segment in real:
         assert segment.box.width() == pytest.approx(point.w, abs=1e-6)
         assert segment.box.height() == pytest.approx(point.l, abs=1e-6)
     assert resistor.check_dummies(path) == []
+
+
+# Switch
+def _gates(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cells()[0]
+    region = lambda name: db.Region(top.begin_shapes_rec(layout.layer(*tech.layer(name))))
+    return [p.bbox().to_dtype(layout.dbu) for p in (region("diff") & region("poly")).each()]
+
+
+@pytest.mark.parametrize("point", POINTS, ids=lambda p: p.name)
+def test_switch_sits_right_of_the_row(built, point):
+    path = built(point)
+    gates = _gates(path)
+    assert len(gates) == 1
+    gate = gates[0]
+    assert gate.width() == pytest.approx(0.15, abs=1e-6)
+    assert gate.height() == pytest.approx(point.switch_w, abs=1e-6)
+    row = resistor.rows(resistor.segments(path))[0]
+    assert gate.left > row[-1].box.right
 
 
 # Dummies

@@ -104,8 +104,8 @@ def test_ntap_ring_sits_in_its_well():
 
 
 def test_port_without_track_raises():
-    with pytest.raises(RouteError, match="no track"):
-        _router().label("vdd")
+    with pytest.raises(RouteError, match="port vdd has no track"):
+        _router().spines(0.0, ports=("vdd",))
 
 
 def test_bare_strap_side_raises():

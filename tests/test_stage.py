@@ -27,23 +27,35 @@ def test_tail_under_minimum_raises():
 
 def test_fingers_need_long_gates():
     with pytest.raises(DeviceError, match="l = 0.15 um with fingers = 2"):
-        Stage(3.36, 0.84, 0.3, 3.36, 0.84, 0.15, 2.0, 2.0, 0.42, 0.15, 2)
-    Stage(3.36, 0.84, 0.3, 3.36, 0.84, 0.3, 2.0, 2.0, 0.42, 0.15, 2)
+        Stage(3.36, 0.84, 0.3, 3.36, 0.84, 0.15, 2.0, 2.0, 0.42, 0.15, 6.72, 0.15, 2)
+    Stage(3.36, 0.84, 0.3, 3.36, 0.84, 0.3, 2.0, 2.0, 0.42, 0.15, 6.72, 0.15, 2)
+
+
+def test_header_has_one_finger():
+    point = Stage.from_name("stage_p3p36_n0p84_l0p3_fp3p36_fn0p84_fl0p3_t2_tl2_s0p42_sl0p15_h6p72_hl0p15_f2")
+    header = point.roles()["MH"]
+    assert (header.kind, header.w, header.l, header.fingers) == ("pfet", 6.72, 0.15, 1)
 
 
 @pytest.mark.parametrize("name, device, message", [
-    ("stage_p0p41_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_f1", "DP pfet",
+    ("stage_p0p41_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_h4_hl0p15_f1", "DP pfet",
      "w/fingers = 0.41 um is under the kit's minimum of 0.42 um for pfet"),
-    ("stage_p1p68_n0p415_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_f1", "DP nfet",
+    ("stage_p1p68_n0p415_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_h4_hl0p15_f1", "DP nfet",
      "w/fingers = 0.415 um is off the 0.01 um grid (w/fingers = 0.415/1 and l must lie on the 0.01 um grid)"),
-    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p14_t1_tl2_s0p42_sl0p15_f1", "FF pfet",
+    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p14_t1_tl2_s0p42_sl0p15_h4_hl0p15_f1", "FF pfet",
      "l = 0.14 um is under the kit's minimum of 0.15 um for pfet"),
-    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p41_fl0p15_t1_tl2_s0p42_sl0p15_f1", "FF nfet",
+    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p41_fl0p15_t1_tl2_s0p42_sl0p15_h4_hl0p15_f1", "FF nfet",
      "w/fingers = 0.41 um is under the kit's minimum of 0.42 um for nfet"),
-    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl0p14_s0p42_sl0p15_f1", "tail nfet",
+    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl0p14_s0p42_sl0p15_h4_hl0p15_f1", "tail nfet",
      "l = 0.14 um is under the kit's minimum of 0.15 um for nfet"),
-    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p41_sl0p15_f1", "start-up nfet",
+    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p41_sl0p15_h4_hl0p15_f1", "start-up nfet",
      "w/fingers = 0.41 um is under the kit's minimum of 0.42 um for nfet"),
+    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_h0p41_hl0p15_f1", "header pfet",
+     "w/fingers = 0.41 um is under the kit's minimum of 0.42 um for pfet"),
+    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_h3p36_hl0p14_f1", "header pfet",
+     "l = 0.14 um is under the kit's minimum of 0.15 um for pfet"),
+    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_h3p365_hl0p15_f1", "header pfet",
+     "w/fingers = 3.365 um is off the 0.01 um grid (w/fingers = 3.365/1 and l must lie on the 0.01 um grid)"),
 ])
 def test_size_error_names_the_device(name, device, message):
     with pytest.raises(DeviceError) as error:
@@ -55,7 +67,7 @@ def test_garbled_name_raises():
     with pytest.raises(PointError) as error:
         Stage.from_name("stage_p1_n1")
     assert str(error.value) == ("cell stage_p1_n1: not a stage name "
-                                "(stage_p<W>_n<W>_l<L>_fp<W>_fn<W>_fl<L>_t<W>_tl<L>_s<W>_sl<L>_f<N>)")
+                                "(stage_p<W>_n<W>_l<L>_fp<W>_fn<W>_fl<L>_t<W>_tl<L>_s<W>_sl<L>_h<W>_hl<L>_f<N>)")
 
 
 def test_stage_ports_are_labelled(built):
@@ -68,4 +80,4 @@ def test_stage_ports_are_labelled(built):
         for shape in top.shapes(index).each():
             if shape.is_text():
                 texts.add(shape.text.string)
-    assert texts == {"ina", "inb", "out", "vbn", "st", "vddr", "vdd", "vss"}
+    assert texts == {"ina", "inb", "out", "vbn", "st", "enb", "vddr", "vdd", "vss"}

@@ -5,7 +5,7 @@ v {xschem version=3.4.7 file_version=1.2
 }
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname"
+format="@name @pinlist @cell"
 template="name=x1"
 }
 V {}

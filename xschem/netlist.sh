@@ -25,9 +25,13 @@ mkdir -p "$HOME/.xschem" "$outdir" "$(dirname "$output")"
 rm -f "$raw"
 xschem -n -s -q -x \
   --tcl 'set top_is_subckt 1; set lvs_netlist 1; set undo_type memory' \
-  --rcfile "$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc" \
+  --rcfile xschem/xschemrc \
   -o "$outdir" -N "$name.spice" "$schematic"
 
+if grep -q 'IS MISSING' "$raw" 2>/dev/null; then
+  echo "netlist.sh: xschem found no symbol for $(grep 'IS MISSING' "$raw" | head -1)" >&2
+  exit 1
+fi
 if ! grep -q '^\.subckt ' "$raw" 2>/dev/null; then
   echo "netlist.sh: xschem wrote no .subckt for $name" >&2
   exit 1

@@ -8,9 +8,15 @@ K {}
 V {}
 S {}
 E {}
-T {feedforward ring VCO stage} 100 -320 0 0 0.4 0.4 {}
+T {feedforward ring VCO stage} 100 -420 0 0 0.4 0.4 {}
 N 100 -220 220 -220 {lab=vddr}
-N 220 -220 740 -220 {lab=vddr}
+N 220 -220 480 -220 {lab=vddr}
+N 480 -220 740 -220 {lab=vddr}
+N 480 -250 480 -220 {lab=vddr}
+N 480 -340 480 -310 {lab=vdd}
+N 480 -340 560 -340 {lab=vdd}
+N 480 -280 560 -280 {lab=vdd}
+N 400 -280 440 -280 {lab=enb}
 N 220 -220 220 -190 {lab=vddr}
 N 740 -220 740 -190 {lab=vddr}
 N 100 -100 140 -100 {lab=ina}
@@ -107,20 +113,31 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
+C {sky130_fd_pr/pfet_01v8.sym} 460 -280 0 0 {name=MH
+L=header_l
+W=header_w
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
 C {devices/ipin.sym} 100 -100 0 0 {name=p1 lab=ina}
 C {devices/ipin.sym} 880 -100 2 0 {name=p2 lab=inb}
 C {devices/opin.sym} 540 -20 0 0 {name=p3 lab=out}
 C {devices/ipin.sym} 100 80 0 0 {name=p4 lab=vbn}
 C {devices/ipin.sym} 440 80 0 0 {name=p5 lab=st}
-C {devices/iopin.sym} 100 -220 0 1 {name=p6 lab=vddr}
-C {devices/iopin.sym} 300 -160 0 0 {name=p7 lab=vdd}
-C {devices/iopin.sym} 100 140 0 1 {name=p8 lab=vss}
-C {devices/lab_pin.sym} 660 -160 0 0 {name=p9 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 300 -40 2 0 {name=p10 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 660 -40 0 0 {name=p11 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 300 80 2 0 {name=p12 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 560 80 2 0 {name=p13 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 660 80 0 0 {name=p14 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 820 80 2 0 {name=p15 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 220 20 0 0 {name=p16 sig_type=std_logic lab=ta}
-C {devices/lab_pin.sym} 740 20 2 0 {name=p17 sig_type=std_logic lab=tb}
+C {devices/ipin.sym} 400 -280 0 0 {name=p6 lab=enb}
+C {devices/iopin.sym} 100 -220 0 1 {name=p7 lab=vddr}
+C {devices/iopin.sym} 300 -160 0 0 {name=p8 lab=vdd}
+C {devices/iopin.sym} 100 140 0 1 {name=p9 lab=vss}
+C {devices/lab_pin.sym} 660 -160 0 0 {name=p10 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 -40 2 0 {name=p11 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 660 -40 0 0 {name=p12 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 300 80 2 0 {name=p13 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 560 80 2 0 {name=p14 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 660 80 0 0 {name=p15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 80 2 0 {name=p16 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 220 20 0 0 {name=p17 sig_type=std_logic lab=ta}
+C {devices/lab_pin.sym} 740 20 2 0 {name=p18 sig_type=std_logic lab=tb}
+C {devices/lab_pin.sym} 560 -340 2 0 {name=p19 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 560 -280 2 0 {name=p20 sig_type=std_logic lab=vdd}

@@ -11,9 +11,11 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import tech
+from ..blocks import PLANNED
 from .layout import CheckError, read
 
 SIDES = ("left", "bottom", "right", "top")
+KIT_CELLS = "sky130_fd_sc_hd__"
 WIDTH = tech.rule("licon.size") + 2 * tech.rule("tap.licon.enclosure")
 
 
@@ -29,9 +31,22 @@ def _region(layout, top, name):
     return db.Region(top.begin_shapes_rec(layout.layer(*tech.layer(name)))).merged()
 
 
-def _devices(layout, top):
+# Kit standard cells carry their own taps and need no ring
+def _kit_cells(layout, top):
+    found = db.Region()
+    it = top.begin_instances_rec()
+    while not it.at_end():
+        child = it.inst_cell()
+        if child.name.startswith(KIT_CELLS):
+            found.insert((it.trans() * it.inst_trans()) * child.bbox())
+        it.next()
+    return found
+
+
+def _devices(layout, top, kit):
     gates = _region(layout, top, "diff") & _region(layout, top, "poly")
-    return gates + _region(layout, top, "capm") + _region(layout, top, "poly.res")
+    found = gates + _region(layout, top, "capm") + _region(layout, top, "poly.res")
+    return found.not_interacting(kit)
 
 
 def _side_boxes(box, width):
@@ -63,7 +78,8 @@ def check(path):
     report = Report(top.name)
     tap = _region(layout, top, "tap")
     licon = _region(layout, top, "licon")
-    devices = _devices(layout, top)
+    kit = _kit_cells(layout, top)
+    devices = _devices(layout, top, kit)
     width = int(round(WIDTH / layout.dbu))
     to_um = lambda point: f"({point.x * layout.dbu:.3f}, {point.y * layout.dbu:.3f})"
 
@@ -81,7 +97,7 @@ def check(path):
             continue
         rings.append(polygon)
         surrounded[kind].insert(box)
-    if devices.is_empty() and not rings:
+    if devices.is_empty() and not rings and kit.is_empty():
         raise CheckError(f"{path}: no devices and no ring in {top.name}")
 
     for polygon in sorted(rings, key=lambda p: (p.bbox().left, p.bbox().bottom)):
@@ -118,10 +134,12 @@ def listed(config):
         raise CheckError(f"{path}: {error}") from error
     library = data.get("library", {})
     pattern = library.get("layout")
-    cells = list(library.get("cells", [])) + [c["name"] for c in data.get("cell", [])]
-    if not pattern or not cells:
-        raise CheckError(f"{path}: no [library] layout pattern or no cells")
-    return [Path(pattern.replace("{cell}", cell)) for cell in cells]
+    tables = data.get("cell", [])
+    cells = [(cell, pattern) for cell in library.get("cells", [])]
+    cells += [(t["name"], t.get("layout", pattern)) for t in tables]
+    if not cells or any(layout is None for _, layout in cells):
+        raise CheckError(f"{path}: a cell has no layout pattern, or no cells are listed")
+    return [(cell, Path(layout.replace("{cell}", cell)) if layout else None) for cell, layout in cells]
 
 
 def main(argv=None):
@@ -130,13 +148,20 @@ def main(argv=None):
     args = parser.parse_args(argv)
     rings = sides = cells = 0
     misses = []
+    planned = []
     for config in args.configs:
         try:
             paths = listed(config)
         except CheckError as error:
             misses.append(f"guard ring check failed: {error}")
             continue
-        for path in paths:
+        for cell, path in paths:
+            if cell in PLANNED and (path is None or not path.exists()):
+                planned.append(f"guard ring check: {cell} not built yet ({PLANNED[cell]})")
+                continue
+            if path is None:
+                misses.append(f"guard ring check failed: {config}: {cell} has no layout")
+                continue
             try:
                 report = check(path)
             except CheckError as error:
@@ -146,9 +171,10 @@ def main(argv=None):
             rings += report.rings
             sides += report.sides
             misses += report.misses
-    for miss in misses:
-        print(miss)
-    print(f"guard rings: {rings} rings and {sides} sides read in {cells} cells, {len(misses)} misses")
+    for line in planned + misses:
+        print(line)
+    print(f"guard rings: {rings} rings and {sides} sides read in {cells} cells, {len(planned)} planned cells not built,"
+          f" {len(misses)} misses")
     return 1 if misses else 0
 
 

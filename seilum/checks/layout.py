@@ -101,8 +101,12 @@ def devices(found, drains):
     return grouped
 
 
-def centroids(path, drains):
-    grouped = devices(gates(path), drains)
+def array(path, beside=()):
+    return [gate for gate in gates(path) if gate.net not in beside]
+
+
+def centroids(path, drains, beside=()):
+    grouped = devices(array(path, beside), drains)
     found = {}
     for role, members in grouped.items():
         table = numpy.array([(g.area, g.box.center().x, g.box.center().y) for g in members], dtype=float)
@@ -111,8 +115,8 @@ def centroids(path, drains):
     return found
 
 
-def check_centroids(path, drains, tolerance=0.001):
-    centre = centroids(path, drains)
+def check_centroids(path, drains, tolerance=0.001, beside=()):
+    centre = centroids(path, drains, beside)
     roles = list(drains)
     misses = [f"no gates of device {role} (drain {drains[role]})" for role in roles if role not in centre]
     if "?" in centre:
@@ -135,9 +139,9 @@ def rows(found):
     return [sorted(grouped[y], key=lambda g: g.box.left) for y in sorted(grouped, reverse=True)]
 
 
-def check_dummies(path):
+def check_dummies(path, beside=()):
     misses = []
-    for r, row in enumerate(rows(gates(path))):
+    for r, row in enumerate(rows(array(path, beside))):
         if not row[0].dummy:
             misses.append(f"row {r} starts with a gate on {row[0].net}, not a dummy")
         if not row[-1].dummy:

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# mirror.py: ratioed current mirror in a common-centroid pattern
+# mirror.py: ratioed current mirror with gate clamp
 # ----------------------------------------------------------------------------
 
 from .units import UnitArray
@@ -9,7 +9,14 @@ DRAINS = {"A": "in", "B": "out"}
 
 class Mirror(UnitArray):
     PREFIX = "mirror"
-    PORTS = ("in", "out", "s", "b")
+    PORTS = ("in", "out", "clamp", "s", "b")
     NETS = {"A": ("in", "in", "s"), "B": ("in", "out", "s"), "D": ("b", "b", "b")}
     GATE_TRACKS = ("in", "b")
     STRIP_TRACKS = ("in", "out", "s", "b")
+
+    # Gate clamp, which pulls the gates to s while clamp is asserted (high for nfet, low for pfet)
+    BESIDE = {"MC": (0.42, 0.15, "clamp", "in", "s")}
+
+
+# Gate nets of the devices beside the array, which the array checks leave out
+BESIDE_GATES = tuple(gate for _, _, gate, _, _ in Mirror.BESIDE.values())

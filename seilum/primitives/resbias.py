@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# resbias.py: series res_high_po bias resistor with end dummies
+# resbias.py: series res_high_po bias resistor with enable switch
 # ----------------------------------------------------------------------------
 
 import re
@@ -9,7 +9,7 @@ from .. import grid, magicgen, tech
 from ..cell import Cell
 from ..errors import PointError
 from ..magicgen import VALUE, number, token
-from ..route import Channel, GuardRing, Router
+from ..route import Channel, GuardRing, Router, connect
 
 # The simulated sheet resistance is 325 ohm/sq (sw_sky130_fd_pr__res_high_po_rs, line 17 of
 # libs.tech/combined/continuous/parameters_res_nom.spice). Each device adds one head of
@@ -23,13 +23,20 @@ WIDTHS = {"0p35": 0.35, "0p69": 0.69, "1p41": 1.41, "2p85": 2.85, "5p73": 5.73}
 L_MIN = 0.51
 SEGMENT_SPACE = 0.48
 SPINE_GAP = 0.5
-PORTS = ("p", "n", "b")
-NAME = re.compile(rf"^resbias_w({VALUE})_l({VALUE})_s(\d+)$")
+PORTS = ("p", "n", "en", "b")
+NAME = re.compile(rf"^resbias_w({VALUE})_l({VALUE})_s(\d+)_e({VALUE})$")
+FIELDS = "resbias_w<W>_l<L>_s<N>_e<W>"
+
+# Enable switch: one nfet finger between the last segment and n
+SWITCH_L = 0.15
+SWITCH = "switch"
+SWITCH_GAP = 1.0
 
 
 def _tracks(nets):
-    links = sorted(set(nets) - set(PORTS), key=lambda net: int(net[1:]))
-    return ["b"] + [net for net in PORTS[:2] if net in nets] + links
+    links = sorted(set(nets) - set(PORTS) - {SWITCH}, key=lambda net: int(net[1:]))
+    ends = [SWITCH] if SWITCH in nets else []
+    return ["b"] + [net for net in PORTS[:3] if net in nets] + links + ends
 
 
 @dataclass(frozen=True)
@@ -37,6 +44,7 @@ class Resbias:
     w: float = 0.69
     l: float = 17.17
     segments: int = 4
+    switch_w: float = 2.0
 
     def __post_init__(self):
         model = self.model
@@ -52,6 +60,13 @@ class Resbias:
                              f"{magicgen.DEVICE_GRID:g} um grid") from None
         if self.l < L_MIN - 1e-9:
             raise PointError(f"cell {self.name}: l = {self.l:g} um is under the kit's minimum of {L_MIN:g} um for {model}")
+        self.switch()
+
+    def switch(self):
+        try:
+            return magicgen.Request("nfet", self.switch_w, SWITCH_L, 1)
+        except (magicgen.DeviceError, grid.GridError) as error:
+            raise magicgen.DeviceError(f"cell {self.name}: enable switch nfet: {error}") from error
 
     @property
     def model(self):
@@ -59,28 +74,28 @@ class Resbias:
 
     @property
     def name(self):
-        return f"resbias_w{token(self.w)}_l{token(self.l)}_s{self.segments}"
+        return f"resbias_w{token(self.w)}_l{token(self.l)}_s{self.segments}_e{token(self.switch_w)}"
 
     @classmethod
     def from_name(cls, name):
         match = NAME.match(name)
         if not match:
-            raise PointError(f"cell {name}: not a resbias name (resbias_w<W>_l<L>_s<N>)")
-        w, l, segments = match.groups()
-        return cls(number(w), number(l), int(segments))
+            raise PointError(f"cell {name}: not a resbias name ({FIELDS})")
+        w, l, segments, switch_w = match.groups()
+        return cls(number(w), number(l), int(segments), number(switch_w))
 
     # Netlist
     def netlist_values(self):
-        return {"model": self.model, "generic": f"{MODEL}_0p69", "values": {"l": self.l},
+        return {"model": self.model, "generic": f"{MODEL}_0p69", "values": {"l": self.l, "ws": self.switch_w},
                 "series": {"XR1": self.segments}}
 
     # Layout
     def requests(self):
-        return [magicgen.ResistorRequest(self.model, self.w, self.l)]
+        return [magicgen.ResistorRequest(self.model, self.w, self.l), self.switch()]
 
     # Top and bottom nets of each device in the row
     def links(self):
-        nodes = ["p"] + [f"x{k}" for k in range(1, self.segments)] + ["n"]
+        nodes = ["p"] + [f"x{k}" for k in range(1, self.segments)] + [SWITCH]
         ends = []
         for j in range(self.segments):
             first, second = nodes[j], nodes[j + 1]
@@ -88,13 +103,13 @@ class Resbias:
         return [("b", "b")] + ends + [("b", "b")]
 
     def build(self, devices):
-        unit = devices[self.requests()[0]]
+        unit, switch = (devices[request] for request in self.requests())
         cell = Cell(self.name)
         router = Router(cell)
         pitch = grid.up(self.w + SEGMENT_SPACE)
         row = self.links()
-        above = [net for net, _ in row]
-        below = [net for _, net in row]
+        above = [net for net, _ in row] + ["en"]
+        below = [net for _, net in row] + [SWITCH, "n"]
 
         # Series links on the tracks above and below the row, b outermost
         top = Channel(router, _tracks(above), 0.0)
@@ -107,17 +122,23 @@ class Resbias:
         # One rpm and psdm box over the row, as Magic draws an array, since neighbours sit closer than their spacing
         implants = [cell.box(layer, cell.region(layer).bbox().to_dtype(cell.layout.dbu)) for layer in ("rpm", "psdm")]
 
-        bottom = Channel(router, list(reversed(_tracks(below))), min(p.bbox.bottom for p in placed))
+        # Switch right of the row, its foot level with the row's, or lower when it is the taller
+        foot = min(min(p.bbox.bottom for p in placed), top.bottom - switch.bbox.height())
+        x = grid.up(max(box.right for box in implants) + SWITCH_GAP) - switch.bbox.left
+        enable = cell.place("MS", switch, grid.nearest(x), grid.nearest(foot - switch.bbox.bottom))
+
+        bottom = Channel(router, list(reversed(_tracks(below))), min(p.bbox.bottom for p in placed + [enable]))
         for device, (high, low) in zip(placed, row):
             lower, upper = (device.trans * end for end in unit.ends)
             top.attach(high, upper)
             bottom.attach(low, lower)
+        connect(enable, top, bottom, "en", SWITCH, "n")
         top.draw()
         bottom.draw()
 
         # Body ring, held off the row's psdm by the implant spacing
         margin = tech.rule("implant.space") + tech.rule("implant.diff.enclosure") - GuardRing.GAP
         ring = GuardRing(router, "b", "ptap", cell.bbox() + implants[1].enlarged(margin, margin))
-        right = max(p.bbox.right for p in placed)
+        right = max(p.bbox.right for p in placed + [enable])
         router.finish(ring, right + SPINE_GAP, PORTS)
         return cell

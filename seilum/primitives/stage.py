@@ -15,9 +15,10 @@ from ..route import Channel, GuardRing, Router, connect
 
 COLUMN_GAP = 0.40
 SPINE_GAP = 0.5
-PORTS = ("ina", "inb", "out", "vbn", "st", "vddr", "vdd", "vss")
+PORTS = ("ina", "inb", "out", "vbn", "st", "enb", "vddr", "vdd", "vss")
 NAME_KEYS = (("dp_wp", "p"), ("dp_wn", "n"), ("dp_l", "l"), ("ff_wp", "fp"), ("ff_wn", "fn"), ("ff_l", "fl"),
-             ("tail_w", "t"), ("tail_l", "tl"), ("start_w", "s"), ("start_l", "sl"), ("fingers", "f"))
+             ("tail_w", "t"), ("tail_l", "tl"), ("start_w", "s"), ("start_l", "sl"), ("header_w", "h"),
+             ("header_l", "hl"), ("fingers", "f"))
 FIELDS = "stage_" + "_".join(short + ("<N>" if key == "fingers" else "<L>" if key.endswith("_l") else "<W>")
                              for key, short in NAME_KEYS)
 
@@ -34,6 +35,8 @@ class Stage:
     tail_l: float = 2.0
     start_w: float = 0.42
     start_l: float = 0.15
+    header_w: float = 4.0
+    header_l: float = 0.15
     fingers: int = 1
 
     def __post_init__(self):
@@ -68,7 +71,8 @@ class Stage:
                                                   ("MPB", "FF", "pfet", self.ff_wp, self.ff_l, f),
                                                   ("MNB", "FF", "nfet", self.ff_wn, self.ff_l, f),
                                                   ("MTB", "tail", "nfet", self.tail_w, self.tail_l, f),
-                                                  ("MS", "start-up", "nfet", self.start_w, self.start_l, 1)):
+                                                  ("MS", "start-up", "nfet", self.start_w, self.start_l, 1),
+                                                  ("MH", "header", "pfet", self.header_w, self.header_l, 1)):
             try:
                 found[role] = magicgen.Request(kind, w, l, fingers)
             except (magicgen.DeviceError, grid.GridError) as error:
@@ -90,8 +94,8 @@ class Stage:
         cell = Cell(self.name)
         router = Router(cell)
 
-        # Columns: DP, FF and start-up, P over N over tail
-        columns = [("MPA", "MNA", "MTA"), ("MPB", "MNB", "MTB"), (None, "MS", None)]
+        # Columns: DP, FF, and header over start-up, P over N over tail
+        columns = [("MPA", "MNA", "MTA"), ("MPB", "MNB", "MTB"), ("MH", "MS", None)]
         centres = []
         x = 0.0
         for column in columns:
@@ -112,8 +116,8 @@ class Stage:
 
         # Rows from the top, P row mirrored so that gates face down
         upper = Channel(router, ["vddr", "out"], 0.0)
-        p_bottom = row(("MPA", "MPB"), upper.bottom, mirror=True)
-        gates = Channel(router, ["ina", "inb", "st"], p_bottom - GuardRing.reach("ntap"))
+        p_bottom = row(("MPA", "MPB", "MH"), upper.bottom, mirror=True)
+        gates = Channel(router, ["enb", "ina", "inb", "st"], p_bottom - GuardRing.reach("ntap"))
         n_bottom = row(("MNA", "MNB", "MS"), gates.bottom)
         middle = Channel(router, ["out", "ta", "tb", "vss"], n_bottom)
         t_bottom = row(("MTA", "MTB"), middle.bottom, mirror=True)
@@ -125,6 +129,10 @@ class Stage:
         connect(placed["MNA"], gates, middle, "ina", "out", "ta")
         connect(placed["MNB"], gates, middle, "inb", "out", "tb")
         connect(placed["MS"], gates, middle, "st", "out", "vss")
+        for pad in placed["MH"].pads:
+            gates.attach("enb", pad)
+        for box in placed["MH"].drains:
+            upper.attach("vddr", box)
         connect(placed["MTA"], bias, middle, "vbn", "ta", "vss")
         connect(placed["MTB"], bias, middle, "vbn", "tb", "vss")
         for channel in (upper, gates, middle, bias):
@@ -133,8 +141,14 @@ class Stage:
         # P row in its well ring, all in the substrate ring
         low = min(p.bbox.left for p in placed.values())
         high = max(p.bbox.right for p in placed.values())
-        GuardRing(router, "vdd", "ntap", db.DBox(low, p_bottom, high, upper.top), strap="top",
-                  bare=("bottom",)).close(widen=False)
+        well = GuardRing(router, "vdd", "ntap", db.DBox(low, p_bottom, high, upper.top), strap="top",
+                         bare=("bottom",))
+        well.close(widen=False)
+
+        # Header source straight up in met1 to the well ring's strap, across the upper channel's met2
+        strap = well.outer.top - well.width / 2
+        for box in placed["MH"].sources:
+            router.metal("met1", "vdd", db.DBox(box.left, box.top, box.right, strap))
         ring = GuardRing(router, "vss", "ptap")
         router.finish(ring, high + SPINE_GAP, PORTS)
         return cell

@@ -24,12 +24,14 @@ class UnitArray:
     ratio: int = 1
     pattern: str = "DABBAD"
 
-    # Set by each primitive: name prefix, ports, the nets of each letter (gate, drain, source) and channel tracks
+    # Set by each primitive: name prefix, ports, the nets of each letter (gate, drain, source), channel tracks
+    # and the fixed-size devices placed beside the first row (width, length, gate, drain, source)
     PREFIX = ""
     PORTS = ()
     NETS = {}
     GATE_TRACKS = ()
     STRIP_TRACKS = ()
+    BESIDE = {}
 
     def __post_init__(self):
         tech.device(self.kind)
@@ -63,10 +65,11 @@ class UnitArray:
 
     # Layout
     def requests(self):
-        return [magicgen.Request(self.kind, self.w, self.l, self.fingers)]
+        beside = [magicgen.Request(self.kind, w, l) for w, l, *_ in self.BESIDE.values()]
+        return [magicgen.Request(self.kind, self.w, self.l, self.fingers)] + beside
 
     def build(self, devices):
-        unit = devices[self.requests()[0]]
+        unit, *beside = (devices[request] for request in self.requests())
         cell = Cell(self.name)
         router = Router(cell)
         pitch = grid.up(unit.bbox.width() + UNIT_GAP)
@@ -75,17 +78,28 @@ class UnitArray:
         top = 0.0
         rows = []
         for r, letters in enumerate(self.rows):
-            gates = Channel(router, list(self.GATE_TRACKS), top)
+            extra = [gate for _, _, gate, _, _ in self.BESIDE.values()] if r == 0 else []
+            gates = Channel(router, list(self.GATE_TRACKS) + extra, top)
             y = gates.bottom - unit.bbox.top
             placed = []
             for i, letter in enumerate(letters):
                 x = i * pitch - unit.bbox.left
                 placed.append((letter, cell.place(f"{letter}{r}_{i}", unit, x, y)))
-            bottom = min(p.bbox.bottom for _, p in placed)
+
+            # Fixed devices after the first row's last unit
+            fixed = []
+            if r == 0:
+                for (role, (_, _, *nets)), device in zip(self.BESIDE.items(), beside):
+                    x = grid.up(max(p.bbox.right for _, p in placed + fixed) + UNIT_GAP) - device.bbox.left
+                    fixed.append((nets, cell.place(role, device, grid.nearest(x), gates.bottom - device.bbox.top)))
+
+            bottom = min(p.bbox.bottom for _, p in placed + fixed)
             strips = Channel(router, list(self.STRIP_TRACKS), bottom)
             for letter, device in placed:
                 connect(device, gates, strips, *self.NETS[letter])
-            rows.append((gates, strips, placed))
+            for nets, device in fixed:
+                connect(device, gates, strips, *nets)
+            rows.append((gates, strips, placed + fixed))
             top = strips.bottom
 
         for gates, strips, _ in rows:

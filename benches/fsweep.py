@@ -1,0 +1,191 @@
+# ----------------------------------------------------------------------------
+# fsweep.py: VCO linearity figures from the fsweep waveform
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+FORMS = {"short": 8, "long": 36}
+WAVEFORM = "fsweep.txt"
+COLUMNS = ("time", "v(ck)", "v(vin)")
+WINDOW = 0.35
+SETTLE = 200e-9
+LEAD = 1e-6
+MIN_PERIODS = 10
+
+# Plateau detection. Samples within LEVEL_TOLERANCE of a run's first VIN value
+# belong to that run, and runs shorter than RAMP are the steps between points.
+LEVEL_TOLERANCE = 1e-4
+RAMP = 10e-9
+SPACING_TOLERANCE = 0.01
+WINDOW_TOLERANCE = 1e-3
+
+# A span under 1 % of the first point's frequency is taken as a flat curve,
+# whose steps timing noise alone can make all rise.
+MIN_SPAN = 0.01
+
+
+class SweepError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Waveform
+# ----------------------------------------------------------------------------
+def read(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise SweepError(f"{path}: waveform not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise SweepError(f"{path}: waveform not readable ({error})") from None
+    if not text.strip():
+        raise SweepError(f"{path}: waveform is empty")
+    if not text.endswith("\n"):
+        raise SweepError(f"{path}: waveform ends mid-line (truncated)")
+
+    lines = text.splitlines()
+    if tuple(lines[0].split()) != COLUMNS:
+        raise SweepError(f"{path}: line 1 is not the header '{' '.join(COLUMNS)}'")
+
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            values = []
+        if len(values) != len(COLUMNS) or not all(math.isfinite(v) for v in values):
+            raise SweepError(f"{path}: line {number} does not parse: '{line.strip()[:60]}'")
+        rows.append(values)
+    if len(rows) < 2:
+        raise SweepError(f"{path}: waveform holds {len(rows)} samples")
+
+    time, ck, vin = np.array(rows).T
+    backward = np.flatnonzero(np.diff(time) <= 0)
+    if backward.size:
+        raise SweepError(f"{path}: time does not rise at line {backward[0] + 3}")
+    return time, ck, vin
+
+
+def falls(time, ck, level):
+    """Interpolated times at which ck falls through level."""
+    i = np.flatnonzero((ck[:-1] >= level) & (ck[1:] < level))
+    share = (ck[i] - level) / (ck[i] - ck[i + 1])
+    return time[i] + share * (time[i + 1] - time[i])
+
+
+def plateaus(time, vin):
+    """(start, end, level) of every run of samples at one VIN level."""
+    found = []
+    first = 0
+    for i in range(1, len(vin) + 1):
+        if i < len(vin) and abs(vin[i] - vin[first]) <= LEVEL_TOLERANCE:
+            continue
+        start, end = time[first], time[i - 1]
+        if end - start >= RAMP:
+            found.append((start, end, vin[first]))
+        first = i
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Points
+# ----------------------------------------------------------------------------
+def points(time, ck, vin, vdd, expected):
+    """VIN, frequency and whole periods of each point."""
+    found = plateaus(time, vin)
+    if len(found) != expected:
+        raise SweepError(f"{len(found)} VIN plateaus found, the form has {expected}")
+
+    levels = np.array([level for _, _, level in found])
+    steps = np.diff(levels)
+    if np.any(steps <= 0) or np.any(abs(steps / steps.mean() - 1) > SPACING_TOLERANCE):
+        raise SweepError("VIN plateaus are not equal rising steps: "
+                         + " ".join(f"{level:.4f}" for level in levels))
+    if abs(levels[-1] - levels[0] - WINDOW) > WINDOW_TOLERANCE:
+        raise SweepError(f"VIN spans {levels[-1] - levels[0]:.4f} V, not the {WINDOW} V window")
+
+    edges = falls(time, ck, vdd / 2)
+    frequency, periods = [], []
+    for k, (start, end, level) in enumerate(found, 1):
+        settle = SETTLE + (LEAD if k == 1 else 0.0)
+        kept = edges[(edges >= start + settle) & (edges <= end)]
+        whole = len(kept) - 1
+        if whole < MIN_PERIODS:
+            raise SweepError(f"point {k} (VIN {level:.4f} V) has {max(whole, 0)} whole ck periods "
+                             f"after settling, {MIN_PERIODS} needed")
+        frequency.append(whole / (kept[-1] - kept[0]))
+        periods.append(whole)
+    return levels, np.array(frequency), periods
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+def figures(levels, frequency):
+    span = frequency[-1] - frequency[0]
+    if span < MIN_SPAN * frequency[0]:
+        raise SweepError(f"frequency span is {span / 1e6:.4f} MHz, under {MIN_SPAN:.0%} of "
+                         f"{frequency[0] / 1e6:.4f} MHz at the first point")
+    steps = np.diff(frequency)
+    if np.any(steps <= 0):
+        k = int(np.flatnonzero(steps <= 0)[0]) + 1
+        raise SweepError(f"frequency does not rise from point {k} to point {k + 1}")
+
+    slope, offset = np.polyfit(levels, frequency, 1)
+    residual = frequency - (slope * levels + offset)
+    return {
+        "inl_pct": np.max(abs(residual)) / span * 100,
+        "dnl_pct": np.max(abs(steps / steps.mean() - 1)) * 100,
+        "kvco_mhz_per_v": slope / 1e6,
+        "f_lo_mhz": frequency[0] / 1e6,
+        "f_hi_mhz": frequency[-1] / 1e6,
+    }
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+def setting(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise SweepError(f"{name} is not set")
+    return value
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        if len(argv) != 1 or argv[0] not in FORMS:
+            raise SweepError(f"usage: fsweep.py {'|'.join(FORMS)}")
+        folder = Path(setting("SIGNOFF_DIR"))
+        text = setting("SIGNOFF_VDD")
+        try:
+            vdd = float(text)
+        except ValueError:
+            vdd = math.nan
+        if not vdd > 0 or math.isinf(vdd):
+            raise SweepError(f"SIGNOFF_VDD is not a positive number: '{text}'")
+
+        time, ck, vin = read(folder / WAVEFORM)
+        levels, frequency, periods = points(time, ck, vin, vdd, FORMS[argv[0]])
+        result = figures(levels, frequency)
+    except SweepError as error:
+        print(f"fsweep.py: {error}", file=sys.stderr)
+        return 1
+
+    for k, (level, f, whole) in enumerate(zip(levels, frequency, periods), 1):
+        print(f"point {k}: VIN {level:.4f} V, {f / 1e6:.4f} MHz over {whole} periods")
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,30 @@
+* vinsweep.sp: ffvco ck waveform over a wide VIN staircase, for the window's choice
+* ----------------------------------------------------------------------------
+
+* VIN steps from 0.6 V to 1.4 V in 17 points of 1.6 us, so that 10 periods fit
+* after 0.3 us of settling down to 8 MHz. The waveform is read by
+* benches/fsweep.py's reader outside the sign-off run (doc/ffvco_window.rst).
+.param v_first = 0.6
+.param v_step  = 0.05
+.param points  = 17
+.param hold    = 1.6u
+.param ramp    = 1n
+.csparam duration = {points * hold}
+
+vdd   vdd  0  {vdd}
+ven   en   0  pwl(0 0 5n 0 5.1n {vdd})
+bvin  vin  0  v = {v_first} + {v_step} * max(0, floor(time / {hold}) - 1 +
++             min(1, (time - floor(time / {hold}) * {hold}) / {ramp}))
+
+xdut  vin  en   ck  vdd  0  ffvco
+xload ck   vdd  0   ckload
+
+.save v(ck) v(vin) i(vdd)
+.control
+set num_threads = 1
+set wr_singlescale
+set wr_vecnames
+tran 0.5n $&duration 0 0.5n
+wrdata vinsweep.txt v(ck) v(vin) i(vdd)
+.endc
+.end

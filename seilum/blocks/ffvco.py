@@ -1,0 +1,183 @@
+# ----------------------------------------------------------------------------
+# ffvco.py: feedforward four-stage ring VCO with its V-to-I and bias
+# ----------------------------------------------------------------------------
+
+import klayout.db as db
+
+from .. import grid, kitcells
+from ..cell import Cell, current
+from ..primitives import from_name
+from ..route import DROP_WIDTH, PIN_DEPTH, Bus, GuardRing, RouteError, Router, _box, lift, riser
+
+PORTS = ("vin", "en", "ck", "vdd", "vss")
+PROBES = ("n1", "n2", "n3", "n4", "vbn")
+
+STAGE = "stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_h4_hl0p15_f1"
+MIRROR = "mirror_pfet_w4_l1_f1_r1_dabbad"
+DIODE = "mirror_nfet_w1_l2_f1_r1_dabbaabbad"
+PAIR = "ccpair_nfet_w5_l1_f1_r1_dabbad"
+RESISTOR = "resbias_w0p69_l18_s4_e2"
+INVERTER = "sky130_fd_sc_hd__inv_1"
+DELAY = "sky130_fd_sc_hd__clkdlybuf4s25_1"
+TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+
+# Ring: stage i takes its DP input from n(i-1) and its FF input from n(i-2). Stage 3 is released last
+# after power-down, so that n1 falls first.
+RING = [(f"XS{i}", {"ina": f"n{(i - 2) % 4 + 1}", "inb": f"n{(i - 3) % 4 + 1}", "out": f"n{i}",
+                    "st": "st3" if i == 3 else "enb", "enb": "enb", "vbn": "vbn", "vdd": "vdd", "vss": "vss"})
+        for i in range(1, 5)]
+BIAS = [("XP", MIRROR, {"in": "iin", "out": "vbn", "clamp": "en", "s": "vdd", "b": "vdd"}),
+        ("XV", PAIR, {"da": "iin", "ga": "vin", "sa": "vs", "db": "vss", "gb": "vss", "sb": "vss", "b": "vss"}),
+        ("XR", RESISTOR, {"p": "vs", "n": "vss", "en": "en", "b": "vss"}),
+        ("XN", DIODE, {"in": "vbn", "out": "vbn", "clamp": "enb", "s": "vss", "b": "vss"})]
+ROW = [("TAP0", TAP, {}), ("XEN", INVERTER, {"A": "en", "Y": "enb"}), ("XD", DELAY, {"A": "enb", "X": "st3"}),
+       ("XB1", INVERTER, {"A": "n1", "Y": "ck"}), ("XB2", INVERTER, {"A": "n2"}), ("XB3", INVERTER, {"A": "n3"}),
+       ("XB4", INVERTER, {"A": "n4"}), ("TAP1", TAP, {})]
+
+# Nets of each bus, top track first: the ring's signals between its two rows, the ring's supplies and
+# bias above and below them, and the bias section's own
+RING_SIGNALS = ["n1", "n2", "n3", "n4", "enb", "st3", "en", "ck", "vdd", "vss"]
+SUPPLIES = ["vbn", "vdd", "vss"]
+BIAS_BUS = ["vbn", "vdd", "vss", "en", "enb", "iin", "vs", "vin"]
+SIGNALS = ("ina", "inb", "out", "st", "enb")
+
+CELL_GAP = 0.68
+ROW_GAP = 1.36
+SECTION_GAP = 2.72
+
+
+class Ffvco:
+    name = "ffvco"
+
+    def parts(self):
+        return [from_name(name) for name in (STAGE, MIRROR, PAIR, RESISTOR, DIODE)]
+
+    def requests(self):
+        return [r for part in self.parts() for r in part.requests()]
+
+    def build(self, devices):
+        library = current()
+        built = {part.name: library.get(part, devices) for part in self.parts()}
+        cell = Cell(self.name)
+        router = Router(cell)
+        pitch = grid.PLACEMENT
+
+        # Bias row at the bottom, its pins up into its own bus
+        x = 0.0
+        bias = {}
+        for name, point, _ in BIAS:
+            child = built[point]
+            bias[name] = cell.instance(name, child, grid.up(x - child.boundary.left, pitch), -child.boundary.bottom)
+            x = bias[name].boundary.right + CELL_GAP
+        lower = Bus.above(router, BIAS_BUS, max(i.boundary.top for i in bias.values()))
+
+        # Ring in two rows facing one bus, each row's second stage flipped so that the pins of a row
+        # meet in the middle, and the lower row shifted right so that no pin of one row lies over one of
+        # the other
+        stage = built[STAGE]
+        own = [p.box.center().x for p in stage.pins]
+
+        # A row's two stages from a left edge: origins, and the x span of their pins
+        def pair(left):
+            first = grid.up(left - stage.boundary.left, pitch)
+            second = grid.up(first + stage.boundary.right + CELL_GAP + stage.boundary.right, pitch)
+            xs = [first + x for x in own] + [second - x for x in own]
+            return first, second, min(xs), max(xs)
+
+        top_first, top_second, _, top_last = pair(0.0)
+        left = 0.0
+        while pair(left)[2] < top_last + 2 * pitch:
+            left = round(left + pitch, 6)
+        below = Bus.above(router, SUPPLIES, lower.top + ROW_GAP)
+        ring = {}
+        for names, origins, bus_below in ((("XS3", "XS4"), pair(left)[:2], below), (("XS1", "XS2"), (top_first, top_second), None)):
+            if bus_below is None:
+                bus = Bus.above(router, RING_SIGNALS, max(ring[n].boundary.top for n in ("XS3", "XS4")))
+                bus_below = bus
+            y = bus_below.top - stage.boundary.bottom
+            ring[names[0]] = cell.instance(names[0], stage, origins[0], y)
+            ring[names[1]] = cell.instance(names[1], stage, origins[1], y, flip=True)
+        upper = bus
+        above = Bus.above(router, SUPPLIES, max(ring[n].boundary.top for n in ("XS1", "XS2")))
+
+        # Standard cells inside the signal bus, left of the upper row's pins
+        macros = [kitcells.macro(m) for _, m, _ in ROW]
+        width = sum(m.width for m in macros)
+        first_pin = min(p.box.center().x for n in ("XS1", "XS2") for p in ring[n].pins)
+        row_x = grid.down(first_pin - SECTION_GAP - width, pitch)
+        row_y = grid.nearest((upper.top + upper.bottom) / 2 - macros[0].height / 2)
+        std = {}
+        for (name, _, _), macro in zip(ROW, macros):
+            std[name] = cell.kit(name, macro, row_x, row_y)
+            row_x = round(row_x + macro.width, 6)
+
+        # Pins into the buses: ring signals to the bus between the rows, supplies and bias outwards
+        for name, nets in RING:
+            inner, outer, bus = ("bottom", "top", above) if name in ("XS1", "XS2") else ("top", "bottom", below)
+            for port in SIGNALS:
+                upper.attach(nets[port], ring[name].pin(port, inner))
+            for port in SUPPLIES:
+                bus.attach(nets[port], ring[name].pin(port, outer))
+        for name, _, nets in BIAS:
+            for port, net in nets.items():
+                lower.attach(net, bias[name].pin(port, "top"))
+
+        # Standard cell pins and rails lifted to met3, each on its own slot, then to the signal bus
+        points = [(std["TAP0"], "VPWR", "vdd"), (std["TAP1"], "VGND", "vss")]
+        for name, _, nets in ROW:
+            points += [(std[name], pin, net) for pin, net in nets.items()]
+        last = None
+        for instance, pin, net in sorted(points, key=lambda p: _access(p[0], p[1]).x):
+            slot = grid.nearest(_access(instance, pin).x, pitch)
+            if last is not None and slot < last + 2 * pitch:
+                slot = round(last + 2 * pitch, 6)
+            last = slot
+            point = lift(router, net, instance, pin, slot)
+            upper.drop(net, point.x, point.y)
+
+        # Risers right of everything join the buses, the ports' ones later run edge to edge
+        right = max(i.boundary.right for i in list(ring.values()) + list(bias.values()) + list(std.values()))
+        x = grid.up(right + SECTION_GAP, pitch)
+        ports = {}
+        for net, buses in (("vbn", [above, below, lower]), ("enb", [upper, lower]), ("vin", [lower]), ("en", [upper, lower]),
+                           ("ck", [upper]), ("vdd", [above, upper, below, lower]), ("vss", [above, upper, below, lower])):
+            riser(net, x, buses)
+            if net in PORTS:
+                ports[net] = x
+            x = round(x + 2 * pitch, 6)
+
+        # Analog section in one substrate ring, tied to vss at the left end of the ring's bus
+        analog = list(ring.values()) + list(bias.values()) + list(std.values())
+        inner = db.DBox(min(i.boundary.left for i in analog), min(i.boundary.bottom for i in analog),
+                        max(i.boundary.right for i in analog), max(i.boundary.top for i in analog)).enlarged(ROW_GAP, ROW_GAP)
+        guard = GuardRing(router, "vss", "ptap", inner, strap="bottom")
+        outer = guard.close(widen=False)
+        x_tie = grid.nearest((outer.left + guard.opening.left) / 2)
+        y_tie = below.ys["vss"]
+        router.via1("vss", x_tie, y_tie)
+        router.via2("vss", x_tie, y_tie)
+        below.drop("vss", x_tie, y_tie)
+
+        for bus in (above, upper, below, lower):
+            bus.draw()
+
+        # Probes labelled on their tracks, ports on met3 from edge to edge with a pin at both ends
+        for net in PROBES:
+            found = [b for b in (upper, below, lower) if net in b.tracks]
+            if not found:
+                raise RouteError(f"cell {self.name}: probe {net} has no track")
+            found[0].label(net)
+        boundary = cell.enclose()
+        for net, x in ports.items():
+            router.metal("met3", net, _box(x - DROP_WIDTH / 2, boundary.bottom, x + DROP_WIDTH / 2, boundary.top))
+            for y0, y1 in ((boundary.bottom, boundary.bottom + PIN_DEPTH), (boundary.top - PIN_DEPTH, boundary.top)):
+                cell.pin(net, "met3", _box(x - DROP_WIDTH / 2, y0, x + DROP_WIDTH / 2, y1))
+        router.check()
+        return cell
+
+
+def _access(instance, pin):
+    boxes = [b for _, b in instance.pins_of(pin)]
+    if pin in ("VPWR", "VGND"):
+        return boxes[0].center()
+    return max(boxes, key=lambda b: (min(b.width(), b.height()), b.area())).center()

@@ -52,9 +52,9 @@ The primitives built so far are listed below.
 | Primitive | Devices | Description |
 |---|---|---|
 | `stage` | nfet_01v8, pfet_01v8 | one starved-inverter stage of the four-stage feedforward ring VCO, with the DP and FF inverters each on its own NMOS tail on `vbn`, the P side on the gated rail `vddr` and a start-up nfet on the output |
-| `mirror` | nfet_01v8 or pfet_01v8 | ratioed 1:N current mirror with its unit devices in a common-centroid pattern and dummies at every row end |
+| `mirror` | nfet_01v8 or pfet_01v8 | ratioed 1:N current mirror with its unit devices in a common-centroid pattern, dummies at every row end and a gate clamp |
 | `ccpair` | nfet_01v8 or pfet_01v8 | matched pair A and B in a 1-D (`DABBAD`) or 2-D (`DABBAD/DBAABD`) common-centroid pattern, the V-to-I input device and its partner |
-| `resbias` | res_high_po_0p35 to _5p73 | bias resistor of series segments in one row, with a dummy segment on the body net at each end |
+| `resbias` | res_high_po_0p35 to _5p73, nfet_01v8 | bias resistor of series segments in one row, with a dummy segment on the body net at each end and an enable switch at the `n` end |
 | `mimcap` | cap_mim_m3_1, nfet_01v8_lvt, pfet_01v8_lvt | sample-and-hold capacitor of unit MIMs with a ring of dummy units, top plates joined on `hold` in met4, and its transmission-gate switch with a half-size dummy beside each device |
 
 Every primitive sits in a closed p+ ring on its substrate net, and the P
@@ -63,6 +63,15 @@ devices of `stage` and of the `mimcap` switch sit in an n-well ring on
 a cell of their own, since signoff's LVS takes no schematic without a device.
 Each ring is signed off inside the primitives that carry it.
 
+Power-down belongs to the primitives themselves, through the ports listed
+below. The clamp has one fixed size, the switch takes its width from the
+cell's name, and both are placed beside their arrays inside the body ring.
+
+| Primitive | Port | Device | Asserted | Effect |
+|---|---|---|---|---|
+| `mirror` | `clamp` | 0.42/0.15 um of the mirror's type, from `in` to `s` | high (nfet) or low (pfet) | the gates are pulled to `s` and the output stops |
+| `resbias` | `en` | nfet, 0.15 um long, one finger, from the last segment to `n` | low | the resistor is cut off from `n` |
+
 A cell is named by its parameter point, and `seilum.build` reads the point
 back from the name. The names are formed as follows.
 
@@ -70,7 +79,7 @@ back from the name. The names are formed as follows.
 |---|---|---|
 | `mirror` | `mirror_KIND_wW_lL_fF_rN_PATTERN` | `mirror_pfet_w4_l1_f1_r1_dabbad` |
 | `ccpair` | `ccpair_KIND_wW_lL_fF_r1_PATTERN` | `ccpair_nfet_w2_l1_f2_r1_dabbad_dbaabd` |
-| `resbias` | `resbias_wW_lL_sSEGMENTS` (segment width and length) | `resbias_w0p69_l17p17_s4` |
+| `resbias` | `resbias_wW_lL_sSEGMENTS_eWS` (segment width and length, switch width) | `resbias_w0p69_l18_s4_e2` |
 | `mimcap` | `mimcap_wW_lL_rROWS_cCOLUMNS_nWN_lnLN_pWP_lpLP` (unit size, active array, switch sizes) | `mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35` |
 | `stage` | `stage_pWP_nWN_lL_fpWP_fnWN_flL_tW_tlL_sW_slL_fF` (DP, FF, tail and start-up sizes, fingers) | `stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_f1` |
 
@@ -102,7 +111,9 @@ rows listed below.
 | `mimcap_hold` | hold error over 16 us after SAMPLE falls, vin moved by 0.35 V within 0.75 V to 1.3 V | 0.5 mV at most |
 | `mirror_ratio` | output current against N times a 10 uA input, output at the diode voltage | 1 % at most |
 | `mirror_tail_ratio` | output current against N times the input at 1 uA a diode unit, output 0.2 V from its source rail, signed | -15 % to 3 % |
-| `resbias_value` | cell resistance against a chain of kit devices of the same size | 5 % at most |
+| `mirror_off` | output current with the clamp asserted, 10 uA still forced into `in` and the output at the far rail | 10 nA at most |
+| `resbias_value` | cell resistance with the switch on against a chain of kit devices of the same size and the same switch | 5 % at most |
+| `resbias_off` | current from `p` to `n` with `en` low and 1.8 V across the cell | 10 nA at most |
 | `stage_drive` | output current at mid-rail against the same kit devices, both inputs low and each input alone low, tails at 1 uA | 6 % at most |
 | `stage_pulldown` | as `stage_drive` with both inputs high (tails at 1 uA and fully on), and each N path alone on a floating rail | 6 % at most |
 | `stage_swing` | settled output high minus low, both inputs switched, tails at 1 uA each | 1.7 V at least |
@@ -140,7 +151,25 @@ than N times its input there, the tail diode unit
 the ring's frequency span above its 16 MHz row with margin, since the
 pre-layout study of the plan found 25.8 MHz with 5 fF a node. An excess of
 more than 3 % means a wrong ratio. A mirror of 0.42/0.15 um units fell 42 %
-to 58 % short, so it was taken off the list as no mirror for a tail.
+to 58 % short, so it was taken off the list as no mirror for a tail. The
+block's diode array of eight tail units,
+`mirror_nfet_w1_l2_f1_r1_dabbaabbad`, delivers 5.9 % to 6.8 % less.
+
+The off rows hold each cell as power-down leaves it. In
+`signoff run signoff/primitives.toml` with the points now listed, a clamped
+mirror passed 0.071 nA at most and a resistor with `en` low 0.32 nA at most,
+both at ff and 85 C. The reference of the value row carries a kit nfet of
+the switch's size with the kit symbol's contact estimates, as in the stage
+bench, so that the switch's on-resistance (0.47 kohm for 2 um at tt and
+27 C) is not read as an error. At tt and 27 C, `resbias_w0p69_l18_s4_e2`
+reads 36.8 kohm with its switch.
+
+Magic's extraction puts a resistance between the switch and the cell's ports
+that does not follow the switch width. Beside `resbias_w0p35_l0p51_s1` at ff
+and -40 C, the cell read about 65 ohm over its reference with switches of 4,
+6, 8, 10 and 14 um, and 170 to 250 ohm with 2, 3, 5 and 20 um. The switch
+of a short resistor is therefore chosen by its `resbias_value` figure, which
+is 4.5 % for `resbias_w0p35_l0p51_s1_e4`.
 
 The sample-and-hold is checked over 0.75 V to 1.3 V, the pre-layout window
 of 0.85 V to 1.2 V with 0.1 V on each side. At 1440 counts/V a hold error of
@@ -173,9 +202,13 @@ ADC's stretch row yet.
 `tests/test_bench_faults.py` plants faults in copies of the schematic
 netlists and runs the benches with the kit's models. A missing MIM unit
 reads -1 unit, a missing pfet or nfet leaves the hold up to 0.44 V from vin
-after 200 ns, a shorted resbias segment reads 25 % low, and at ff and 85 C
+after 200 ns, a shorted resbias segment reads 24 % low, and at ff and 85 C
 the hold error rises above the 0.5 mV row without the dummies, with their
-clocks swapped, and with a switch two or three times too wide.
+clocks swapped, and with a switch two or three times too wide. With the
+clamp asserted, a mirror without its clamp passes 10.6 uA
+(`mirror_nfet_w1_l2_f1_r1_dabbaabbad`) or 21 uA
+(`mirror_pfet_w2_l0p5_f1_r2_dbabd_dbabd`), and a resistor whose switch gate
+is tied to `p` passes 49 uA with `en` low.
 
 ## 4 Adding a parameter point
 
@@ -188,8 +221,9 @@ A point is added by listing its name and building, as follows.
 4. Run `make test`. The log of each bench prints the point's figures under
    `point CELL`.
 
-The fields of the names of `mirror` and `stage` are given below. Sizes are in
-um, with `p` for the decimal point (`0p42`).
+The fields of the names of `mirror`, `resbias` and `stage` are given below.
+Sizes are in um, with `p` for the decimal point (`0p42`). A mirror's name
+holds no field for its gate clamp, since the clamp has one fixed size.
 
 | Primitive | Field | Meaning |
 |---|---|---|
@@ -199,6 +233,10 @@ um, with `p` for the decimal point (`0p42`).
 | | `fF` | fingers a unit |
 | | `rN` | ratio 1:N of input to output |
 | | pattern | rows of units joined by `_`, such as `dabbad_dbaabd` |
+| `resbias` | `wW` | segment width, one of the kit's res_high_po widths |
+| | `lL` | segment length |
+| | `sN` | segments in series |
+| | `eW` | enable switch width, one finger |
 | `stage` | `pW`, `nW`, `lL` | DP inverter pfet and nfet widths and their length |
 | | `fpW`, `fnW`, `flL` | FF inverter pfet and nfet widths and their length |
 | | `tW`, `tlL` | each tail's width and length |
