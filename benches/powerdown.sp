@@ -37,17 +37,20 @@ xload ck   vdd  0   ckload
 set num_threads = 1
 tran 0.5n 6u 0 0.5n
 
-* Levels 1 us after EN fell, each node's distance to its nearer rail
+* Levels 1 us after EN fell, each node's distance to its nearer rail, with
+* min(a, b) written as (a + b - |a - b|) / 2 and max alike
 meas tran v1 find v(xdut.n1) at=3.49u
 meas tran v2 find v(xdut.n2) at=3.49u
 meas tran v3 find v(xdut.n3) at=3.49u
 meas tran v4 find v(xdut.n4) at=3.49u
 meas tran vb find v(xdut.vbn) at=3.49u
-let d1 = v1 < half ? abs(v1) : abs(rail - v1)
-let d2 = v2 < half ? abs(v2) : abs(rail - v2)
-let d3 = v3 < half ? abs(v3) : abs(rail - v3)
-let d4 = v4 < half ? abs(v4) : abs(rail - v4)
-let pd_level_v = max(max(d1, d2), max(d3, d4))
+let d1 = (abs(v1) + abs(rail - v1) - abs(abs(v1) - abs(rail - v1))) / 2
+let d2 = (abs(v2) + abs(rail - v2) - abs(abs(v2) - abs(rail - v2))) / 2
+let d3 = (abs(v3) + abs(rail - v3) - abs(abs(v3) - abs(rail - v3))) / 2
+let d4 = (abs(v4) + abs(rail - v4) - abs(abs(v4) - abs(rail - v4))) / 2
+let d12 = (d1 + d2 + abs(d1 - d2)) / 2
+let d34 = (d3 + d4 + abs(d3 - d4)) / 2
+let pd_level_v = (d12 + d34 + abs(d12 - d34)) / 2
 meas tran idd avg i(vdd) from=3.4u to=3.49u
 let i_pd_ua = abs(idd) * 1e6
 
@@ -73,7 +76,11 @@ let lag14 = (r14 - r11) * 10 / ten1
 let lag22 = (r22 - r21) * 10 / ten2
 let lag23 = (r23 - r21) * 10 / ten2
 let lag24 = (r24 - r21) * 10 / ten2
-let order_error = max(max(abs(lag22 - lag12), abs(lag23 - lag13)), abs(lag24 - lag14))
+let e2 = abs(lag22 - lag12)
+let e3 = abs(lag23 - lag13)
+let e4 = abs(lag24 - lag14)
+let e23 = (e2 + e3 + abs(e2 - e3)) / 2
+let order_error = (e23 + e4 + abs(e23 - e4)) / 2
 
 echo "pd_level_v = $&pd_level_v"
 echo "i_pd_ua = $&i_pd_ua"
