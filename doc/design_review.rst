@@ -113,7 +113,9 @@ The findings and their cover are listed below.
      - fsweep and startup run on ``ffvco`` with ``ck`` loaded by the extracted
        input load of the gate cell. Only the conversion bench runs on
        ``coladc``.
-     - Open, step 3 (fsweep and startup benches on ``ffvco``).
+     - The fsweep bench on ``ffvco`` with ``ckload`` on ``ck``
+       (``signoff/coladc.toml``). The startup bench is open, step 3, second
+       half.
    * - R11
      - medium
      - The first plan's steps 4 and 5 did not fit three hours with their flow
@@ -152,8 +154,11 @@ The findings and their cover are listed below.
        level while EN is low, with the four ring loads kept equal.
        ``i_pd_ua`` is the larger of the values read before and just after a
        conversion.
-     - Not built yet (``ffvco`` in step 3, conversion bench in step 6).
-       Listed in ``signoff/pending`` under ``coladc:spec:i_pd``.
+     - Every stage's start-up nfet pulls its node low while EN is low
+       (``doc/ffvco.rst``, section 2). ``benches/powerdown.sp`` on the
+       extracted block read every node within 0.12 mV of ground and 173 nA at
+       ff and 85 C, 1 us after EN fell. ``i_pd_ua`` of the conversion bench is
+       open under ``coladc:spec:i_pd``.
    * - L1
      - high
      - ``w/fingers`` on the 0.005 um grid. Magic centres a device and rounds
@@ -185,8 +190,10 @@ The findings and their cover are listed below.
      - One layout a build with cells referenced, boundaries on the placement
        pitch, pins on the boundary, routing on met1 to met4. The technology
        table now reaches met4, via3 and the MIM layers.
-     - Open, first half of step 3 (``ffvco``), listed in ``signoff/pending``
-       under ``plan:block:ffvco``.
+     - ``tests/test_cell.py`` (pins after translation, mirroring and flipping,
+       one cell for two instances, off-pitch boundaries, pins and instances),
+       and ``ffvco`` and ``ckload`` signed off in ``signoff/coladc.toml``
+       (drc, lvs, pex).
    * - L5
      - medium
      - A listed primitive point signs off unmeasured (only a note), and the
@@ -408,9 +415,11 @@ The findings and their cover are listed below.
        plan leaves the P rail floating while the header is off. A lone cell
        with a floating rail read 64 mV, while the block's rail carries four
        stages and its wiring.
-     - None yet. The block must either pull its rail down or be benched
-       with the rail floating at its own capacitance.
-     - Open with ``plan:block:ffvco``.
+     - In the block the rail floats while the header is off, and every
+       stage's start-up nfet holds its node low, so the rail discharges
+       through the pfets into held nodes.
+     - ``benches/powerdown.sp`` on the extracted block, with the rail at its
+       own capacitance (``doc/ffvco.rst``, section 2).
    * - H4
      - medium
      - The N gates of the DP and FF inverters cross-wired passed every row

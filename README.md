@@ -16,8 +16,11 @@ clone.
 
 | Command | Action |
 |---|---|
-| `make` | creates `.venv` from `pyproject.toml` when it is missing, then builds the devices, `build/gds/CELL.gds`, the concrete netlists and the bench decks for every point listed in `signoff/primitives.toml` |
-| `make test` | runs pytest, then `make check-guard-rings`, then `signoff run signoff/primitives.toml` |
+| `make` | creates `.venv` from `pyproject.toml` when it is missing, then builds the devices, `build/gds/CELL.gds`, the concrete netlists and the bench decks for every cell listed in `signoff/primitives.toml` and `signoff/coladc.toml` |
+| `make test` | runs pytest, then `make check-guard-rings`, then `signoff run` on `signoff/primitives.toml` and `signoff/coladc.toml` |
+
+`make signoff-long` runs the long forms (`signoff run signoff/coladc.toml -D
+form=long`), outside CI.
 
 signoff compares the project's locked files with `../shared/lock` when a
 `shared` folder stands beside the checkout. CI runs `.ci/run`, which installs
@@ -81,7 +84,7 @@ back from the name. The names are formed as follows.
 | `ccpair` | `ccpair_KIND_wW_lL_fF_r1_PATTERN` | `ccpair_nfet_w2_l1_f2_r1_dabbad_dbaabd` |
 | `resbias` | `resbias_wW_lL_sSEGMENTS_eWS` (segment width and length, switch width) | `resbias_w0p69_l18_s4_e2` |
 | `mimcap` | `mimcap_wW_lL_rROWS_cCOLUMNS_nWN_lnLN_pWP_lpLP` (unit size, active array, switch sizes) | `mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35` |
-| `stage` | `stage_pWP_nWN_lL_fpWP_fnWN_flL_tW_tlL_sW_slL_fF` (DP, FF, tail and start-up sizes, fingers) | `stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_f1` |
+| `stage` | `stage_pWP_nWN_lL_fpWP_fnWN_flL_tW_tlL_sW_slL_hW_hlL_fF` (DP, FF, tail, start-up and header sizes, fingers) | `stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_h4_hl0p15_f1` |
 
 Every primitive takes its total width `w`, as the kit's xschem symbols do.
 The generator receives `w/fingers`. Magic draws each device centred on its
@@ -115,7 +118,7 @@ rows listed below.
 | `resbias_value` | cell resistance with the switch on against a chain of kit devices of the same size and the same switch | 5 % at most |
 | `resbias_off` | current from `p` to `n` with `en` low and 1.8 V across the cell | 10 nA at most |
 | `stage_drive` | output current at mid-rail against the same kit devices, both inputs low and each input alone low, tails at 1 uA | 6 % at most |
-| `stage_pulldown` | as `stage_drive` with both inputs high (tails at 1 uA and fully on), and each N path alone on a floating rail | 6 % at most |
+| `stage_pulldown` | as `stage_drive` with both inputs high (tails at 1 uA and fully on), and each N path alone with the header off | 6 % at most |
 | `stage_swing` | settled output high minus low, both inputs switched, tails at 1 uA each | 1.7 V at least |
 | `stage_follow` | settled output swing with one input switched and the other held high, for each input | 1.7 V at least |
 | `stage_starving` | pull-down current at mid-rail with `vbn` at 0.9 V over that at 0.6 V | 4 at least |
@@ -123,9 +126,10 @@ rows listed below.
 | `stage_startup` | highest output from 20 ns after `st` rises, both inputs low and the rail floating high | 0.1 V at most |
 
 The stage bench biases each point's tails from a kit diode of the tail's
-size at 1 uA, the unit current of the ring. Its gated copy draws `vddr`
-through a pfet header 2/0.15 um, with an nfet 1/0.15 um that pulls the rail
-down while the header is off. The output then floats and the falling inputs
+size at 1 uA, the unit current of the ring. Each copy's rail `vddr` is fed by
+the stage's own header, and the kit reference devices carry a header of the
+same size. The gated copy turns the header off (`enb` high) with an nfet
+1/0.15 um that pulls the rail down. The output then floats and the falling inputs
 kick it 0.1 V to 0.2 V below ground, so the `stage_gated` figure is
 negative in a sound cell. For the start-up row the header opens without the
 pull-down, so that only the start-up device can pull the output and the
@@ -138,7 +142,11 @@ for each p+ diffusion contact (`sky130A.tech`) and a 0.42 um pfet has only
 one. A wrong size, a swapped input or a halved tail moves the drive by 7 %
 to 100 %, while the rest of the wiring costs 4.1 % at most. The pre-layout
 netlists, written for LVS, leave the contact resistance out, so a schematic
-stage pulls up 6 % to 11 % harder than the extracted one. The starving ratio is read
+stage pulls up 6 % to 11 % harder than the extracted one. Magic's extraction
+of a single-finger header depends on its contact count: a 3.36 um header
+extracted about 200 ohm on each side and the ring's point failed
+`stage_drive` at 8.4 % (ff, -40 C), while 3.2, 3.3, 3.7 and 4 um headers
+extracted 40 ohm to 100 ohm. The ring's point takes 4 um. The starving ratio is read
 from pull-down currents, since at ss and -40 C the smallest point's fall at
 `vbn` = 0.6 V outlasts any transient that CI can afford. Where a fall nears
 the input edge, the ratio of currents can overstate the ratio of delays by
@@ -210,7 +218,45 @@ clamp asserted, a mirror without its clamp passes 10.6 uA
 (`mirror_pfet_w2_l0p5_f1_r2_dbabd_dbabd`), and a resistor whose switch gate
 is tied to `p` passes 49 uA with `en` low.
 
-## 4 Adding a parameter point
+## 4 Blocks
+
+A block places primitive cells and sky130_fd_sc_hd cells as instances and
+wires their pins. One `klayout.db` layout holds a whole build, so a primitive
+or a Magic device that is used twice is one cell referenced twice. Every cell
+of the library draws its boundary (235/4) on the 0.34 um placement pitch, and
+each of its ports is a met3 spine from the bottom edge to the top edge with a
+pin at both ends. A block runs met4 buses between rows of cells, met3 drops
+from the pins to the buses and met3 risers between buses, and raises an error
+when a drop, riser or track crosses an instance of its own cells. Kit cells
+are read from the kit's GDS and LEF, and their li1 pins are lifted to met3
+clear of their rails and obstructions.
+
+The blocks built so far are listed below. `signoff/coladc.toml` lists them
+with the column ADC, `coladc`, whose layout and views stand at their future
+paths and fail under the rows of `signoff/pending` until they are built.
+
+| Block | Parts | Ports |
+|---|---|---|
+| `ffvco` | V-to-I, mirrors, four-stage feedforward ring and buffers (`doc/ffvco.rst`) | `vin en ck vdd vss` |
+| `ckload` | sky130_fd_sc_hd__dlclkp_1 between two taps, GATE low: the count gate's clock input as the load of `ck` | `clk vdd vss` |
+
+A block's schematic names a concrete primitive point in each instance's
+`cell` attribute, and `seilum.netlist` writes that point's subcircuit after
+the block's own. The build stops when the schematic names other points than
+the layout places. Every part of `ffvco` is also listed in
+`signoff/primitives.toml`, so each is signed off alone.
+
+The benches of `signoff/coladc.toml` are listed below. Only `fsweep` holds a
+row of the specification. The others are run with `signoff sim` at the points
+that `doc/ffvco.rst` names.
+
+| Bench | Deck | Prints |
+|---|---|---|
+| `fsweep` | `benches/fsweep_short.sp` (8 points) or `benches/fsweep_long.sp` (36 points), post script `benches/fsweep.py` | `inl_pct`, `dnl_pct`, `kvco_mhz_per_v`, `f_lo_mhz`, `f_hi_mhz` |
+| `powerdown` | `benches/powerdown.sp` | ring node levels and supply current 1 us after EN falls, frequency and phase lags after both starts |
+| `vinsweep` | `benches/vinsweep.sp` | none (a waveform from 0.6 V to 1.4 V, from which `vin_lo` was chosen) |
+
+## 5 Adding a parameter point
 
 A point is added by listing its name and building, as follows.
 
@@ -241,7 +287,8 @@ holds no field for its gate clamp, since the clamp has one fixed size.
 | | `fpW`, `fnW`, `flL` | FF inverter pfet and nfet widths and their length |
 | | `tW`, `tlL` | each tail's width and length |
 | | `sW`, `slL` | start-up nfet width and length |
-| | `fF` | fingers of every device but the start-up nfet |
+| | `hW`, `hlL` | rail header pfet width and length, one finger |
+| | `fF` | fingers of every device but the start-up nfet and the header |
 
 In a pattern, `a` is a unit of the diode (input) device, `b` a unit of the
 output device and `d` a dummy on the body net. Every row carries a dummy at
@@ -250,22 +297,23 @@ coincide. B must hold N times as many units as A. For example,
 `mirror_nfet_w2_l0p5_f1_r4_dbbabbd` is an nfet 1:4 mirror with one diode unit
 between four output units in one row.
 
-## 5 Repository
+## 6 Repository
 
 The repository is organised as follows.
 
 | Directory | Contents |
 |---|---|
-| `seilum/` | the library (technology, grid, cells, routing, patterns, netlists, primitives, bench decks, layout checks) |
-| `xschem/` | one schematic and symbol for each primitive and block |
+| `seilum/` | the library (technology, grid, cells, routing, patterns, netlists, kit cells, primitives, blocks, bench decks, layout checks) |
+| `xschem/` | one schematic and symbol for each primitive and block, and `xschemrc` that adds this folder to the kit's symbol path |
+| `benches/` | the decks, includes and post scripts of the block benches, and `window.inc` |
 | `cells/` | SPICE netlisted from xschem at concrete parameter points |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, with their inputs in `tests/cases` and the planted faults in `tests/faults` |
-| `doc/` | the design review table (`doc/design_review.rst`) |
+| `doc/` | the design review table (`doc/design_review.rst`) and the VCO block's report (`doc/ffvco.rst`) |
 
 Build output is written to `build/` and is not committed.
 
-## 6 Build time
+## 7 Build time
 
 The wall times on a clean clone are given below. The first `make` covers
 `.venv`, the xschem netlists, one Magic run for all devices, the 19 listed
