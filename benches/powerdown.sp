@@ -5,8 +5,8 @@
 * rises again at 3.5 us. The node levels and the supply current are read 1 us
 * after EN fell, just before the restart. The settled frequency and the ring's
 * phase order after each start are read over ten periods from 1 us after it.
-* VIN sits mid-window. The bench is run by hand at the points that doc/ffvco.rst
-* names, and gates nothing.
+* VIN sits mid-window. The bench is run with signoff sim at the points that
+* doc/ffvco.rst names, and gates nothing.
 .include benches/window.inc
 
 * ----------------------------------------------------------------------------

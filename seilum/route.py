@@ -128,15 +128,20 @@ class Router:
                         raise RouteError(f"{layer}: nets {first} and {second} closer than {space:g} um near {where}")
 
 
+# Tracks of a channel or bus hung from its top edge: the edge, each net's centre line and the bottom edge
+def _rows(kind, nets, top, clearance, pitch):
+    if len(set(nets)) != len(nets):
+        raise RouteError(f"{kind} nets repeat: {nets}")
+    top = grid.snap(top)
+    ys = {net: grid.snap(top - clearance - i * pitch) for i, net in enumerate(nets)}
+    return top, ys, grid.snap(top - 2 * clearance - (len(nets) - 1) * pitch)
+
+
 class Channel:
     def __init__(self, router, nets, top):
-        if len(set(nets)) != len(nets):
-            raise RouteError(f"channel nets repeat: {nets}")
         self.router = router
         self.nets = list(nets)
-        self.top = grid.snap(top)
-        self.ys = {net: grid.snap(self.top - TRACK_CLEARANCE - i * grid.TRACK) for i, net in enumerate(self.nets)}
-        self.bottom = grid.snap(self.top - 2 * TRACK_CLEARANCE - (len(self.nets) - 1) * grid.TRACK)
+        self.top, self.ys, self.bottom = _rows("channel", self.nets, top, TRACK_CLEARANCE, grid.TRACK)
         self.terminals = []
 
     def attach(self, net, terminal):
@@ -291,13 +296,9 @@ MIN_LENGTH = 0.72
 
 class Bus:
     def __init__(self, router, nets, top):
-        if len(set(nets)) != len(nets):
-            raise RouteError(f"bus nets repeat: {nets}")
         self.router = router
         self.nets = list(nets)
-        self.top = grid.snap(top)
-        self.ys = {net: grid.snap(self.top - BUS_CLEARANCE - i * BUS_PITCH) for i, net in enumerate(self.nets)}
-        self.bottom = grid.snap(self.top - 2 * BUS_CLEARANCE - (len(self.nets) - 1) * BUS_PITCH)
+        self.top, self.ys, self.bottom = _rows("bus", self.nets, top, BUS_CLEARANCE, BUS_PITCH)
         self.xs = defaultdict(list)
         self.tracks = {}
 
