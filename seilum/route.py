@@ -96,16 +96,56 @@ class Router:
 
     # Spines right of x0, the ring closed round them, the boundary, and each port's spine run to pins at
     # the top and bottom edges
-    def finish(self, ring, x0, ports, order=()):
+    def finish(self, ring, x0, ports, order=(), edges=("bottom", "top"), straps=False):
+        if not edges or set(edges) - {"bottom", "top"}:
+            raise RouteError(f"pin edges {edges} must be bottom, top or both")
         spines = self.spines(x0, order, ports)
         ring.close()
         boundary = self.cell.enclose()
         for port in ports:
             spine = spines[port]
-            self.metal("met3", port, _box(spine.left, boundary.bottom, spine.right, boundary.top))
-            for y0, y1 in ((boundary.top - PIN_DEPTH, boundary.top), (boundary.bottom, boundary.bottom + PIN_DEPTH)):
+            low = boundary.bottom if "bottom" in edges else spine.bottom
+            high = boundary.top if "top" in edges else spine.top
+            spine = self.metal("met3", port, _box(spine.left, low, spine.right, high))
+            if straps:
+                self.strap(port, spine)
+            for edge in edges:
+                y0, y1 = (boundary.top - PIN_DEPTH, boundary.top) if edge == "top" else (boundary.bottom, boundary.bottom + PIN_DEPTH)
                 self.cell.pin(port, "met3", _box(spine.left, y0, spine.right, y1))
         self.check()
+
+    # met2 under a port's spine wherever no other net's met2 comes near, joined to it by a row of vias.
+    # One via2 and the spine otherwise add about 5 ohm to a port, which a short resistor reads.
+    def strap(self, net, spine):
+        x = spine.center().x
+        half = VIA2 / 2 + tech.rule("met2.via2.enclosure")
+        space = tech.rule("met2.space")
+        blocked = []
+        for other, boxes in self.shapes["met2"].items():
+            if other == net:
+                continue
+            for box in boxes:
+                if box.right > x - half - space and box.left < x + half + space:
+                    blocked.append((box.bottom - space, box.top + space))
+        low, free = spine.bottom, []
+        for bottom, top in sorted(blocked) + [(spine.top, spine.top)]:
+            if bottom > low:
+                free.append((low, min(bottom, spine.top)))
+            low = max(low, top)
+        end = tech.rule("met2.via2.end")
+        pitch = VIA2 + tech.rule("via2.space")
+        for bottom, top in free:
+            bottom, top = grid.up(bottom, grid.MANUFACTURING), grid.down(top, grid.MANUFACTURING)
+            count = int((top - bottom - 2 * end - VIA2) // pitch) + 1 if top - bottom >= 2 * end + VIA2 else 0
+            if count < 2:
+                continue
+            self.metal("met2", net, _box(x - half, bottom, x + half, top))
+            first = grid.nearest((bottom + top) / 2 - (count - 1) * pitch / 2)
+            taken = [t.center().y for t in self.conductors[net]]
+            for k in range(count):
+                y = grid.snap(first + k * pitch)
+                if all(abs(y - other) >= pitch - 1e-6 for other in taken):
+                    self.cell.box("via2", _centred(x, y, VIA2, VIA2))
 
     # Spacing between nets
     def check(self):

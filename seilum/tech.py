@@ -78,6 +78,7 @@ RULES = {
     "met2.via1.enclosure":     0.055,
     "met2.via1.end":           0.085,
     "via2.size":               0.20,
+    "via2.space":              0.20,
     "met2.via2.enclosure":     0.04,
     "met2.via2.end":           0.085,
     "met3.via2.enclosure":     0.065,

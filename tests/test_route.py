@@ -120,3 +120,36 @@ def test_bare_side_carries_no_met1():
     bottom = db.Box(0, int(outer.bottom * 1000), 2000, int(outer.bottom * 1000) + 410)
     assert (met1 & db.Region(bottom)).is_empty()
     assert not (met1 & db.Region(db.Box(0, int(outer.top * 1000) - 410, 2000, int(outer.top * 1000)))).is_empty()
+
+
+@pytest.mark.parametrize("edges", [(), ("left",), ("bottom", "side")])
+def test_pin_edges_other_than_bottom_or_top_raise(edges):
+    router = _router()
+    ring = GuardRing(router, "vss", "ptap", db.DBox(0, 0, 2, 2))
+    with pytest.raises(RouteError, match="pin edges"):
+        router.finish(ring, 3.0, (), edges=edges)
+
+
+def test_pins_only_on_the_edges_asked_for(devices):
+    from seilum import magicgen
+    from seilum.primitives import from_name
+
+    point = from_name("mimcap_w6_l20_r5_c1_n1_ln0p15_p1_lp0p35")
+    cell = point.build(magicgen.generate(point.requests(), devices))
+    assert {p.side for p in cell.pins} == {"bottom"}
+    assert all(p.box.bottom == cell.boundary.bottom for p in cell.pins)
+
+
+def test_straps_join_a_port_spine_with_a_row_of_vias(devices):
+    from seilum import magicgen
+    from seilum.primitives import from_name
+
+    point = from_name("resbias_w0p69_l17p17_s4_e0p42")
+    cell = point.build(magicgen.generate(point.requests(), devices))
+    via2 = [s.dbbox() for s in cell.top.shapes(cell.index("via2")).each()]
+    for pin in (p for p in cell.pins if p.side == "top"):
+        x = pin.box.center().x
+        column = sorted(v for v in via2 if abs(v.center().x - x) < 1e-6)
+        assert len(column) >= 3
+        gaps = [b.bottom - a.top for a, b in zip(column, column[1:])]
+        assert min(gaps) >= 0.2 - 1e-6

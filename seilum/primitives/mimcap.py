@@ -103,7 +103,8 @@ class Mimcap:
 
         # Everything in the substrate ring, strap at the bottom, vss spine between hold and vin
         ring = GuardRing(router, "vss", "ptap")
-        router.finish(ring, cell.bbox().right + SPINE_GAP, PORTS, order=("hold", "vss", "vin"))
+        # Pins at the bottom only, beside the switch, so that no port runs up the array
+        router.finish(ring, cell.bbox().right + SPINE_GAP, PORTS, order=("hold", "vss", "vin"), edges=("bottom",))
         return cell
 
     def _switch(self, cell, router, roles):

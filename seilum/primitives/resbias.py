@@ -140,5 +140,5 @@ class Resbias:
         margin = tech.rule("implant.space") + tech.rule("implant.diff.enclosure") - GuardRing.GAP
         ring = GuardRing(router, "b", "ptap", cell.bbox() + implants[1].enlarged(margin, margin))
         right = max(p.bbox.right for p in placed + [enable])
-        router.finish(ring, right + SPINE_GAP, PORTS)
+        router.finish(ring, right + SPINE_GAP, PORTS, straps=True)
         return cell
