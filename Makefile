@@ -42,7 +42,10 @@ check-guard-rings: $(INSTALLED)
 test: gds
 	$(PYTHON) -m pytest -q
 	@$(MAKE) --no-print-directory check-guard-rings
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do \
+	  start=$$(date +%s); signoff run $$config || exit 1; \
+	  echo "make test: signoff run $$config took $$(( $$(date +%s) - start )) s"; \
+	done
 
 signoff: gds
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

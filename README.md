@@ -181,8 +181,7 @@ pins of section 4 add one via2 and a met3 spine to each port, which took
 `resbias_w0p35_l0p51_s1_e4` from 4.5 % to 5.37 % at ff and -40 C. Each
 resbias port spine therefore has met2 under it wherever no other net's met2
 comes near, joined by a row of vias, and the point reads 4.92 % there
-(`signoff sim signoff/primitives.toml resbias --corner ff --at temp=-40`),
-close to its 5 % row.
+(`.ci/run` at commit 1bb66cd), close to its 5 % row.
 
 The sample-and-hold is checked over 0.75 V to 1.3 V, the pre-layout window
 of 0.85 V to 1.2 V with 0.1 V on each side. At 1440 counts/V a hold error of
@@ -231,9 +230,9 @@ or a Magic device that is used twice is one cell referenced twice. Every cell
 of the library draws its boundary (235/4) on the 0.34 um placement pitch, and
 each of its ports is a met3 spine from the bottom edge to the top edge with a
 pin at both ends. `mimcap` has its pins at the bottom edge only, beside its
-switch, since a spine up its array added 12 fF to `hold` and took
-`mimcap_cap` to 0.549 units (ff, 85 C) against its 0.5 unit row. It reads
-0.485 units with the pins at the bottom. A block runs met4 buses between rows of cells, met3 drops
+switch, since a spine up its array took `mimcap_cap` to 0.549 units (ff,
+85 C) against its 0.5 unit row. With the pins at the bottom its worst is 0.465
+units (`.ci/run` at commit 1bb66cd). A block runs met4 buses between rows of cells, met3 drops
 from the pins to the buses and met3 risers between buses, and raises an error
 when a drop, riser or track crosses an instance of its own cells. Kit cells
 are read from the kit's GDS and LEF, and their li1 pins are lifted to met3
