@@ -323,15 +323,19 @@ Build output is written to `build/` and is not committed.
 ## 7 Build time
 
 The wall times on a clean clone are given below. The first `make` covers
-`.venv`, the xschem netlists, one Magic run for all devices, the 19 listed
-layouts and the bench decks.
+`.venv`, the xschem netlists, one Magic run for all devices, the 22 listed
+primitive layouts, the two blocks and the bench decks.
 
 | Command | Cores | Wall time | Run |
 |---|---|---|---|
-| `make`, first | 2 | 11.1 s | `/usr/bin/time taskset -c 2,3 make` on a clone at commit 2954d8b |
-| `make`, again | 2 | 0.5 s | the same, repeated |
-| `.ci/run` | 2 | 609 s | `taskset -c 0,1 bash .ci/run` with an empty HOME at commit 2954d8b |
+| `make`, first | 2 | 16.8 s | `/usr/bin/time taskset -c 2,3 make` on a clone at commit 2bf885f |
+| `make`, again | 2 | 1.2 s | the same, repeated |
+| `.ci/run` | 2 | 1955 s | `CI=true taskset -c 0,1 bash .ci/run` with an empty HOME on a clean clone at commit 2bf885f |
 
-In that run of `.ci/run`, signoff's `spec` check took 285 s and its two
-faults 237 s. The stage and mirror figures of section 3 come from the same
-run.
+In that run of `.ci/run`, pytest took 103 s, `signoff run
+signoff/primitives.toml` 855 s (its `spec` check 396 s and its two faults
+412 s) and `signoff run signoff/coladc.toml` 979 s, of which the fsweep
+bench at the nine points took 978 s. A short-form fsweep run simulates
+23.4 us of the extracted block, so the nine runs on two cores took about
+220 s of one core each with KLU and 0.5 ns steps, about 15 times the 15 core-s
+that the plan's budget allowed.
