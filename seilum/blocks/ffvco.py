@@ -88,16 +88,15 @@ class Ffvco:
         left = 0.0
         while pair(left)[2] < top_last + 2 * pitch:
             left = round(left + pitch, 6)
+
+        def row(names, origins, y):
+            placed = cell.instance(names[0], stage, origins[0], y), cell.instance(names[1], stage, origins[1], y, flip=True)
+            return dict(zip(names, placed))
+
         below = Bus.above(router, SUPPLIES, lower.top + ROW_GAP)
-        ring = {}
-        for names, origins, bus_below in ((("XS3", "XS4"), pair(left)[:2], below), (("XS1", "XS2"), (top_first, top_second), None)):
-            if bus_below is None:
-                bus = Bus.above(router, RING_SIGNALS, max(ring[n].boundary.top for n in ("XS3", "XS4")))
-                bus_below = bus
-            y = bus_below.top - stage.boundary.bottom
-            ring[names[0]] = cell.instance(names[0], stage, origins[0], y)
-            ring[names[1]] = cell.instance(names[1], stage, origins[1], y, flip=True)
-        upper = bus
+        ring = row(("XS3", "XS4"), pair(left)[:2], below.top - stage.boundary.bottom)
+        upper = Bus.above(router, RING_SIGNALS, max(i.boundary.top for i in ring.values()))
+        ring.update(row(("XS1", "XS2"), (top_first, top_second), upper.top - stage.boundary.bottom))
         above = Bus.above(router, SUPPLIES, max(ring[n].boundary.top for n in ("XS1", "XS2")))
 
         # Standard cells inside the signal bus, left of the upper row's pins
