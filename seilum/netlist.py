@@ -26,18 +26,29 @@ def _lines(text):
     return joined
 
 
-def generic(path):
+# One subcircuit of an xschem netlist, the only one or the one named: its name, ports, devices and lines
+def _subckt(path, name=None):
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path} not found: make it from its xschem schematic")
     lines = _lines(path.read_text())
-    heads = [i for i, line in enumerate(lines) if line.lower().startswith(".subckt ")]
-    ends = [i for i, line in enumerate(lines) if line.lower().startswith(".ends")]
-    if len(heads) != 1 or len(ends) != 1 or ends[0] < heads[0]:
-        raise NetlistError(f"{path}: expected one .subckt ... .ends, found {len(heads)} and {len(ends)}")
-    head = lines[heads[0]].split()
-    body = [line for line in lines[heads[0] + 1:ends[0]] if line.strip() and not line.startswith("*")]
-    return head[1], _ports(head, lines[heads[0] + 1:ends[0]]), body
+    start = ".subckt " if name is None else f".subckt {name} "
+    heads = [i for i, line in enumerate(lines) if line.lower().startswith(start)]
+    if len(heads) != 1:
+        raise NetlistError(f"{path}: expected one {start.strip()}, found {len(heads)}")
+    ends = [i for i, line in enumerate(lines) if i > heads[0] and line.lower().startswith(".ends")]
+    if not ends or (name is None and sum(line.lower().startswith(".ends") for line in lines) != 1):
+        raise NetlistError(f"{path}: expected one .subckt ... .ends")
+    text = lines[heads[0]:ends[0] + 1]
+    head = text[0].split()
+    ports = _ports(head, text[1:-1])
+    body = [line for line in text[1:-1] if line.strip() and not line.startswith("*")]
+    return head[1], ports, body, [" ".join([".subckt", head[1]] + ports)] + text[1:]
+
+
+def generic(path):
+    name, ports, body, _ = _subckt(path)
+    return name, ports, body
 
 
 # Ports as the .PININFO line lists them, since xschem adds a symbol's format attributes to the .subckt line
@@ -115,15 +126,14 @@ def write(primitive, source, folder="build/cells"):
 
 
 # A block: its xschem netlist, then one concrete subcircuit for each primitive point that it names
-def block(name, generic, parts=None):
+def block(name, folder, parts=None):
     from .primitives import KINDS, from_name
 
-    source = Path(generic) / f"{name}.spice"
-    ports, body, text = _block_source(source, name)
+    _, _, body, text = _subckt(Path(folder) / f"{name}.spice", name)
     points = []
     for line in body:
         words = [w for w in line.split() if "=" not in w]
-        if words and words[0][0].upper() == "X" and words[-1].split("_", 1)[0] in KINDS and words[-1] not in points:
+        if words[0][0].upper() == "X" and words[-1].split("_", 1)[0] in KINDS and words[-1] not in points:
             points.append(words[-1])
     if parts is not None and sorted(points) != sorted(parts):
         raise NetlistError(f"xschem/{name}.sch names the points {sorted(points)}, the layout places {sorted(parts)}")
@@ -131,27 +141,8 @@ def block(name, generic, parts=None):
     out += text
     for point in points:
         kind = point.split("_", 1)[0]
-        text = concrete(from_name(point), Path(generic) / f"{kind}.spice")
-        out.append("")
-        out += [line for line in text.splitlines()]
+        out += [""] + concrete(from_name(point), Path(folder) / f"{kind}.spice").splitlines()
     return "\n".join(out) + "\n"
-
-
-def _block_source(source, name):
-    if not source.is_file():
-        raise NetlistError(f"{source} not found: make it from its xschem schematic")
-    lines = _lines(source.read_text())
-    heads = [i for i, line in enumerate(lines) if line.lower().startswith(f".subckt {name} ")]
-    if len(heads) != 1:
-        raise NetlistError(f"{source}: expected one .subckt {name}, found {len(heads)}")
-    ends = [i for i, line in enumerate(lines) if i > heads[0] and line.lower().startswith(".ends")]
-    if not ends:
-        raise NetlistError(f"{source}: .subckt {name} has no .ends")
-    text = lines[heads[0]:ends[0] + 1]
-    body = [line for line in text[1:-1] if line.strip() and not line.startswith("*")]
-    ports = _ports(text[0].split(), text[1:-1])
-    text[0] = " ".join([".subckt", name] + ports)
-    return ports, body, text
 
 
 def write_block(name, generic, folder="build/cells", parts=None):

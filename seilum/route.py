@@ -106,13 +106,19 @@ class Router:
             spine = spines[port]
             low = boundary.bottom if "bottom" in edges else spine.bottom
             high = boundary.top if "top" in edges else spine.top
-            spine = self.metal("met3", port, _box(spine.left, low, spine.right, high))
+            spine = self.edge_pins(port, spine.left, spine.right, low, high, edges)
             if straps:
                 self.strap(port, spine)
-            for edge in edges:
-                y0, y1 = (boundary.top - PIN_DEPTH, boundary.top) if edge == "top" else (boundary.bottom, boundary.bottom + PIN_DEPTH)
-                self.cell.pin(port, "met3", _box(spine.left, y0, spine.right, y1))
         self.check()
+
+    # A met3 run from low to high, with a pin where it meets the cell boundary's bottom or top edge
+    def edge_pins(self, net, left, right, low, high, edges=("bottom", "top")):
+        boundary = self.cell.boundary
+        run = self.metal("met3", net, _box(left, low, right, high))
+        for edge in edges:
+            y0, y1 = (boundary.top - PIN_DEPTH, boundary.top) if edge == "top" else (boundary.bottom, boundary.bottom + PIN_DEPTH)
+            self.cell.pin(net, "met3", _box(left, y0, right, y1))
+        return run
 
     # met2 under a port's spine wherever no other net's met2 comes near, joined to it by a row of vias.
     # One via2 and the spine otherwise add about 5 ohm to a port, which a short resistor reads.

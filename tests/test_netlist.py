@@ -92,3 +92,9 @@ def test_series_of_absent_device_raises(tmp_path):
     source.write_text(".subckt resbias p n b\nXR2 n p b sky130_fd_pr__res_high_po_0p69 L=l mult=1 m=1\n.ends\n")
     with pytest.raises(NetlistError, match="no device XR1 to put in series"):
         netlist.concrete(Resbias(), source)
+
+
+def test_block_without_its_own_subcircuit_raises(tmp_path):
+    (tmp_path / "ring.spice").write_text(".subckt other a b\n.ends\n")
+    with pytest.raises(NetlistError, match="expected one .subckt ring, found 0"):
+        netlist.block("ring", tmp_path)

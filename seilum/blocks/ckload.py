@@ -6,7 +6,7 @@ import klayout.db as db
 
 from .. import grid, kitcells, tech
 from ..cell import Cell
-from ..route import DROP_WIDTH, PIN_DEPTH, Router, _box, lift
+from ..route import DROP_WIDTH, Router, _box, lift
 
 PORTS = ("clk", "vdd", "vss")
 MARGIN = 1.02
@@ -49,20 +49,12 @@ class Ckload:
         boundary = db.DBox(-2 * grid.PLACEMENT, -MARGIN - grid.PLACEMENT, grid.up(width + 2 * grid.PLACEMENT, grid.PLACEMENT),
                            grid.up(tap.height + MARGIN, grid.PLACEMENT))
         cell.draw_boundary(boundary)
-        lift(router, "clk", dlclkp, "CLK", x=grid.up(dlclkp.boundary.left + 2.0, grid.PLACEMENT))
-        xs = {"clk": grid.up(dlclkp.boundary.left + 2.0, grid.PLACEMENT)}
-        for net, pin, x in (("vss", "VGND", 1.02), ("vdd", "VPWR", 4.08)):
-            box = placed["X1"].pins_of(pin)[0][1]
-            y = grid.nearest(box.center().y)
-            router.via1(net, x, y)
-            router.via2(net, x, y)
-            xs[net] = x
+        xs = {"clk": lift(router, "clk", dlclkp, "CLK", x=grid.up(dlclkp.boundary.left + 2.0, grid.PLACEMENT)).x,
+              "vss": lift(router, "vss", dlclkp, "VGND", x=1.02).x,
+              "vdd": lift(router, "vdd", dlclkp, "VPWR", x=4.08).x}
 
         # Each port on met3 from edge to edge, with a pin at both ends
         for net in PORTS:
-            x = xs[net]
-            router.metal("met3", net, _box(x - DROP_WIDTH / 2, boundary.bottom, x + DROP_WIDTH / 2, boundary.top))
-            for y0, y1 in ((boundary.bottom, boundary.bottom + PIN_DEPTH), (boundary.top - PIN_DEPTH, boundary.top)):
-                cell.pin(net, "met3", _box(x - DROP_WIDTH / 2, y0, x + DROP_WIDTH / 2, y1))
+            router.edge_pins(net, xs[net] - DROP_WIDTH / 2, xs[net] + DROP_WIDTH / 2, boundary.bottom, boundary.top)
         router.check()
         return cell

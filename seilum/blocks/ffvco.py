@@ -7,7 +7,7 @@ import klayout.db as db
 from .. import grid, kitcells
 from ..cell import Cell, current
 from ..primitives import from_name
-from ..route import DROP_WIDTH, PIN_DEPTH, Bus, GuardRing, RouteError, Router, _box, lift, riser
+from ..route import DROP_WIDTH, Bus, GuardRing, RouteError, Router, lift, riser
 
 PORTS = ("vin", "en", "ck", "vdd", "vss")
 PROBES = ("n1", "n2", "n3", "n4", "vbn")
@@ -168,9 +168,7 @@ class Ffvco:
             found[0].label(net)
         boundary = cell.enclose()
         for net, x in ports.items():
-            router.metal("met3", net, _box(x - DROP_WIDTH / 2, boundary.bottom, x + DROP_WIDTH / 2, boundary.top))
-            for y0, y1 in ((boundary.bottom, boundary.bottom + PIN_DEPTH), (boundary.top - PIN_DEPTH, boundary.top)):
-                cell.pin(net, "met3", _box(x - DROP_WIDTH / 2, y0, x + DROP_WIDTH / 2, y1))
+            router.edge_pins(net, x - DROP_WIDTH / 2, x + DROP_WIDTH / 2, boundary.bottom, boundary.top)
         router.check()
         return cell
 
