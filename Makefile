@@ -40,6 +40,7 @@ check-guard-rings: $(INSTALLED)
 	$(PYTHON) -m seilum.checks.guardring $(CONFIGS)
 
 test: gds
+	.venv/bin/ruff check --no-cache seilum benches tests
 	$(PYTHON) -m pytest -q
 	@$(MAKE) --no-print-directory check-guard-rings
 	@for config in $(CONFIGS); do \

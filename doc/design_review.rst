@@ -32,9 +32,9 @@ The findings and their cover are listed below.
      - CI runs the short form of every bench within 60 min on 2 cores. The
        long form runs outside CI, as variant ``long`` of the same
        configuration, before any release.
-     - Open, step 6 (conversion bench), and the CI wall time measured in each
-       closing run. Until then the wall time of ``.ci/run`` is measured on the
-       primitives only.
+     - Open, step 6 (conversion bench). The wall time of the whole
+       ``.ci/run``, with ``signoff run`` on both configurations, is given
+       with its run in README section 7.
    * - R2
      - high
      - A block netlist holds one generic ``mirror`` subcircuit for both a pfet
@@ -238,10 +238,14 @@ The findings and their cover are listed below.
      - medium
      - The listed ``mimcap`` cells were 49 to 73 um wide, so none fits the
        20 um column of the stretch row. The dummy ring alone forces three
-       unit columns. The narrowest point now listed is 30.9 um wide.
+       unit columns. The narrowest point now listed,
+       ``mimcap_w6_l20_r5_c1_n1_ln0p15_p1_lp0p35``, is 33.66 um wide
+       between its boundaries, as ``make`` prints it.
      - None in the primitive. The block chooses narrow units in a tall
        column.
-     - Open, listed in ``signoff/pending`` under ``coladc:spec:width``.
+     - Open. The column's width is the stretch row ``width``, which
+       ``signoff run signoff/coladc.toml`` prints as not measured until
+       ``coladc`` is built.
    * - G4
      - medium
      - The guard-ring check passed a ring whose tap was cut by a 10 nm slit

@@ -66,9 +66,11 @@ def _write(point, generic, devices, gds, cells, scratch):
     else:
         kind = point.name.split("_", 1)[0]
         spice = netlist.write(point, Path(generic) / f"{kind}.spice", scratch["cells"])
-    layout = cell.current().get(point, devices).write(scratch["gds"] / f"{point.name}.gds")
+    drawn = cell.current().get(point, devices)
+    layout = drawn.write(scratch["gds"] / f"{point.name}.gds")
     os.replace(spice, cells / spice.name)
     os.replace(layout, gds / layout.name)
+    return drawn.boundary
 
 
 def _report(config, name, error):
@@ -133,12 +135,12 @@ def main(argv=None):
         scratch = {"gds": Path(gds_scratch), "cells": Path(cells_scratch)}
         for point in points:
             try:
-                _write(point, args.generic, devices, gds, cells, scratch)
+                boundary = _write(point, args.generic, devices, gds, cells, scratch)
             except SeilumError as error:
                 _report(configs[point.name], point.name, error)
                 failed = True
                 continue
-            print(f"built {point.name}")
+            print(f"built {point.name} ({boundary.width():.2f} um x {boundary.height():.2f} um)")
 
     if any(p.name not in BLOCKS for p in points):
         for path in benches.write([p for p in points if p.name not in BLOCKS], args.benches):

@@ -2,6 +2,7 @@
 # test_build.py: cell lists, outputs and error lines of the build
 # ----------------------------------------------------------------------------
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -147,6 +148,18 @@ def test_command_prints_no_traceback(tmp_path):
 
 
 # Outputs
+def _sized(out):
+    return re.sub(r" \(\d+\.\d\d um x \d+\.\d\d um\)\n", "\n", out)
+
+
+def test_size_printed_is_the_boundary(tmp_path, devices, capsys):
+    assert _run(tmp_path, _config(tmp_path, [MIRROR]), devices) == 0
+    layout = db.Layout()
+    layout.read(str(tmp_path / "gds" / f"{MIRROR}.gds"))
+    box = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(235, 4))).bbox().to_dtype(layout.dbu)
+    assert f"built {MIRROR} ({box.width():.2f} um x {box.height():.2f} um)\n" in capsys.readouterr().out
+
+
 def test_unlisted_output_is_removed(tmp_path, devices, capsys):
     leftover = "mirror_nfet_w9_l1_f1_r1_dabbad"
     _plant(tmp_path, [leftover, MIRROR])
@@ -158,7 +171,7 @@ def test_unlisted_output_is_removed(tmp_path, devices, capsys):
     assert not any(path.exists() for path in _outputs(tmp_path, leftover))
     assert all(path.read_text() == "kept\n" for path in others)
     assert _outputs(tmp_path, MIRROR)[1].read_text().startswith(f"* cells/{MIRROR}.spice")
-    assert capsys.readouterr().out == f"built {MIRROR}\nwrote {tmp_path / 'benches' / 'mirror.sp'}\n"
+    assert _sized(capsys.readouterr().out) == f"built {MIRROR}\nwrote {tmp_path / 'benches' / 'mirror.sp'}\n"
 
 
 def _fail_resbias(self, devices):
@@ -174,7 +187,7 @@ def test_failed_point_leaves_no_file(tmp_path, devices, capsys, monkeypatch):
     output = capsys.readouterr()
     assert output.err == f"{config}: {RESBIAS}: port p has no track to carry its label\n"
     decks = "".join(f"wrote {tmp_path / 'benches' / kind}.sp\n" for kind in ("ccpair", "mirror", "resbias"))
-    assert output.out == f"built {MIRROR}\nbuilt {CCPAIR}\nbuilt {PMIRROR}\n" + decks
+    assert _sized(output.out) == f"built {MIRROR}\nbuilt {CCPAIR}\nbuilt {PMIRROR}\n" + decks
 
     # Failed point gone, the others built by this run, no scratch left
     assert not any(path.exists() for path in _outputs(tmp_path, RESBIAS))

@@ -188,20 +188,30 @@ def _config(tmp_path, cells):
     return path
 
 
+def _pending(tmp_path, rows):
+    path = tmp_path / "pending"
+    path.write_text("# open items\n" + "".join(f"{key} {reason}\n" for key, reason in rows))
+    return str(path)
+
+
+def _run(tmp_path, config, rows=()):
+    return guardring.main([str(config), "--pending", _pending(tmp_path, rows)])
+
+
 def test_command_counts_and_passes(built, tmp_path, capsys):
     shutil.copy(built(MIRROR), tmp_path / f"{MIRROR.name}.gds")
-    assert guardring.main([str(_config(tmp_path, [MIRROR.name]))]) == 0
-    assert "1 rings and 4 sides read in 1 cells, 0 planned cells not built, 0 misses" in capsys.readouterr().out
+    assert _run(tmp_path, str(_config(tmp_path, [MIRROR.name]))) == 0
+    assert "1 rings and 4 sides read in 1 cells, 0 open cells not built, 0 misses" in capsys.readouterr().out
 
 
 def test_command_prints_open_side(built, tmp_path, capsys):
     edited(built(MIRROR), tmp_path / f"{MIRROR.name}.gds", _slot("left", 5))
-    assert guardring.main([str(_config(tmp_path, [MIRROR.name]))]) == 1
+    assert _run(tmp_path, str(_config(tmp_path, [MIRROR.name]))) == 1
     assert f"guard ring open: {MIRROR.name} side left" in capsys.readouterr().out
 
 
 def test_command_with_unbuilt_cell_fails(tmp_path, capsys):
-    assert guardring.main([str(_config(tmp_path, ["mirror_absent"]))]) == 1
+    assert _run(tmp_path, str(_config(tmp_path, ["mirror_absent"]))) == 1
     assert "no such layout" in capsys.readouterr().out
 
 
@@ -210,13 +220,13 @@ def test_command_with_bad_config_fails(tmp_path, capsys, text, message):
     path = tmp_path / "cells.toml"
     if text is not None:
         path.write_text(text)
-    assert guardring.main([str(path)]) == 1
+    assert _run(tmp_path, str(path)) == 1
     assert message in capsys.readouterr().out
 
 
 def test_command_reports_every_cell_past_a_broken_one(built, tmp_path, capsys):
     edited(built(MIRROR), tmp_path / f"{MIRROR.name}.gds", _slot("bottom", 5))
-    assert guardring.main([str(_config(tmp_path, ["mirror_absent", MIRROR.name]))]) == 1
+    assert _run(tmp_path, str(_config(tmp_path, ["mirror_absent", MIRROR.name]))) == 1
     out = capsys.readouterr().out
     assert "no such layout" in out and f"guard ring open: {MIRROR.name} side bottom" in out
 
@@ -234,16 +244,38 @@ def test_kit_cells_need_no_ring(tmp_path, capsys):
 
     with cells.library():
         Ckload().build({}).write(tmp_path / "ckload.gds")
-    assert guardring.main([str(_block_config(tmp_path, ["ckload"], str(tmp_path / "{cell}.gds")))]) == 0
-    assert "read in 1 cells, 0 planned cells not built, 0 misses" in capsys.readouterr().out
+    assert _run(tmp_path, str(_block_config(tmp_path, ["ckload"], str(tmp_path / "{cell}.gds")))) == 0
+    assert "read in 1 cells, 0 open cells not built, 0 misses" in capsys.readouterr().out
 
 
-def test_planned_cell_is_printed_not_failed(tmp_path, capsys):
-    assert guardring.main([str(_block_config(tmp_path, ["coladc"], str(tmp_path / "{cell}.gds")))]) == 0
+def test_unbuilt_cell_listed_as_pending_is_printed_open(tmp_path, capsys):
+    rows = [("block:drc:coladc", "the column ADC's layout is not built yet")]
+    config = _block_config(tmp_path, ["coladc"], str(tmp_path / "{cell}.gds"))
+    assert _run(tmp_path, config, rows) == 0
     out = capsys.readouterr().out
-    assert "guard ring check: coladc not built yet" in out and "1 planned cells not built, 0 misses" in out
+    assert "guard ring check: coladc open (" in out and "block:drc:coladc the column ADC's layout" in out
+    assert "0 cells, 1 open cells not built, 0 misses" in out
 
 
-def test_missing_layout_fails(tmp_path, capsys):
-    assert guardring.main([str(_block_config(tmp_path, ["ffvco"], str(tmp_path / "{cell}.gds")))]) == 1
+@pytest.mark.parametrize("rows", [[], [("block:lvs:coladc", "not built")], [("other:drc:coladc", "not built")],
+                                  [("block:drc:ffvco", "not built")]])
+def test_unbuilt_cell_not_listed_as_pending_fails(tmp_path, capsys, rows):
+    config = _block_config(tmp_path, ["coladc"], str(tmp_path / "{cell}.gds"))
+    assert _run(tmp_path, config, rows) == 1
+    out = capsys.readouterr().out
+    assert "guard ring check failed" in out and "coladc: no such layout" in out and "no row of" in out
+
+
+def test_missing_or_garbled_pending_list_fails(built, tmp_path, capsys):
+    shutil.copy(built(MIRROR), tmp_path / f"{MIRROR.name}.gds")
+    config = str(_config(tmp_path, [MIRROR.name]))
+    assert guardring.main([config, "--pending", str(tmp_path / "absent")]) == 1
+    assert "no such pending list" in capsys.readouterr().out
+    (tmp_path / "garbled").write_text("coladc:drc:coladc\n")
+    assert guardring.main([config, "--pending", str(tmp_path / "garbled")]) == 1
+    assert "not a row of KEY and reason" in capsys.readouterr().out
+
+
+def test_command_with_missing_block_layout_fails(tmp_path, capsys):
+    assert _run(tmp_path, str(_block_config(tmp_path, ["ffvco"], str(tmp_path / "{cell}.gds")))) == 1
     assert "guard ring check failed" in capsys.readouterr().out

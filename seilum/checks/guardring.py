@@ -11,7 +11,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import tech
-from ..blocks import PLANNED
+from . import pending
 from .layout import CheckError, read
 
 SIDES = ("left", "bottom", "right", "top")
@@ -145,22 +145,33 @@ def listed(config):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m seilum.checks.guardring")
     parser.add_argument("configs", nargs="+")
+    parser.add_argument("--pending", default="signoff/pending")
     args = parser.parse_args(argv)
     rings = sides = cells = 0
     misses = []
-    planned = []
+    opened = []
+    try:
+        rows = pending.read(args.pending)
+    except CheckError as error:
+        rows = []
+        misses.append(f"guard ring check failed: {error}")
     for config in args.configs:
         try:
             paths = listed(config)
+            conf = pending.config(config)
         except CheckError as error:
             misses.append(f"guard ring check failed: {error}")
             continue
         for cell, path in paths:
-            if cell in PLANNED and (path is None or not path.exists()):
-                planned.append(f"guard ring check: {cell} not built yet ({PLANNED[cell]})")
-                continue
-            if path is None:
-                misses.append(f"guard ring check failed: {config}: {cell} has no layout")
+
+            # Unbuilt layouts pass only as open rows of the pending list
+            if path is None or not path.exists():
+                row = pending.open_layout(rows, conf, cell)
+                if row is None:
+                    misses.append(f"guard ring check failed: {config}: {cell}: no such layout {path}"
+                                  f" and no row of {args.pending} lists it as not built")
+                else:
+                    opened.append(f"guard ring check: {cell} open ({args.pending}: {row.key} {row.reason})")
                 continue
             try:
                 report = check(path)
@@ -171,9 +182,9 @@ def main(argv=None):
             rings += report.rings
             sides += report.sides
             misses += report.misses
-    for line in planned + misses:
+    for line in opened + misses:
         print(line)
-    print(f"guard rings: {rings} rings and {sides} sides read in {cells} cells, {len(planned)} planned cells not built,"
+    print(f"guard rings: {rings} rings and {sides} sides read in {cells} cells, {len(opened)} open cells not built,"
           f" {len(misses)} misses")
     return 1 if misses else 0
 

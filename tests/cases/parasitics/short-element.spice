@@ -1,0 +1,4 @@
+* garbled
+.subckt g a b
+Cw0 a b
+.ends g

@@ -208,8 +208,8 @@ adds a parasitic to every MIM unit (24.5 fF on each 6 x 20 um unit, review
 row G20), which the `mimcap_cap` row counts as wiring.
 
 The narrowest listed array, `mimcap_w6_l20_r5_c1_n1_ln0p15_p1_lp0p35`, is
-30.9 um wide and 162 um tall, so none fits the 20 um column of the column
-ADC's stretch row yet.
+33.66 um wide and 162.52 um tall between its boundaries, as `make` prints
+them, so none fits the 20 um column of the column ADC's stretch row yet.
 
 `tests/test_bench_faults.py` plants faults in copies of the schematic
 netlists and runs the benches with the kit's models. A missing MIM unit
