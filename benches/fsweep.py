@@ -17,15 +17,14 @@ SETTLE = 200e-9
 LEAD = 1e-6
 MIN_PERIODS = 10
 
-# Plateau detection. Samples within LEVEL_TOLERANCE of a run's first VIN value
-# belong to that run, and runs shorter than RAMP are the steps between points.
+# Plateau detection tolerances
 LEVEL_TOLERANCE = 1e-4
 RAMP = 10e-9
 SPACING_TOLERANCE = 0.01
 WINDOW_TOLERANCE = 1e-3
 
-# A span under 1 % of the first point's frequency is taken as a flat curve,
-# whose steps timing noise alone can make all rise.
+# A span under 1 % of the first point's frequency is rejected as flat, since timing noise alone
+# can make all its steps rise.
 MIN_SPAN = 0.01
 
 
@@ -74,14 +73,14 @@ def read(path):
 
 
 def falls(time, ck, level):
-    """Interpolated times at which ck falls through level."""
+    """Interpolated ck falling edges"""
     i = np.flatnonzero((ck[:-1] >= level) & (ck[1:] < level))
     share = (ck[i] - level) / (ck[i] - ck[i + 1])
     return time[i] + share * (time[i + 1] - time[i])
 
 
 def plateaus(time, vin):
-    """(start, end, level) of every run of samples at one VIN level."""
+    """Runs at one VIN level"""
     found = []
     first = 0
     for i in range(1, len(vin) + 1):
@@ -98,7 +97,7 @@ def plateaus(time, vin):
 # Points
 # ----------------------------------------------------------------------------
 def points(time, ck, vin, vdd, expected):
-    """VIN, frequency and whole periods of each point."""
+    """VIN, frequency, periods per point"""
     found = plateaus(time, vin)
     if len(found) != expected:
         raise SweepError(f"{len(found)} VIN plateaus found, the form has {expected}")

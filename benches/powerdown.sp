@@ -1,4 +1,4 @@
-* powerdown.sp: ffvco ring nodes and supply with EN low, then a restart
+* powerdown.sp: ffvco power-down node levels, supply current and restart
 * ----------------------------------------------------------------------------
 
 * EN rises at 5 ns from the power-down state, falls at 2.5 us after a run, and

@@ -21,12 +21,12 @@ class BenchError(SeilumError):
     pass
 
 
-# Mirror bias: the ratio at 10 uA into the diode, and at the ring tails' unit current
+# Mirror bias currents
 MIRROR_INPUT = 10e-6
 TAIL_UNIT = 1e-6
 TAIL_HEADROOM = 0.2
 
-# Stage stimulus (A, V, fF) and the rail pull-down
+# Stage stimulus (A, V, fF)
 STAGE_TAIL = 1e-6
 STARVED_VBN = 0.6
 OPEN_VBN = 0.9
@@ -141,9 +141,7 @@ def resbias(points):
 # ----------------------------------------------------------------------------
 # mimcap
 # ----------------------------------------------------------------------------
-# Track full-scale steps to 0.2 V and 1.6 V, then a staircase of 0.25 V and 0.3 V steps over 0.75 V
-# to 1.3 V, 200 ns a level. Four holds follow, each after 200 ns of tracking: SAMPLE falls, vin moves
-# 0.35 V 60 ns later, and the hold lasts 16 us. The range is the pre-layout window with 0.1 V each side.
+# The staircase spans the pre-layout input window with 0.1 V each side.
 STAIRCASE = (0.75, 1.05, 0.8, 1.1, 0.85, 1.15, 0.9, 1.2, 0.95, 1.25, 1.0, 1.3)
 HOLDS = ((0.95, 1.3), (1.3, 0.95), (1.1, 0.75), (0.75, 1.1))
 HOLD_NS = 16000
@@ -242,7 +240,7 @@ def mimcap(points):
 # ----------------------------------------------------------------------------
 # stage
 # ----------------------------------------------------------------------------
-# Transient copies of each point, by the nets on ina, inb, vbn, st and enb, each on a rail of its own
+# Each transient copy gives its nets on ina, inb, vbn, st and enb.
 STAGE_COPIES = {
     "both":    ("in", "in", "vbn{i}", "0", "0"),
     "dp":      ("in", "vdd", "vbn{i}", "0", "0"),
@@ -250,8 +248,8 @@ STAGE_COPIES = {
     "gated":   ("gin", "gin", "vbn{i}", "st", "enb"),
 }
 
-# Drive copies with the output held at mid-rail, by the nets on ina, inb, vbn and enb. The
-# copies with the header off measure one N path alone, with its tail fully on.
+# Each drive copy gives its nets on ina, inb, vbn and enb. The copies with the header off measure
+# one N path alone, with its tail fully on.
 STAGE_DRIVES = {
     "up":       ("0", "0", "vbn{i}", "0"),
     "down":     ("vdd", "vdd", "vbn{i}", "0"),
@@ -268,7 +266,7 @@ STAGE_PULL_DOWN = ("down", "downfull", "dpdown", "ffdown")
 
 
 def _fet(name, d, g, s, b, model, w, l, nf=1):
-    """A kit device with the junction and contact estimates of the kit's xschem symbol."""
+    """Kit device, xschem symbol estimates"""
     finger = w / nf
     drains, sources = (nf + 1) // 2, (nf + 2) // 2
     return (f"{name} {d} {g} {s} {b} {model} L={l:g} W={w:g} nf={nf} "
@@ -397,7 +395,7 @@ def write(points, folder):
 
 
 def unmeasured(names, decks):
-    """Listed cells that no deck both instantiates and names in a point line."""
+    """Listed cells no deck measures"""
     texts = []
     for path in decks:
         try:

@@ -50,7 +50,7 @@ def from_name(name):
     return primitive(name)
 
 
-# Outputs
+# Output files
 def clear(folder, suffix):
     paths = [p for kind in KINDS for p in folder.glob(f"{kind}_*{suffix}")]
     paths += [folder / f"{name}{suffix}" for name in BLOCKS]
@@ -89,12 +89,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
     gds, cells = Path(args.gds), Path(args.cells)
 
-    # Old outputs go first, even when the list is unreadable, so that only this run's files remain
+    # Old outputs are removed even when a list is unreadable, so that only this run's files remain.
     for folder, suffix in ((gds, ".gds"), (cells, ".spice")):
         folder.mkdir(parents=True, exist_ok=True)
         clear(folder, suffix)
 
-    # Points from their names, each built once however many lists name it
+    # Points from the lists
     failed = False
     points = []
     for config in args.config:
@@ -129,7 +129,7 @@ def main(argv=None):
         _report(" ".join(args.config), None, error)
         return 1
 
-    # Each point is written aside and moved into place whole, and a failed point leaves no file
+    # Atomic writes per point
     with tempfile.TemporaryDirectory(prefix=".build-", dir=gds) as gds_scratch, \
          tempfile.TemporaryDirectory(prefix=".build-", dir=cells) as cells_scratch, cell.library():
         scratch = {"gds": Path(gds_scratch), "cells": Path(cells_scratch)}

@@ -13,7 +13,6 @@ from .errors import SeilumError
 
 NAME = 1
 SIDES = ("left", "bottom", "right", "top")
-PIN_DEPTH = 0.34
 
 
 class CellError(SeilumError):
@@ -64,7 +63,7 @@ class Instance:
         return found[0]
 
 
-# One layout for a whole build
+# One layout per build
 class Library:
     def __init__(self):
         self.layout = db.Layout()
@@ -73,7 +72,7 @@ class Library:
         self.cells = {}
         self.failed = {}
 
-    # A cell of this build, built once however many blocks use it; a failed build fails again alike
+    # Cells built once, failures cached
     def get(self, point, devices):
         if point.name in self.failed:
             raise self.failed[point.name]
@@ -153,7 +152,7 @@ class Cell:
     def index(self, name):
         return self.layout.layer(*tech.layer(name))
 
-    # Shapes
+    # Shapes and labels
     def box(self, layer, box):
         for value in (box.left, box.bottom, box.right, box.top):
             grid.steps(round(value, 6), name=f"{layer} edge")
@@ -166,7 +165,7 @@ class Cell:
         self.top.shapes(self.index(f"{layer}.label")).insert(text)
         self.labels.append((net, layer, box))
 
-    # An inner net named for probing, with no pin shape
+    # Probe label, no pin
     def probe(self, net, layer, box):
         text = db.DText(net, db.DTrans(box.center().x, box.center().y))
         self.top.shapes(self.index(f"{layer}.label")).insert(text)
@@ -175,7 +174,7 @@ class Cell:
     def region(self, layer):
         return db.Region(self.top.begin_shapes_rec(self.index(layer)))
 
-    # Boundary and pins, on the placement pitch
+    # Boundary and pins
     def enclose(self, box=None):
         box = self.bbox() if box is None else box
         pitch = grid.PLACEMENT
@@ -205,7 +204,7 @@ class Cell:
         self.pins.append(pin)
         return pin
 
-    # Devices
+    # Device placement
     def _copy(self, source, name):
         if self.layout.has_cell(name):
             return self.layout.cell(name)
@@ -236,8 +235,7 @@ class Cell:
         self.devices.append(placed)
         return placed
 
-    # Cells of this build, referenced and never flattened
-    # mirror flips y (about the x axis), flip flips x
+    # Our cells, never flattened. Here mirror flips y (about the x axis), and flip flips x.
     def instance(self, name, cell, x, y, mirror=False, flip=False):
         if cell.boundary is None:
             raise CellError(f"instance {name}: cell {cell.name} has no boundary")
@@ -253,7 +251,7 @@ class Cell:
         self.instances.append(placed)
         return placed
 
-    # Kit standard cells, placed from the kit's own GDS and never copied into a cell of ours
+    # Kit standard cells
     def kit(self, name, macro, x, y, mirror=False):
         child = self._copy(self.library.source(macro.gds), macro.name)
         trans = db.DCplxTrans(1.0, 0.0, mirror, grid.snap(x, name=f"{name} x"), grid.snap(y, name=f"{name} y"))
@@ -266,7 +264,7 @@ class Cell:
         self.instances.append(placed)
         return placed
 
-    # Output
+    # GDS output
     def bbox(self):
         return self.top.dbbox()
 
@@ -282,8 +280,7 @@ class Cell:
         return path
 
 
-# Pins as a written GDS holds them: pin shapes under the top cell's labels, or with deep, its instances' too.
-# A label with no pin shape under it names an inner net for probing.
+# Pins read back from GDS
 def read_pins(path, layers=("met3", "met4"), deep=False):
     layout = db.Layout()
     layout.read(str(path))

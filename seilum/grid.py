@@ -7,7 +7,7 @@ from .errors import SeilumError
 MANUFACTURING = 0.005
 DBU = 0.001
 
-# Pitches (um): devices inside a cell, cell boundaries and pins, met2 tracks, met3 spines
+# Pitches (um)
 DEVICE = 0.01
 PLACEMENT = 0.34
 TRACK = 0.46

@@ -62,7 +62,7 @@ def macro(name):
     if not size:
         raise KitCellError(f"{name}: no SIZE in {lef.name}")
 
-    # Signal and supply pins on li1 and met1
+    # Pins on li1 and met1
     pins = []
     for pin in re.finditer(r"^\s*PIN (\S+)\s*$(.*?)^\s*END \1\s*$", body, re.M | re.S):
         net, text = pin.groups()

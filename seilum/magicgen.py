@@ -47,7 +47,8 @@ class Request:
         grid.steps(self.w, name="w")
         grid.steps(self.l, name="l")
 
-        # Magic draws a device centred on its origin, so finger width and length must halve onto the grid
+        # Finger width and length must lie on the device grid, since Magic draws a device centred on its
+        # origin.
         finger_w = self.w / self.fingers
         try:
             grid.steps(finger_w, DEVICE_GRID, name="w/fingers")
@@ -128,11 +129,10 @@ class Resistor:
     body: db.DBox
     ends: list
 
-    # Cell.place moves MOS terminals, of which a resistor has none
     gates = drains = sources = pads = ()
 
 
-# Cache key
+# Cache stamps and records
 @functools.cache
 def _magic_version(path):
     try:
@@ -220,7 +220,7 @@ def generate(requests, folder=CACHE):
     unique = list(dict.fromkeys(requests))
     stamps = tools()
 
-    # A drawing is reused only under the gencell line, Magic and kit that drew it
+    # Stale drawings redrawn
     stale = [r for r in unique if not _current(r, _recorded(r, folder), stamps)]
     for request in stale:
         (folder / (request.key + ".json")).unlink(missing_ok=True)
@@ -353,7 +353,7 @@ def read(request, folder=CACHE):
         raise DeviceError(f"{gds}: {len(strips)} source/drain strips for {request.fingers} fingers")
     to_um = lambda box: box.to_dtype(scale)
 
-    # Magic draws the first finger's drain on the left
+    # Strips alternate drain and source from the left, as Magic draws the first finger's drain there.
     drains = [to_um(b) for i, b in enumerate(strips) if i % 2 == 0]
     sources = [to_um(b) for i, b in enumerate(strips) if i % 2 == 1]
     gates = [to_um(p.bbox()) for p in (poly & diff).each()]

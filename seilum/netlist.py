@@ -26,7 +26,7 @@ def _lines(text):
     return joined
 
 
-# One subcircuit of an xschem netlist, the only one or the one named: its name, ports, devices and lines
+# Subcircuit of an xschem netlist
 def _subckt(path, name=None):
     path = Path(path)
     if not path.is_file():
@@ -51,7 +51,8 @@ def generic(path):
     return name, ports, body
 
 
-# Ports as the .PININFO line lists them, since xschem adds a symbol's format attributes to the .subckt line
+# Ports are read from the .PININFO line, since xschem adds a symbol's format attributes to the .subckt
+# line.
 def _ports(head, body):
     info = [line for line in body if line.startswith("*.PININFO")]
     if not info:
@@ -109,7 +110,7 @@ def concrete(primitive, source):
         if multiplier is not None and not any(w.lower().startswith("mult=") for w in words):
             words.append(f"mult={multiplier}")
 
-        # Series chains through new inner nodes
+        # Series chains, new inner nodes
         count = series.pop(tokens[0], 1)
         out += [" ".join(chain) for chain in _series(words, count, source, primitive.name)]
     if series:
@@ -125,7 +126,7 @@ def write(primitive, source, folder="build/cells"):
     return path
 
 
-# A block: its xschem netlist, then one concrete subcircuit for each primitive point that it names
+# Block netlist with its primitives
 def block(name, folder, parts=None):
     from .primitives import KINDS, from_name
 

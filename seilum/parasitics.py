@@ -28,7 +28,7 @@ class Net:
         return sum(self.coupled.values())
 
 
-# Magic names the pieces of a net NET__SUFFIX
+# Net pieces (NET__SUFFIX)
 def net_of(node):
     return node.split("__", 1)[0]
 

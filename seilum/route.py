@@ -7,6 +7,7 @@ from collections import defaultdict
 import klayout.db as db
 
 from . import errors, grid, tech
+from .cell import Cell
 
 
 class RouteError(errors.SeilumError):
@@ -32,8 +33,8 @@ TRACK_WIDTH = 0.26
 SPINE_WIDTH = 0.34
 PIN_DEPTH = 0.34
 
-# Channel edge to outer track centre: half the 0.32 um via1 met1 pad plus met1 spacing, so that a
-# terminal of another net ending at the edge clears the pad
+# The outer track centre sits half the 0.32 um via1 met1 pad plus met1 spacing inside the channel
+# edge, so that a terminal of another net ending at the edge clears the pad.
 TRACK_CLEARANCE = 0.30
 
 
@@ -71,7 +72,7 @@ class Router:
         self.conductors[net].append(box)
         return box
 
-    # Nets on several tracks, and every port, each on a met3 spine right of x0
+    # met3 spines right of x0
     def spines(self, x0, order=(), ports=()):
         x = grid.up(x0, grid.PLACEMENT)
         made = {}
@@ -94,8 +95,7 @@ class Router:
             x += grid.SPINE / 2
         return made
 
-    # Spines right of x0, the ring closed round them, the boundary, and each port's spine run to pins at
-    # the top and bottom edges
+    # Spines, ring, boundary and pins
     def finish(self, ring, x0, ports, order=(), edges=("bottom", "top"), straps=False):
         if not edges or set(edges) - {"bottom", "top"}:
             raise RouteError(f"pin edges {edges} must be bottom, top or both")
@@ -111,7 +111,7 @@ class Router:
                 self.strap(port, spine)
         self.check()
 
-    # A met3 run from low to high, with a pin where it meets the cell boundary's bottom or top edge
+    # met3 run with edge pins
     def edge_pins(self, net, left, right, low, high, edges=("bottom", "top")):
         boundary = self.cell.boundary
         run = self.metal("met3", net, _box(left, low, right, high))
@@ -120,8 +120,8 @@ class Router:
             self.cell.pin(net, "met3", _box(left, y0, right, y1))
         return run
 
-    # met2 under a port's spine wherever no other net's met2 comes near, joined to it by a row of vias.
-    # One via2 and the spine otherwise add about 5 ohm to a port, which a short resistor reads.
+    # A port's spine gets met2 under it, joined by a row of vias, wherever no other net's met2 comes
+    # near. One via2 and the spine otherwise add about 5 ohm to a port, which a short resistor reads.
     def strap(self, net, spine):
         x = spine.center().x
         half = VIA2 / 2 + tech.rule("met2.via2.enclosure")
@@ -174,7 +174,7 @@ class Router:
                         raise RouteError(f"{layer}: nets {first} and {second} closer than {space:g} um near {where}")
 
 
-# Tracks of a channel or bus hung from its top edge: the edge, each net's centre line and the bottom edge
+# Track rows from the top
 def _rows(kind, nets, top, clearance, pitch):
     if len(set(nets)) != len(nets):
         raise RouteError(f"{kind} nets repeat: {nets}")
@@ -240,7 +240,7 @@ class GuardRing:
         self.well = None
         self.outer = None
 
-        # Strap side: met1 over the contacts, vias up to a track on the net
+        # Strap side with track
         y = self._centre(strap)
         xs = self._contacts(self.opening.left, self.opening.right)
         for x in xs:
@@ -283,7 +283,7 @@ class GuardRing:
         outer = opening.enlarged(width, width)
         self.outer = outer
 
-        # Tap, li, contacts and met1 on four sides, each side drawn over the whole length
+        # Four sides, full length
         sides = {"bottom": _box(outer.left, outer.bottom, outer.right, opening.bottom),
                  "top": _box(outer.left, opening.top, outer.right, outer.top),
                  "left": _box(outer.left, outer.bottom, opening.left, outer.top),
@@ -327,7 +327,7 @@ def connect(placed, gate_channel, strip_channel, g, d, s):
 
 
 # ----------------------------------------------------------------------------
-# Block wiring: met4 buses between rows of cells, met3 drops and risers
+# Block wiring
 # ----------------------------------------------------------------------------
 
 BUS_PITCH = 0.68
@@ -336,7 +336,7 @@ BUS_CLEARANCE = 0.68
 DROP_WIDTH = 0.34
 JOG_WIDTH = 0.26
 
-# Shortest met3 or met4 piece that meets the minimum area at 0.34 um wide
+# Minimum-area length, 0.34 um wide
 MIN_LENGTH = 0.72
 
 
@@ -352,10 +352,10 @@ class Bus:
     def above(cls, router, nets, bottom):
         return cls(router, nets, grid.snap(bottom + 2 * BUS_CLEARANCE + (len(nets) - 1) * BUS_PITCH))
 
-    # Block wiring stays off every instance of ours, whose inside may hold any metal
+    # Block wiring must stay off our own instances, since their inside may hold any metal.
     def _clear(self, layer, net, box):
         for instance in self.router.cell.instances:
-            if instance.cell.__class__.__name__ != "Cell":
+            if not isinstance(instance.cell, Cell):
                 continue
             overlap = box & instance.boundary
             if not overlap.empty() and overlap.width() > 1e-6 and overlap.height() > 1e-6:
@@ -366,7 +366,7 @@ class Bus:
             raise RouteError(f"net {net} has no track in bus {self.nets}")
         return self.ys[net]
 
-    # A met3 drop from (x, y) to the net's track
+    # met3 drop to a track
     def drop(self, net, x, y):
         track = self._track_y(net)
         length = max(abs(y - track), MIN_LENGTH)
@@ -381,7 +381,7 @@ class Bus:
         self.router.via3(net, x, track)
         self.xs[net].append(x)
 
-    # A cell pin facing the bus: a bottom pin above it or a top pin below it
+    # Cell pin facing the bus
     def attach(self, net, pin):
         if pin.side == "bottom" and pin.box.bottom >= self.top - 1e-6:
             y = pin.box.bottom
@@ -409,7 +409,7 @@ class Bus:
         self.router.cell.probe(net, "met4", _box(track.left, track.bottom, track.left + BUS_WIDTH, track.top))
 
 
-# A met3 riser joining one net's tracks in several buses
+# met3 riser across buses
 def riser(net, x, buses, low=None, high=None):
     ys = [bus._track_y(net) for bus in buses]
     for bus in buses:
@@ -419,7 +419,7 @@ def riser(net, x, buses, low=None, high=None):
     return buses[0].router.metal("met3", net, box)
 
 
-# A kit cell's pin taken up to met3 at (x, its access point's y), through a met2 jog where x differs
+# Kit pin lifted to met3
 def lift(router, net, instance, pin, x=None):
     rects = [box for layer, box in instance.pins_of(pin)]
     box = max(rects, key=lambda b: (min(b.width(), b.height()), b.area()))
@@ -427,7 +427,7 @@ def lift(router, net, instance, pin, x=None):
     layer = instance.layer_of(pin)
     size = tech.rule("mcon.size")
 
-    # The met1 pad keeps its spacing to the cell's rails and other met1
+    # Pad clear of cell met1
     pad = _centred(centre.x, centre.y, *VIA1_MET1)
     space = tech.rule("met1.space")
     for other in instance.pins:

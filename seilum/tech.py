@@ -102,7 +102,7 @@ DEVICES = {
     "pfet_lvt": {"model": "sky130_fd_pr__pfet_01v8_lvt", "w_min": 0.42, "l_min": 0.35, "well": "nwell"},
 }
 
-# Magic's generator alternates gate contacts top and bottom below this length when nf > 1
+# Below this length with nf > 1, Magic's generator alternates gate contacts top and bottom.
 SPLIT_GATE_L_MIN = 0.26
 
 
@@ -134,7 +134,7 @@ def kit_root():
     return path
 
 
-# The open_pdks commit that built the kit, which also wrote its Magic generators
+# Kit open_pdks commit
 def kit_stamp():
     path = kit_root() / KIT_RECORD
     if not path.is_file():

@@ -27,7 +27,7 @@ class Ckload:
         tap = kitcells.macro("sky130_fd_sc_hd__tapvpwrvgnd_1")
         gate = kitcells.macro("sky130_fd_sc_hd__dlclkp_1")
 
-        # One row: tap, clock gate, tap
+        # Tap, clock gate, tap
         x = 0.0
         placed = {}
         for name, macro in (("TAP0", tap), ("X1", gate), ("TAP1", tap)):
@@ -36,7 +36,7 @@ class Ckload:
         width = x
         dlclkp = placed["X1"]
 
-        # GATE held low: contact on its lower arm, met1 down to the VGND rail
+        # GATE tied to VGND
         arm = max((box for layer, box in dlclkp.pins_of("GATE")), key=lambda b: b.height())
         size = tech.rule("mcon.size")
         cx = grid.nearest(arm.center().x)
@@ -45,7 +45,7 @@ class Ckload:
         rail = dlclkp.pins_of("VGND")[0][1]
         router.metal("met1", "vss", _box(cx - 0.115, rail.top - 0.1, cx + 0.115, cy + size / 2 + 0.06))
 
-        # Ports taken to met3 and down (vdd up) to pins on the boundary
+        # Boundary and lifted ports
         boundary = db.DBox(-2 * grid.PLACEMENT, -MARGIN - grid.PLACEMENT, grid.up(width + 2 * grid.PLACEMENT, grid.PLACEMENT),
                            grid.up(tap.height + MARGIN, grid.PLACEMENT))
         cell.draw_boundary(boundary)
@@ -53,7 +53,7 @@ class Ckload:
               "vss": lift(router, "vss", dlclkp, "VGND", x=1.02).x,
               "vdd": lift(router, "vdd", dlclkp, "VPWR", x=4.08).x}
 
-        # Each port on met3 from edge to edge, with a pin at both ends
+        # Edge-to-edge port pins
         for net in PORTS:
             router.edge_pins(net, xs[net] - DROP_WIDTH / 2, xs[net] + DROP_WIDTH / 2, boundary.bottom, boundary.top)
         router.check()

@@ -2,6 +2,8 @@
 # ffvco.py: feedforward four-stage ring VCO with its V-to-I and bias
 # ----------------------------------------------------------------------------
 
+from typing import NamedTuple
+
 import klayout.db as db
 
 from .. import grid, kitcells
@@ -21,8 +23,8 @@ INVERTER = "sky130_fd_sc_hd__inv_1"
 DELAY = "sky130_fd_sc_hd__clkdlybuf4s25_1"
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 
-# Ring: stage i takes its DP input from n(i-1) and its FF input from n(i-2). Stage 3 is released last
-# after power-down, so that n1 falls first.
+# Stage i takes its DP input from n(i-1) and its FF input from n(i-2). XS3 is released last after
+# power-down (st3), so that n1 falls first.
 RING = [(f"XS{i}", {"ina": f"n{(i - 2) % 4 + 1}", "inb": f"n{(i - 3) % 4 + 1}", "out": f"n{i}",
                     "st": "st3" if i == 3 else "enb", "enb": "enb", "vbn": "vbn", "vdd": "vdd", "vss": "vss"})
         for i in range(1, 5)]
@@ -34,8 +36,7 @@ ROW = [("TAP0", TAP, {}), ("XEN", INVERTER, {"A": "en", "Y": "enb"}), ("XD", DEL
        ("XB1", INVERTER, {"A": "n1", "Y": "ck"}), ("XB2", INVERTER, {"A": "n2"}), ("XB3", INVERTER, {"A": "n3"}),
        ("XB4", INVERTER, {"A": "n4"}), ("TAP1", TAP, {})]
 
-# Nets of each bus, top track first: the ring's signals between its two rows, the ring's supplies and
-# bias above and below them, and the bias section's own
+# Bus nets, top track first
 RING_SIGNALS = ["n1", "n2", "n3", "n4", "enb", "st3", "en", "ck", "vdd", "vss"]
 SUPPLIES = ["vbn", "vdd", "vss"]
 BIAS_BUS = ["vbn", "vdd", "vss", "en", "enb", "iin", "vs", "vin"]
@@ -44,6 +45,14 @@ SIGNALS = ("ina", "inb", "out", "st", "enb")
 CELL_GAP = 0.68
 ROW_GAP = 1.36
 SECTION_GAP = 2.72
+
+
+# Ring row origins, pin span
+class RowSpan(NamedTuple):
+    first_origin: float
+    second_origin: float
+    pins_left: float
+    pins_right: float
 
 
 class Ffvco:
@@ -62,7 +71,7 @@ class Ffvco:
         router = Router(cell)
         pitch = grid.PLACEMENT
 
-        # Bias row at the bottom, its pins up into its own bus
+        # Bias row and its bus
         x = 0.0
         bias = {}
         for name, point, _ in BIAS:
@@ -71,35 +80,35 @@ class Ffvco:
             x = bias[name].boundary.right + CELL_GAP
         lower = Bus.above(router, BIAS_BUS, max(i.boundary.top for i in bias.values()))
 
-        # Ring in two rows facing one bus, each row's second stage flipped so that the pins of a row
-        # meet in the middle, and the lower row shifted right so that no pin of one row lies over one of
-        # the other
+        # Ring rows facing the signal bus. The lower row is shifted right until no pin of one row lies
+        # over one of the other.
         stage = built[STAGE]
-        own = [p.box.center().x for p in stage.pins]
+        pin_offsets = [p.box.center().x for p in stage.pins]
 
-        # A row's two stages from a left edge: origins, and the x span of their pins
-        def pair(left):
+        def row_span(left):
             first = grid.up(left - stage.boundary.left, pitch)
             second = grid.up(first + stage.boundary.right + CELL_GAP + stage.boundary.right, pitch)
-            xs = [first + x for x in own] + [second - x for x in own]
-            return first, second, min(xs), max(xs)
+            xs = [first + x for x in pin_offsets] + [second - x for x in pin_offsets]
+            return RowSpan(first, second, min(xs), max(xs))
 
-        top_first, top_second, _, top_last = pair(0.0)
+        top_span = row_span(0.0)
         left = 0.0
-        while pair(left)[2] < top_last + 2 * pitch:
+        while row_span(left).pins_left < top_span.pins_right + 2 * pitch:
             left = round(left + pitch, 6)
+        low_span = row_span(left)
 
-        def row(names, origins, y):
-            placed = cell.instance(names[0], stage, origins[0], y), cell.instance(names[1], stage, origins[1], y, flip=True)
+        def row(names, span, y):
+            placed = (cell.instance(names[0], stage, span.first_origin, y),
+                      cell.instance(names[1], stage, span.second_origin, y, flip=True))
             return dict(zip(names, placed))
 
         below = Bus.above(router, SUPPLIES, lower.top + ROW_GAP)
-        ring = row(("XS3", "XS4"), pair(left)[:2], below.top - stage.boundary.bottom)
+        ring = row(("XS3", "XS4"), low_span, below.top - stage.boundary.bottom)
         upper = Bus.above(router, RING_SIGNALS, max(i.boundary.top for i in ring.values()))
-        ring.update(row(("XS1", "XS2"), (top_first, top_second), upper.top - stage.boundary.bottom))
+        ring.update(row(("XS1", "XS2"), top_span, upper.top - stage.boundary.bottom))
         above = Bus.above(router, SUPPLIES, max(ring[n].boundary.top for n in ("XS1", "XS2")))
 
-        # Standard cells inside the signal bus, left of the upper row's pins
+        # Standard cells in signal bus
         macros = [kitcells.macro(m) for _, m, _ in ROW]
         width = sum(m.width for m in macros)
         first_pin = min(p.box.center().x for n in ("XS1", "XS2") for p in ring[n].pins)
@@ -110,7 +119,7 @@ class Ffvco:
             std[name] = cell.kit(name, macro, row_x, row_y)
             row_x = round(row_x + macro.width, 6)
 
-        # Pins into the buses: ring signals to the bus between the rows, supplies and bias outwards
+        # Instance pins to buses
         for name, nets in RING:
             inner, outer, bus = ("bottom", "top", above) if name in ("XS1", "XS2") else ("top", "bottom", below)
             for port in SIGNALS:
@@ -121,7 +130,7 @@ class Ffvco:
             for port, net in nets.items():
                 lower.attach(net, bias[name].pin(port, "top"))
 
-        # Standard cell pins and rails lifted to met3, each on its own slot, then to the signal bus
+        # Standard cell pins to bus
         points = [(std["TAP0"], "VPWR", "vdd"), (std["TAP1"], "VGND", "vss")]
         for name, _, nets in ROW:
             points += [(std[name], pin, net) for pin, net in nets.items()]
@@ -134,7 +143,7 @@ class Ffvco:
             point = lift(router, net, instance, pin, slot)
             upper.drop(net, point.x, point.y)
 
-        # Risers right of everything join the buses, the ports' ones later run edge to edge
+        # Risers joining the buses
         right = max(i.boundary.right for i in list(ring.values()) + list(bias.values()) + list(std.values()))
         x = grid.up(right + SECTION_GAP, pitch)
         ports = {}
@@ -145,7 +154,7 @@ class Ffvco:
                 ports[net] = x
             x = round(x + 2 * pitch, 6)
 
-        # Analog section in one substrate ring, tied to vss at the left end of the ring's bus
+        # Substrate ring and tie
         analog = list(ring.values()) + list(bias.values()) + list(std.values())
         inner = db.DBox(min(i.boundary.left for i in analog), min(i.boundary.bottom for i in analog),
                         max(i.boundary.right for i in analog), max(i.boundary.top for i in analog)).enlarged(ROW_GAP, ROW_GAP)
@@ -160,7 +169,7 @@ class Ffvco:
         for bus in (above, upper, below, lower):
             bus.draw()
 
-        # Probes labelled on their tracks, ports on met3 from edge to edge with a pin at both ends
+        # Probe labels and port pins
         for net in PROBES:
             found = [b for b in (upper, below, lower) if net in b.tracks]
             if not found:

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# capacitor.py: MIM unit arrays and their dummy ring read from a GDS
+# capacitor.py: MIM unit arrays and dummy rings from GDS
 # ----------------------------------------------------------------------------
 
 from dataclasses import dataclass
@@ -28,7 +28,8 @@ def units(path):
     layout, top = read(path)
     index = lambda name: layout.layer(*tech.layer(name))
 
-    # A via3 inside capm lands on the top plate, not on the met3 bottom plate under it
+    # via3 is split at capm, since a via3 inside capm lands on the top plate and not on the met3
+    # bottom plate under it.
     derived = {"strip": lambda made: made["diff"] - made["poly"],
                "via3.capm": lambda made: made["via3"] & made["capm"],
                "via3.met3": lambda made: made["via3"] - made["capm"]}
@@ -51,7 +52,7 @@ def units(path):
     return found
 
 
-# Rows counted from the bottom and columns from the left, as the instance names are
+# Indexed from bottom left
 def array(found):
     ys = sorted({round(unit.box.center().y, 3) for unit in found})
     xs = sorted({round(unit.box.center().x, 3) for unit in found})

@@ -31,7 +31,7 @@ def _region(layout, top, name):
     return db.Region(top.begin_shapes_rec(layout.layer(*tech.layer(name)))).merged()
 
 
-# Kit standard cells carry their own taps and need no ring
+# Kit cells, already tapped
 def _kit_cells(layout, top):
     found = db.Region()
     it = top.begin_instances_rec()
@@ -50,7 +50,7 @@ def _devices(layout, top, kit):
 
 
 def _side_boxes(box, width):
-    # Side bands between the corners, and the centre line of each
+    # Side bands, centre lines, corners
     inner = box.enlarged(-width, -width)
     bands = {"left": db.Box(box.left, inner.bottom, inner.left, inner.top),
              "bottom": db.Box(inner.left, box.bottom, inner.right, inner.bottom),
@@ -69,7 +69,8 @@ def _side_boxes(box, width):
 
 
 def _closed(polygon):
-    # Sides that touch only at a point do not close a ring
+    # Holes are counted again one database unit in, since sides that touch only at a point do not
+    # close a ring.
     return polygon.holes() > 0 and any(p.holes() > 0 for p in db.Region(polygon).sized(-1).each())
 
 
@@ -83,7 +84,7 @@ def check(path):
     width = int(round(WIDTH / layout.dbu))
     to_um = lambda point: f"({point.x * layout.dbu:.3f}, {point.y * layout.dbu:.3f})"
 
-    # Rings: tap polygons with an opening, or open ones that surround a device
+    # Rings, closed or open
     nwell = _region(layout, top, "nwell")
     closed = {"ptap": db.Region(), "ntap": db.Region()}
     surrounded = {"ptap": db.Region(), "ntap": db.Region()}
@@ -114,7 +115,7 @@ def check(path):
             if not (db.Region(square) - own).is_empty():
                 report.misses.append(f"guard ring open: {top.name} side {side} (gap at its {end} corner)")
 
-    # Devices outside every ring, and pfets outside every n-well ring
+    # Devices without a ring
     for polygon in devices.not_inside(closed["ptap"] + closed["ntap"]).not_inside(
             surrounded["ptap"] + surrounded["ntap"]).each():
         report.misses.append(f"guard ring missing: {top.name} around {to_um(polygon.bbox().center())}")
@@ -164,7 +165,7 @@ def main(argv=None):
             continue
         for cell, path in paths:
 
-            # Unbuilt layouts pass only as open rows of the pending list
+            # Unbuilt layouts listed as open
             if path is None or not path.exists():
                 row = pending.open_layout(rows, conf, cell)
                 if row is None:

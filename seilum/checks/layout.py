@@ -49,7 +49,7 @@ def read(path):
 
 
 def connectivity(layout, top, conductors, contacts, derived=None, sources=(), labels=LABELS):
-    """Nets of the drawn layers, named by their labels; derived layers are made from the others"""
+    """Labelled nets of drawn layers"""
     index = lambda name: layout.layer(*tech.layer(name))
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     drawn = [name for name in dict.fromkeys(tuple(sources) + tuple(conductors)) if name not in (derived or {})]
@@ -151,7 +151,7 @@ def check_dummies(path, beside=()):
     return misses
 
 
-# Grid of the library's own shapes
+# Grid of our shapes
 WIRING = ("tap", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4", "nwell", "psdm", "nsdm")
 
 

@@ -74,7 +74,7 @@ def config(path):
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise CheckError(f"{path}: {error}") from error
 
-    # Names a row may give, with [vars] filled in
+    # Names with vars filled in
     name = data.get("name", path.stem)
     for var, value in data.get("vars", {}).items():
         name = name.replace(f"${var}", str(value))
@@ -83,7 +83,7 @@ def config(path):
     if not cells:
         raise CheckError(f"{path}: lists no cells")
 
-    # Committed views that exist, as signoff names their items
+    # Existing committed views
     root = path.parent.parent
     committed = sorted(str(Path(found).relative_to(root)) for entry in data.get("rebuilt", [])
                        for found in glob.glob(str(root / entry["committed"])))

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# resistor.py: resistor rows and their end dummies read from a GDS
+# resistor.py: resistor rows and end dummies from GDS
 # ----------------------------------------------------------------------------
 
 from collections import defaultdict
@@ -28,7 +28,7 @@ def segments(path):
     layout, top = read(path)
     index = lambda name: layout.layer(*tech.layer(name))
 
-    # Connectivity with each body cut out of its poly, so that its two heads are apart
+    # Each body is cut out of its poly, so that its two heads are separate nets.
     extractor, layers = connectivity(layout, top, CONDUCTORS + ("head", "tap"), CONTACTS, sources=("poly", "poly.res"),
                                      derived={"head": lambda made: made["poly"] - made["poly.res"]})
 

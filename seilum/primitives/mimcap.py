@@ -67,9 +67,9 @@ class Mimcap:
     def units(self):
         return self.rows * self.columns
 
-    # Devices by role. The switch is low-Vt, since no regular-Vt gate tried settled within 200 ns
-    # near 1 V at ss and -40 C. Half-size dummies with source and drain on hold take back the
-    # charge that each switch device lets go.
+    # The switch is low-Vt, since no regular-Vt gate tried settled within 200 ns near 1 V at ss and
+    # -40 C. Half-size dummies with source and drain on hold take back the charge that each switch
+    # device lets go.
     def roles(self):
         found = {}
         for role, device, make in (("C", "cap_mim_m3_1", lambda: magicgen.MimRequest(self.w, self.l)),
@@ -87,13 +87,13 @@ class Mimcap:
     def requests(self):
         return list(self.roles().values())
 
-    # Netlist
+    # Netlist values
     def netlist_values(self):
         return {"model": None, "values": {"w": self.w, "l": self.l, "units": self.units,
                                           "wn": self.nfet_w, "ln": self.nfet_l, "wp": self.pfet_w, "lp": self.pfet_l,
                                           "wnd": self.nfet_w / 2, "wpd": self.pfet_w / 2}}
 
-    # Layout
+    # Cell layout
     def build(self, devices):
         roles = {role: devices[request] for role, request in self.roles().items()}
         cell = Cell(self.name)
@@ -101,9 +101,9 @@ class Mimcap:
         switch = self._switch(cell, router, roles)
         self._array(cell, router, roles["C"], switch.right, switch.top + ARRAY_GAP)
 
-        # Everything in the substrate ring, strap at the bottom, vss spine between hold and vin
+        # Substrate ring and spines
         ring = GuardRing(router, "vss", "ptap")
-        # Pins at the bottom only, beside the switch, so that no port runs up the array
+        # Pins are on the bottom edge only, so that no port runs up the array.
         router.finish(ring, cell.bbox().right + SPINE_GAP, PORTS, order=("hold", "vss", "vin"), edges=("bottom",))
         return cell
 
@@ -113,8 +113,8 @@ class Mimcap:
         step = grid.up(width + DEVICE_GAP)
         column = lambda device, i: grid.nearest(i * step + width / 2 - device.bbox.center().x)
 
-        # P over N, P mirrored so that both gates face the gate channel. The dummies sit on opposite
-        # sides, since their gate stubs cross the channel and would meet in one column.
+        # The dummies sit on opposite sides, since their gate stubs cross the gate channel and would
+        # meet in one column.
         upper = Channel(router, ["vin", "vss", "hold"], 0.0)
         mp = cell.place("MP", pfet, column(pfet, 0), upper.bottom + pfet.bbox.bottom, mirror=True)
         mpd = cell.place("MPD", pdummy, column(pdummy, 1), upper.bottom + pdummy.bbox.bottom, mirror=True)
@@ -129,7 +129,7 @@ class Mimcap:
         for channel in (upper, gates, lower):
             channel.draw()
 
-        # The held node moves with vin through any coupling, so a vss track shields each strip channel
+        # A vss track shields each strip channel, since the held node moves with vin through any coupling.
         for channel in (upper, lower):
             tracks = [t for net in ("vin", "hold") for t in router.conductors[net]
                       if abs(t.center().y - channel.ys[net]) < 1e-6]
@@ -147,12 +147,12 @@ class Mimcap:
         pitch_y = grid.up(unit.bbox.height() + ROW_GAP)
         count_x, count_y = self.columns + 2, self.rows + 2
 
-        # Hold link ends over the switch's right edge, so that the spines stay short
+        # Array origin over the switch
         span = (count_x - 1) * pitch_x + unit.bbox.width() + BAR_GAP + BUS_WIDTH / 2 + LINK_STEP
         origin_x = grid.nearest(right - span - unit.bbox.left)
         origin_y = grid.nearest(bottom - unit.bbox.bottom)
 
-        # Units with one ring of dummies
+        # Units in a dummy ring
         placed = {}
         for j in range(count_y):
             for i in range(count_x):
@@ -163,8 +163,8 @@ class Mimcap:
         last = placed[count_x - 1, count_y - 1][1].bbox
         sheet = db.DBox(first.left, first.bottom, last.right, last.top)
 
-        # Bottom plates joined in rows, and the rows joined beside the bottom plate contacts, so that
-        # no met3 lies under the hold wiring in the row gaps
+        # The rows of bottom plates are joined beside their contacts, so that no met3 lies under the
+        # hold wiring in the row gaps.
         for j in range(count_y):
             row = placed[0, j][1].bbox
             router.metal("met3", "vss", db.DBox(sheet.left, row.bottom, sheet.right, row.top))
@@ -174,7 +174,7 @@ class Mimcap:
             right = column.right + (COLUMN_GAP if i < count_x - 1 else 0.0)
             router.metal("met3", "vss", db.DBox(contact.left, sheet.bottom, right, sheet.top))
 
-        # Dummy top plates strapped to their own bottom plate contact
+        # Dummy plates shorted
         for (i, j), (active, device) in placed.items():
             if active:
                 continue
@@ -182,7 +182,7 @@ class Mimcap:
             contact = device.trans * unit.bottom_contact
             router.metal("met4", "vss", db.DBox(top.left, top.bottom, contact.right, top.top))
 
-        # Hold buses in the row gaps, each serving the rows on both sides
+        # Hold buses in row gaps
         bar_left = grid.up(sheet.right + BAR_GAP)
         bar_right = grid.up(bar_left + BUS_WIDTH)
         buses = []
@@ -202,7 +202,7 @@ class Mimcap:
                         router.metal("met4", "hold", db.DBox(top.left, bus.top - BUS_WIDTH, top.right, top.bottom + BUS_WIDTH))
         router.metal("met4", "hold", db.DBox(bar_left, buses[0].bottom, bar_right, buses[-1].top))
 
-        # Links to the switch: hold down from the bar, vss from the sheet's corner
+        # Links to the switch
         hold_y = grid.nearest(buses[0].center().y)
         bar_x = grid.nearest((bar_left + bar_right) / 2)
         router.via3("hold", bar_x, hold_y)

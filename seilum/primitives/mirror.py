@@ -14,9 +14,9 @@ class Mirror(UnitArray):
     GATE_TRACKS = ("in", "b")
     STRIP_TRACKS = ("in", "out", "s", "b")
 
-    # Gate clamp, which pulls the gates to s while clamp is asserted (high for nfet, low for pfet)
+    # Gate clamp to s
     BESIDE = {"MC": (0.42, 0.15, "clamp", "in", "s")}
 
 
-# Gate nets of the devices beside the array, which the array checks leave out
+# Gate nets the checks skip
 BESIDE_GATES = tuple(gate for _, _, gate, _, _ in Mirror.BESIDE.values())

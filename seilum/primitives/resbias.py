@@ -18,8 +18,8 @@ from ..route import Channel, GuardRing, Router, connect
 MODEL = "sky130_fd_pr__res_high_po"
 WIDTHS = {"0p35": 0.35, "0p69": 0.69, "1p41": 1.41, "2p85": 2.85, "5p73": 5.73}
 
-# Magic's generator takes l = 0.50 um, but its DRC sees the body 0.16 um shorter (extraction adds
-# it back) and flags P+ poly.1a under 0.35 um, so the shortest segment is 0.51 um.
+# Segments are at least 0.51 um long. Magic's generator takes l = 0.50 um, but its DRC sees the body
+# 0.16 um shorter (extraction adds it back) and flags P+ poly.1a under 0.35 um.
 L_MIN = 0.51
 SEGMENT_SPACE = 0.48
 SPINE_GAP = 0.5
@@ -27,7 +27,7 @@ PORTS = ("p", "n", "en", "b")
 NAME = re.compile(rf"^resbias_w({VALUE})_l({VALUE})_s(\d+)_e({VALUE})$")
 FIELDS = "resbias_w<W>_l<L>_s<N>_e<W>"
 
-# Enable switch: one nfet finger between the last segment and n
+# Enable switch nfet
 SWITCH_L = 0.15
 SWITCH = "switch"
 SWITCH_GAP = 1.0
@@ -84,16 +84,16 @@ class Resbias:
         w, l, segments, switch_w = match.groups()
         return cls(number(w), number(l), int(segments), number(switch_w))
 
-    # Netlist
+    # Netlist values
     def netlist_values(self):
         return {"model": self.model, "generic": f"{MODEL}_0p69", "values": {"l": self.l, "ws": self.switch_w},
                 "series": {"XR1": self.segments}}
 
-    # Layout
+    # Requests and layout
     def requests(self):
         return [magicgen.ResistorRequest(self.model, self.w, self.l), self.switch()]
 
-    # Top and bottom nets of each device in the row
+    # Nets of each row device
     def links(self):
         nodes = ["p"] + [f"x{k}" for k in range(1, self.segments)] + [SWITCH]
         ends = []
@@ -111,7 +111,7 @@ class Resbias:
         above = [net for net, _ in row] + ["en"]
         below = [net for _, net in row] + [SWITCH, "n"]
 
-        # Series links on the tracks above and below the row, b outermost
+        # Resistor row and channels
         top = Channel(router, _tracks(above), 0.0)
         y = top.bottom - unit.bbox.top
         placed = []
@@ -119,10 +119,11 @@ class Resbias:
             name = "D" if i in (0, len(row) - 1) else "R"
             placed.append(cell.place(f"{name}{i}", unit, i * pitch - unit.bbox.left, y))
 
-        # One rpm and psdm box over the row, as Magic draws an array, since neighbours sit closer than their spacing
+        # One rpm and psdm box covers the row, as Magic draws an array, since neighbours sit closer than
+        # their spacing.
         implants = [cell.box(layer, cell.region(layer).bbox().to_dtype(cell.layout.dbu)) for layer in ("rpm", "psdm")]
 
-        # Switch right of the row, its foot level with the row's, or lower when it is the taller
+        # Enable switch placement
         foot = min(min(p.bbox.bottom for p in placed), top.bottom - switch.bbox.height())
         x = grid.up(max(box.right for box in implants) + SWITCH_GAP) - switch.bbox.left
         enable = cell.place("MS", switch, grid.nearest(x), grid.nearest(foot - switch.bbox.bottom))
@@ -136,7 +137,7 @@ class Resbias:
         top.draw()
         bottom.draw()
 
-        # Body ring, held off the row's psdm by the implant spacing
+        # Body ring clear of psdm
         margin = tech.rule("implant.space") + tech.rule("implant.diff.enclosure") - GuardRing.GAP
         ring = GuardRing(router, "b", "ptap", cell.bbox() + implants[1].enlarged(margin, margin))
         right = max(p.bbox.right for p in placed + [enable])

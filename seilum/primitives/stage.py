@@ -61,7 +61,7 @@ class Stage:
             values[key] = int(text) if key == "fingers" else number(text)
         return cls(**values)
 
-    # Devices by role, each error naming the stage's device
+    # Devices by role
     def roles(self):
         f = self.fingers
         found = {}
@@ -82,19 +82,19 @@ class Stage:
     def requests(self):
         return list(self.roles().values())
 
-    # Netlist
+    # Netlist values
     def netlist_values(self):
         values = {f.name: getattr(self, f.name) for f in fields(self) if f.name != "fingers"}
         values["nf"] = self.fingers
         return {"model": None, "values": values}
 
-    # Layout
+    # Cell layout
     def build(self, devices):
         roles = {role: devices[request] for role, request in self.roles().items()}
         cell = Cell(self.name)
         router = Router(cell)
 
-        # Columns: DP, FF, and header over start-up, P over N over tail
+        # Device columns
         columns = [("MPA", "MNA", "MTA"), ("MPB", "MNB", "MTB"), ("MH", "MS", None)]
         centres = []
         x = 0.0
@@ -105,7 +105,7 @@ class Stage:
         x_of = {r: centres[i] for i, column in enumerate(columns) for r in column if r}
         placed = {}
 
-        # A row hung from its top edge, its bottom edge returned
+        # Rows hung from top edge
         def row(names, top, mirror=False):
             for r in names:
                 device = roles[r]
@@ -114,7 +114,7 @@ class Stage:
                 placed[r] = cell.place(r, device, x, y, mirror=mirror)
             return min(placed[r].bbox.bottom for r in names)
 
-        # Rows from the top, P row mirrored so that gates face down
+        # Rows and channels, top down
         upper = Channel(router, ["vddr", "out"], 0.0)
         p_bottom = row(("MPA", "MPB", "MH"), upper.bottom, mirror=True)
         gates = Channel(router, ["enb", "ina", "inb", "st"], p_bottom - GuardRing.reach("ntap"))
@@ -123,7 +123,7 @@ class Stage:
         t_bottom = row(("MTA", "MTB"), middle.bottom, mirror=True)
         bias = Channel(router, ["vbn"], t_bottom)
 
-        # Terminals
+        # Terminals to channels
         connect(placed["MPA"], gates, upper, "ina", "out", "vddr")
         connect(placed["MPB"], gates, upper, "inb", "out", "vddr")
         connect(placed["MNA"], gates, middle, "ina", "out", "ta")
@@ -138,14 +138,14 @@ class Stage:
         for channel in (upper, gates, middle, bias):
             channel.draw()
 
-        # P row in its well ring, all in the substrate ring
+        # Well and substrate rings
         low = min(p.bbox.left for p in placed.values())
         high = max(p.bbox.right for p in placed.values())
         well = GuardRing(router, "vdd", "ntap", db.DBox(low, p_bottom, high, upper.top), strap="top",
                          bare=("bottom",))
         well.close(widen=False)
 
-        # Header source straight up in met1 to the well ring's strap, across the upper channel's met2
+        # Header source to well strap
         strap = well.outer.top - well.width / 2
         for box in placed["MH"].sources:
             router.metal("met1", "vdd", db.DBox(box.left, box.top, box.right, strap))

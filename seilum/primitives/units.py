@@ -24,8 +24,8 @@ class UnitArray:
     ratio: int = 1
     pattern: str = "DABBAD"
 
-    # Set by each primitive: name prefix, ports, the nets of each letter (gate, drain, source), channel tracks
-    # and the fixed-size devices placed beside the first row (width, length, gate, drain, source)
+    # Set by each primitive. NETS gives the gate, drain and source of each letter, and BESIDE the
+    # width, length, gate, drain and source of each fixed device.
     PREFIX = ""
     PORTS = ()
     NETS = {}
@@ -57,13 +57,13 @@ class UnitArray:
         kind, w, l, fingers, ratio, rows = match.groups()
         return cls(kind, number(w), number(l), int(fingers), int(ratio), rows.replace("_", "/").upper())
 
-    # Netlist
+    # Netlist values
     def netlist_values(self):
         units = pattern.counts(self.rows)
         return {"model": tech.device(self.kind)["model"],
                 "values": {"w": self.w, "l": self.l, "nf": self.fingers, "ma": units["A"], "mb": units["B"]}}
 
-    # Layout
+    # Requests and layout
     def requests(self):
         beside = [magicgen.Request(self.kind, w, l) for w, l, *_ in self.BESIDE.values()]
         return [magicgen.Request(self.kind, self.w, self.l, self.fingers)] + beside
@@ -74,7 +74,7 @@ class UnitArray:
         router = Router(cell)
         pitch = grid.up(unit.bbox.width() + UNIT_GAP)
 
-        # Rows of units, each between its gate and strip channels
+        # Unit rows and channels
         top = 0.0
         rows = []
         for r, letters in enumerate(self.rows):
@@ -86,7 +86,7 @@ class UnitArray:
                 x = i * pitch - unit.bbox.left
                 placed.append((letter, cell.place(f"{letter}{r}_{i}", unit, x, y)))
 
-            # Fixed devices after the first row's last unit
+            # Fixed devices after row 0
             fixed = []
             if r == 0:
                 for (role, (_, _, *nets)), device in zip(self.BESIDE.items(), beside):

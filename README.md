@@ -3,7 +3,16 @@
 seilum is a Python layout library for SKY130 that column-readout and supply
 blocks share. Its primitives are drawn from Magic's sky130 device generators,
 placed and wired with `klayout.db` on a fixed grid, and checked against xschem
-schematics. The library is first proven on `coladc`, a VCO-based column ADC.
+schematics.
+
+The library is first proven on `coladc`, a VCO-based column ADC for CMOS
+image sensors. A sample-and-hold on a MIM unit array holds the pixel voltage,
+a degenerated nfet turns it into a current, and mirrors feed that current to
+the tails of a four-stage feedforward ring VCO, starved on its NMOS side. A
+clock gate passes whole VCO periods during the count window to a 12-bit
+falling-edge ripple counter, whose count a register holds as D[11:0]. The
+column is drawn at most 20 um wide so that columns abut into an array, and
+the next block built from the library is a capless LDO.
 
 ## 1 Set-up
 
@@ -17,7 +26,7 @@ clone.
 | Command | Action |
 |---|---|
 | `make` | creates `.venv` from `pyproject.toml` when it is missing, then builds the devices, `build/gds/CELL.gds`, the concrete netlists and the bench decks for every cell listed in `signoff/primitives.toml` and `signoff/coladc.toml` |
-| `make test` | runs pytest, then `make check-guard-rings`, then `signoff run` on `signoff/primitives.toml` and `signoff/coladc.toml` |
+| `make test` | runs ruff's pyflakes rules (F) on `seilum/`, `benches/` and `tests/`, then pytest, then `make check-guard-rings`, then `signoff run` on `signoff/primitives.toml` and `signoff/coladc.toml` |
 
 `make signoff-long` runs the long forms (`signoff run signoff/coladc.toml -D
 form=long`), outside CI.
@@ -39,7 +48,15 @@ whose key differs is drawn again.
 
 `make check-guard-rings` reads every built GDS and prints `guard ring open:
 CELL side S` for a ring side with a gap or without a contact, exiting 1. A
-clean run says how many rings and sides it read. `make cells` replaces the
+clean run says how many rings and sides it read. A listed cell without a
+layout fails the check, unless a row of `signoff/pending` lists its layout
+as not built (`coladc:drc:coladc`), and is then printed as open.
+
+A row of `signoff/pending` names only what is not built or not met.
+`tests/test_pending.py` fails when a row would cover a drawn check (DRC,
+LVS, PEX, LEF) of a listed cell that the build makes, or a committed view
+that exists, since signoff would then read that item's failure as open. An
+exact row whose reason starts with `tool:` is the one exception. `make cells` replaces the
 netlists in `cells/` with those just generated, for committing.
 signoff's `rebuilt` check fails when a committed netlist differs from the one
 just generated.
@@ -237,6 +254,12 @@ from the pins to the buses and met3 risers between buses, and raises an error
 when a drop, riser or track crosses an instance of its own cells. Kit cells
 are read from the kit's GDS and LEF, and their li1 pins are lifted to met3
 clear of their rails and obstructions.
+
+The wiring of a net is read from an extracted netlist by `python -m
+seilum.parasitics NETLIST NET ...`, which sums the capacitors on every piece
+of each named net (Magic names them `NET__*`), lists what each couples to and
+counts the resistors inside the net. `doc/ffvco.rst` section 7 gives the ring
+nodes, `vbn` and `vss` of `ffvco` from it.
 
 The blocks built so far are listed below. `signoff/coladc.toml` lists them
 with the column ADC, `coladc`, whose layout and views stand at their future
