@@ -6,7 +6,7 @@ PYTHON     := .venv/bin/python
 INSTALLED  := .venv/installed
 CONFIGS    := signoff/primitives.toml signoff/coladc.toml
 BLOCKS     := ffvco ckload
-KINDS      := ccpair mimcap mirror resbias stage
+KINDS      := ccpair guardring mimcap mirror resbias stage
 SCHEMATICS := $(wildcard xschem/*.sch)
 GENERIC    := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 

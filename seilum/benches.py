@@ -378,6 +378,9 @@ def stage(points):
 # ----------------------------------------------------------------------------
 DECKS = {"ccpair": ccpair, "mimcap": mimcap, "mirror": mirror, "resbias": resbias, "stage": stage}
 
+# Kinds with no electrical row, and what measures them instead
+UNBENCHED = {"guardring": "make check-guard-rings and the guard_ring_side_removed fault"}
+
 
 def write(points, folder):
     folder = Path(folder)

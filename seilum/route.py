@@ -220,7 +220,7 @@ class GuardRing:
     PITCH = 0.36
     GAP = 0.34
 
-    def __init__(self, router, net, kind, inner=None, strap="bottom", bare=()):
+    def __init__(self, router, net, kind, inner=None, strap="bottom", bare=(), gap=GAP):
         if kind not in ("ptap", "ntap"):
             raise RouteError(f"guard ring kind {kind} is neither ptap nor ntap")
         if strap not in ("bottom", "top"):
@@ -234,9 +234,9 @@ class GuardRing:
         inner = router.cell.bbox() if inner is None else inner
         if inner.empty():
             raise RouteError(f"guard ring on {net} has nothing to enclose")
-        self.opening = db.DBox(grid.nearest(inner.left - self.GAP), grid.nearest(inner.bottom - self.GAP),
-                               grid.up(inner.right + self.GAP, grid.MANUFACTURING),
-                               grid.up(inner.top + self.GAP, grid.MANUFACTURING))
+        self.opening = db.DBox(grid.nearest(inner.left - gap), grid.nearest(inner.bottom - gap),
+                               grid.up(inner.right + gap, grid.MANUFACTURING),
+                               grid.up(inner.top + gap, grid.MANUFACTURING))
         self.well = None
         self.outer = None
 

@@ -9,10 +9,11 @@ import pytest
 from conftest import ROOT
 from seilum import benches
 from seilum.benches import BenchError
-from seilum.primitives import from_name
+from seilum.primitives import KINDS, from_name
 
 CONFIG = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
 NAMES = CONFIG["library"]["cells"]
+EXEMPT = [name for name in NAMES if name.split("_", 1)[0] in benches.UNBENCHED]
 EXTRA = "mirror_nfet_w2_l0p5_f1_r4_dbbabbd"
 
 
@@ -20,12 +21,25 @@ def _decks(tmp_path, names):
     return benches.write([from_name(name) for name in names], tmp_path / "benches")
 
 
-def test_every_listed_cell_is_measured(tmp_path):
-    assert benches.unmeasured(NAMES, _decks(tmp_path, NAMES)) == []
+# Exempt kinds: the guard ring alone has no electrical row
+def test_every_kind_has_a_deck_or_an_exemption():
+    assert set(benches.UNBENCHED) == {"guardring"}
+    assert set(benches.DECKS) | set(benches.UNBENCHED) == set(KINDS)
+    assert not set(benches.DECKS) & set(benches.UNBENCHED)
+
+
+def test_every_listed_cell_is_measured_but_the_exempt(tmp_path):
+    assert len(EXEMPT) >= 2
+    assert benches.unmeasured(NAMES, _decks(tmp_path, NAMES)) == EXEMPT
+
+
+def test_exempt_kind_writes_no_deck(tmp_path):
+    assert _decks(tmp_path, EXEMPT) == []
+    assert not (tmp_path / "benches" / "guardring.sp").exists()
 
 
 def test_cell_in_no_deck_is_found(tmp_path):
-    names = [name for name in NAMES if name != EXTRA]
+    names = [name for name in NAMES if name != EXTRA and name not in EXEMPT]
     decks = _decks(tmp_path, names)
     assert benches.unmeasured(names + [EXTRA], decks) == [EXTRA]
     assert benches.unmeasured(names + [EXTRA], _decks(tmp_path, names + [EXTRA])) == []

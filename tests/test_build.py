@@ -100,7 +100,7 @@ def test_unknown_primitive_fails(tmp_path, devices, capsys):
     config = _config(tmp_path, ["nokit_w1"])
     assert _run(tmp_path, config, devices) == 1
     assert capsys.readouterr().err == (f"{config}: nokit_w1: unknown primitive 'nokit' "
-                                       "(known: ccpair, mimcap, mirror, resbias, stage)\n")
+                                       "(known: ccpair, guardring, mimcap, mirror, resbias, stage)\n")
 
 
 @pytest.mark.parametrize("name, message", [

@@ -33,11 +33,11 @@ def test_listed_point_keeps_its_invariants(built, name):
     elif kind == "mimcap":
         assert capacitor.check_dummies(path) == []
     else:
-        assert kind == "stage"
+        assert kind in ("guardring", "stage")
 
 
 def test_every_kind_is_listed():
-    assert {name.split("_", 1)[0] for name in LISTED} == {"ccpair", "mimcap", "mirror", "resbias", "stage"}
+    assert {name.split("_", 1)[0] for name in LISTED} == {"ccpair", "guardring", "mimcap", "mirror", "resbias", "stage"}
 
 
 # Grid

@@ -94,7 +94,11 @@ def check(path):
         kind = "ntap" if not nwell.interacting(db.Region(polygon)).is_empty() else "ptap"
         if _closed(polygon):
             closed[kind].insert(db.Polygon(list(polygon.each_point_hull())))
-        elif devices.inside(db.Region(box)).is_empty() or min(box.width(), box.height()) <= 2 * width:
+        elif min(box.width(), box.height()) <= 2 * width:
+            continue
+
+        # A cell without devices is a ring cell, whose open ring is still a ring
+        elif devices.inside(db.Region(box)).is_empty() and not (devices.is_empty() and kit.is_empty()):
             continue
         rings.append(polygon)
         surrounded[kind].insert(box)

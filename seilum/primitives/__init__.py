@@ -4,12 +4,13 @@
 
 from ..errors import PointError
 from .ccpair import Ccpair
+from .guardring import Guardring
 from .mimcap import Mimcap
 from .mirror import Mirror
 from .resbias import Resbias
 from .stage import Stage
 
-KINDS = {"ccpair": Ccpair, "mimcap": Mimcap, "mirror": Mirror, "resbias": Resbias, "stage": Stage}
+KINDS = {"ccpair": Ccpair, "guardring": Guardring, "mimcap": Mimcap, "mirror": Mirror, "resbias": Resbias, "stage": Stage}
 
 
 def from_name(name):

@@ -76,11 +76,15 @@ The primitives built so far are listed below.
 | `ccpair` | nfet_01v8 or pfet_01v8 | matched pair A and B in a 1-D (`DABBAD`) or 2-D (`DABBAD/DBAABD`) common-centroid pattern, the V-to-I input device and its partner |
 | `resbias` | res_high_po_0p35 to _5p73, nfet_01v8 | bias resistor of series segments in one row, with a dummy segment on the body net at each end and an enable switch at the `n` end |
 | `mimcap` | cap_mim_m3_1, nfet_01v8_lvt, pfet_01v8_lvt | sample-and-hold capacitor of unit MIMs with a ring of dummy units, top plates joined on `hold` in met4, and its transmission-gate switch with a half-size dummy beside each device |
+| `guardring` | none | closed tap ring alone on its one port `b`, p+ (to be tied to `vss`) or in an n-well (to be tied to `vdd`), with its opening left clear and the port spine over its right side |
 
 Every primitive sits in a closed p+ ring on its substrate net, and the P
 devices of `stage` and of the `mimcap` switch sit in an n-well ring on
-`vdd`. The rings are drawn by `GuardRing` in `seilum/route.py` rather than as
-a cell of their own, since signoff's LVS takes no schematic without a device.
+`vdd`. The rings are drawn by `GuardRing` in `seilum/route.py`, and the
+`guardring` primitive is one such ring alone, which passes DRC alone. signoff's
+LVS takes no schematic without a device, so the ring cell's LVS stays open in
+`signoff/pending` under a `tool:` row, and the ring check and the LVS of the
+primitives that carry a ring stand in for it.
 Each ring is signed off inside the primitives that carry it.
 
 Power-down belongs to the primitives themselves, through the ports listed
@@ -102,6 +106,7 @@ back from the name. The names are formed as follows.
 | `resbias` | `resbias_wW_lL_sSEGMENTS_eWS` (segment width and length, switch width) | `resbias_w0p69_l18_s4_e2` |
 | `mimcap` | `mimcap_wW_lL_rROWS_cCOLUMNS_nWN_lnLN_pWP_lpLP` (unit size, active array, switch sizes) | `mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35` |
 | `stage` | `stage_pWP_nWN_lL_fpWP_fnWN_flL_tW_tlL_sW_slL_hW_hlL_fF` (DP, FF, tail, start-up and header sizes, fingers) | `stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_h4_hl0p15_f1` |
+| `guardring` | `guardring_KIND_wW_hH` (`p` or `n`, width and height of the opening inside the tap, 0.63 um at least) | `guardring_n_w6_h12` |
 
 Every primitive takes its total width `w`, as the kit's xschem symbols do.
 The generator receives `w/fingers`. Magic draws each device centred on its
@@ -118,7 +123,10 @@ one head of 345.8 ohm/sq over (w + 0.156) x 1 um (`rhead_ps`, line 218 of
 device is res_xhigh_po, which the library does not use.
 
 The build writes one bench deck a primitive into `build/benches`, with every
-listed point of that primitive in it, from `seilum/benches.py`. Each deck
+listed point of that primitive in it, from `seilum/benches.py`. The guard
+ring has no deck, since it has no electrical row. `make check-guard-rings`
+and the planted fault `guard_ring_side_removed` measure it, and
+`tests/test_benches.py` holds this exemption to the ring alone. Each deck
 prints `point CELL` ahead of the figures of that point. signoff checks each
 point after extraction at tt, ss and ff and at -40, 27 and 85 C, against the
 rows listed below.
