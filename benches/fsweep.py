@@ -35,7 +35,7 @@ class SweepError(Exception):
 # ----------------------------------------------------------------------------
 # Waveform
 # ----------------------------------------------------------------------------
-def read(path):
+def read(path, columns=COLUMNS):
     path = Path(path)
     try:
         text = path.read_text()
@@ -49,8 +49,8 @@ def read(path):
         raise SweepError(f"{path}: waveform ends mid-line (truncated)")
 
     lines = text.splitlines()
-    if tuple(lines[0].split()) != COLUMNS:
-        raise SweepError(f"{path}: line 1 is not the header '{' '.join(COLUMNS)}'")
+    if tuple(lines[0].split()) != columns:
+        raise SweepError(f"{path}: line 1 is not the header '{' '.join(columns)}'")
 
     rows = []
     for number, line in enumerate(lines[1:], 2):
@@ -59,17 +59,17 @@ def read(path):
             values = [float(field) for field in fields]
         except ValueError:
             values = []
-        if len(values) != len(COLUMNS) or not all(math.isfinite(v) for v in values):
+        if len(values) != len(columns) or not all(math.isfinite(v) for v in values):
             raise SweepError(f"{path}: line {number} does not parse: '{line.strip()[:60]}'")
         rows.append(values)
     if len(rows) < 2:
         raise SweepError(f"{path}: waveform holds {len(rows)} samples")
 
-    time, ck, vin = np.array(rows).T
-    backward = np.flatnonzero(np.diff(time) <= 0)
+    waveforms = np.array(rows).T
+    backward = np.flatnonzero(np.diff(waveforms[0]) <= 0)
     if backward.size:
         raise SweepError(f"{path}: time does not rise at line {backward[0] + 3}")
-    return time, ck, vin
+    return tuple(waveforms)
 
 
 def falls(time, ck, level):
@@ -113,15 +113,21 @@ def points(time, ck, vin, vdd, expected):
     edges = falls(time, ck, vdd / 2)
     frequency, periods = [], []
     for k, (start, end, level) in enumerate(found, 1):
-        settle = SETTLE + (LEAD if k == 1 else 0.0)
-        kept = edges[(edges >= start + settle) & (edges <= end)]
-        whole = len(kept) - 1
+        f, whole = rate(edges, start, end, k)
         if whole < MIN_PERIODS:
-            raise SweepError(f"point {k} (VIN {level:.4f} V) has {max(whole, 0)} whole ck periods "
+            raise SweepError(f"point {k} (VIN {level:.4f} V) has {whole} whole ck periods "
                              f"after settling, {MIN_PERIODS} needed")
-        frequency.append(whole / (kept[-1] - kept[0]))
+        frequency.append(f)
         periods.append(whole)
     return levels, np.array(frequency), periods
+
+
+def rate(edges, start, end, k):
+    """Frequency and whole periods of point k from its falls after settling."""
+    settle = SETTLE + (LEAD if k == 1 else 0.0)
+    kept = edges[(edges >= start + settle) & (edges <= end)]
+    whole = max(len(kept) - 1, 0)
+    return (whole / (kept[-1] - kept[0]) if whole else math.nan), whole
 
 
 # ----------------------------------------------------------------------------

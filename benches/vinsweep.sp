@@ -1,9 +1,13 @@
-* vinsweep.sp: ffvco ck waveform over a wide VIN staircase, for the window's choice
+* vinsweep.sp: ffvco clock over a wide VIN staircase
 * ----------------------------------------------------------------------------
 
-* VIN steps from 0.6 V to 1.4 V in 17 points of 1.6 us, so that 10 periods fit
-* after 0.3 us of settling down to 8 MHz. The waveform is read by
-* benches/fsweep.py's reader outside the sign-off run (doc/ffvco_window.rst).
+* VIN steps from 0.6 V to 1.4 V in 17 points of 1.6 us, and the bench gates
+* nothing. It is run at the nine points with signoff sim and --at
+* temp=-40,27,85, and benches/window.py then reads the vinsweep.txt of every
+* run (.venv/bin/python benches/window.py OUT/spec/vinsweep, OUT being the
+* --out folder) and prints the INL and bottom frequency of each window start.
+* The script drops 200 ns after each step and needs 2 whole periods a point,
+* which the 1.6 us hold leaves down to about 2.1 MHz.
 .param v_first = 0.6
 .param v_step  = 0.05
 .param points  = 17

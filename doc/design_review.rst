@@ -5,8 +5,8 @@ Design review table
 The table in this document tracks the findings of the design review of the
 plan (R1 to R12), of the second review of the plan (S1 and S2), of the first
 blocks built on it (L1 to L5) and of the review of the guard rings and the
-other primitives (G rows), of the generated benches (H rows) and of the
-block-building change (B rows). Each row gives the failing case and its severity,
+other primitives (G rows), of the generated benches (H rows), of the
+block-building change (B rows) and of the third review of main (T rows). Each row gives the failing case and its severity,
 the fix or the reason for none, and the test or run that covers it. A case
 that is not covered yet is marked open, with the step of the plan's order of
 work that will cover it.
@@ -501,8 +501,9 @@ The findings and their cover are listed below.
        build lists as planned and that has no layout is printed as not built
        and counted. Any other missing layout still fails.
      - ``tests/test_guardring.py``: ``test_kit_cells_need_no_ring``,
-       ``test_planned_cell_is_printed_not_failed`` and
-       ``test_missing_layout_fails``.
+       ``test_unbuilt_cell_listed_as_pending_is_printed_open`` and
+       ``test_command_with_missing_block_layout_fails`` (since T5, an
+       unbuilt cell passes only as an open row of ``signoff/pending``).
    * - B4
      - high
      - ``ffvco`` had no pins on its boundary, so a column could not attach
@@ -524,6 +525,130 @@ The findings and their cover are listed below.
      - ``tests/test_cell.py``: ``test_one_via_track_meets_the_minimum_area``
        and ``test_lift_keeps_clear_of_the_rails``. ``signoff run
        signoff/coladc.toml`` (drc of ``ffvco`` and ``ckload``).
+   * - T1
+     - high
+     - The rows ``coladc:drc:*``, ``coladc:lvs:*``, ``coladc:pex:*``,
+       ``coladc:lef:*`` and ``coladc:rebuilt:*`` of ``signoff/pending`` also
+       matched the built ``ffvco`` and ``ckload``, so a DRC or LVS failure of
+       ``ffvco`` or a changed ``cells/ckload.spice`` read as open and CI
+       stayed green.
+     - The rows name only the unbuilt items (``coladc:drc:coladc``,
+       ``coladc:lvs:coladc``, ``coladc:pex:coladc``, ``coladc:lef:coladc``
+       and ``coladc:rebuilt:run``), as the locked list does.
+       ``seilum/checks/pending.py`` finds any row that covers a drawn check
+       of a listed cell that the build makes, or an existing committed view.
+       An exact ``tool:`` row is the one exception.
+     - ``tests/test_pending.py``: the repository's list hides nothing, the
+       list of c016e10 is caught on exactly its five wildcard rows, wildcard,
+       exact, two-part, variant and ``rebuilt`` rows over built items are
+       found, rows of another name, variant or unbuilt item are not, and a
+       garbled or missing input fails. ``signoff lock`` in CI.
+   * - T2
+     - medium
+     - ``tests/test_guardring.py`` defined ``test_missing_layout_fails``
+       twice, so only the second ran, and B3 cited the first.
+     - The second is ``test_command_with_missing_block_layout_fails``.
+       ``make test`` runs ruff's pyflakes rules (F) on ``seilum/``,
+       ``benches/`` and ``tests/`` before pytest, installed by the venv.
+     - ``tests/test_lint.py`` (a case file with a redefined test, an unused
+       import and an undefined name gives F811, F401 and F821) and the ruff
+       step of ``make test``.
+   * - T3
+     - medium
+     - The window's table in ``doc/ffvco.rst`` could not be reproduced.
+       ``benches/vinsweep.sp`` named a reader and a document that did not
+       exist, and ``benches/fsweep.py`` refused its output.
+     - ``benches/window.py`` turns the nine vinsweep runs into the table
+       (INL of each window start at tt and 27 C, the worst point and the
+       lowest bottom frequency), with the functions of ``benches/fsweep.py``.
+       The deck's comment names it and how it is run. The table was redone
+       from runs at commit c016e10 and keeps ``vin_lo`` at 0.85 V.
+     - ``tests/test_window.py`` (closed-form INL, the worst and the lowest in
+       both orders, cases just past each limit, missing, empty, truncated and
+       garbled waveforms and decks, missing and extra runs) and the nine
+       ``signoff sim`` runs named in ``doc/ffvco.rst`` section 4.
+   * - T4
+     - medium
+     - Figures in ``doc/ffvco.rst`` named no run: the block size, the node
+       capacitances of section 7, the schematic's frequency, the current
+       over the window and the solver's times. README gave the narrowest
+       ``mimcap`` as 30.9 um wide from before the boundaries, G3 named a
+       pending row that was removed, R1 said CI was timed on the primitives
+       only, and the span differed between ``doc/ffvco.rst`` (6.2 to
+       8.2 MHz) and ``signoff/pending`` (6.20 to 8.13 MHz).
+     - ``make`` prints each cell's boundary, ``python -m seilum.parasitics``
+       reads a net's capacitance and resistors from an extracted netlist,
+       and each figure of ``doc/ffvco.rst`` now names its command and
+       commit. Figures whose run could not be named were taken out (the
+       schematic's frequency, the solver's times). G3 and R1 are corrected,
+       and both places give 6.20 MHz (ss, -40 C) to 8.13 MHz (ff, 27 C).
+     - ``tests/test_build.py`` (``test_size_printed_is_the_boundary``),
+       ``tests/test_parasitics.py`` (a constructed netlist of split nets,
+       coupling on each side, resistors inside a net, an absent net, a
+       short, garbled or headless file), and the added-load simulation of
+       ``doc/ffvco.rst`` section 7, which agrees with the reader within 1 %.
+   * - T5
+     - medium
+     - ``make check-guard-rings`` printed a line and exited 0 when a listed
+       cell had no layout, so a check that could not run passed.
+     - A missing layout fails unless a row of ``signoff/pending`` lists
+       that cell's DRC (``coladc:drc:coladc``) as not built, and the cell is
+       then printed as open with the row. A missing or garbled pending list
+       fails the check.
+     - ``tests/test_guardring.py``:
+       ``test_unbuilt_cell_listed_as_pending_is_printed_open``,
+       ``test_unbuilt_cell_not_listed_as_pending_fails`` (no row, a row of
+       another check, of another configuration and of another cell) and
+       ``test_missing_or_garbled_pending_list_fails``.
+   * - T6
+     - medium
+     - A garbled ``xschem/mirror.sch`` gave only make's ``Error 10``, a name
+       with one wrong field said only that it was not a mirror name, a cell
+       listed twice was accepted, and README said that a failed build exits
+       1 where make exits 2.
+     - ``xschem/netlist.sh`` prints the schematic, xschem's own complaints
+       and what is missing. One name reader names the field that is wrong,
+       missing or extra, for every kind. The build refuses a cell listed
+       twice with both places. README states make's lines and its status 2.
+     - ``tests/test_schematic.py`` (cut short, random bytes, a misspelled
+       symbol, a deleted pin, a missing symbol file), ``tests/test_names.py``
+       (a wrong, a missing and an extra field of each kind) and
+       ``tests/test_build.py`` (a cell listed twice and three times, in
+       cells and in tables), each with its exact message.
+   * - T7
+     - low
+     - In ``seilum/`` and ``benches/fsweep.py`` 14 of 138 comment blocks
+       were bare labels, five banners ran to ten words or more, ``PIN_DEPTH``
+       in ``seilum/cell.py`` was unused, ``Bus._clear`` told instances apart
+       by an attribute, the helpers of ``seilum/blocks/ffvco.py`` had
+       unclear names, and README opened with set-up.
+     - Comments were cut to labels, with sentences kept for hazards and
+       workarounds (about three quarters labels by a count of the blocks),
+       banners are under ten words, ``PIN_DEPTH`` is gone, ``Bus._clear``
+       uses ``isinstance``, ``ffvco`` names its helpers ``pin_offsets`` and
+       ``row_span`` (a named tuple), and README opens with the design.
+     - The layouts and netlists of every listed cell were built before and
+       after and compared byte for byte (``cmp``), and pytest passed on
+       both. The planted fault patches were updated to the new comments
+       and still apply without fuzz (``tests/test_faults.py``).
+   * - T8
+     - medium
+     - The guard ring is a primitive of the plan, but no ring was listed or
+       built alone, so DRC never judged it on its own.
+     - ``guardring_KIND_wW_hH`` draws the ring alone with the library's
+       ``GuardRing``. It is listed at four points, p+ and n-well, each at
+       its smallest legal opening (0.63 um, set by the implant spacing) and
+       at a typical size. DRC and PEX pass. signoff's LVS refuses a
+       schematic without a device, so each ring cell's LVS stays open under
+       a ``tool:`` row, and the ring check and the LVS of every primitive
+       that holds a ring stand in. The ring check now names the open side of
+       a ring cell, which holds no device. The bench generator exempts the
+       ring kind by a named list.
+     - ``tests/test_guardring_cell.py`` (name round trip and field errors,
+       sizes just past each limit, the built rings closed, a side removed or
+       a slot named by side), ``tests/test_benches.py`` (the exemption is the
+       ring alone), ``signoff run signoff/primitives.toml`` (DRC and PEX of
+       the four ring cells).
 
 The cases of the second review come from a reading of the plan alone. No
 simulation was run for them, because the sample-and-hold, the buffers and the
@@ -552,3 +677,8 @@ extracted them with klayout.db region checks, ran ``signoff run`` DRC and LVS
 on the variant and ``ckload`` in a scratch configuration, and ran ``make -n``
 on a copy with an empty build folder. PEX, the benches and ``coladc`` were not
 reviewed.
+
+Rows T1 to T8 come from a review of main at commit c016e10, which ran
+``.ci/run`` on a clean clone, damaged built files and schematics on copies,
+and tried the build's errors as a new user would. Each row's cover was run
+in ``make test`` at the commit that closed it.

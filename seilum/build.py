@@ -41,6 +41,19 @@ def listed(config):
     names = cells + [t["name"] for t in tables]
     if not names:
         raise ConfigError("lists no cells")
+
+    # Each name once
+    places = [("[library] cells", n) for n in range(1, len(cells) + 1)]
+    places += [("[[cell]]", n) for n in range(1, len(tables) + 1)]
+    for name in dict.fromkeys(names):
+        found = [place for other, place in zip(names, places) if other == name]
+        if len(found) == 1:
+            continue
+        words = []
+        for k, (table, n) in enumerate(found):
+            words.append(str(n) if k > 0 and table == found[k - 1][0] else f"{table} {n}")
+        times = "twice" if len(found) == 2 else f"{len(found)} times"
+        raise ConfigError(f"{name}: listed {times} ({', '.join(words[:-1])} and {words[-1]})")
     return names
 
 

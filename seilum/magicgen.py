@@ -14,11 +14,13 @@ from pathlib import Path
 import klayout.db as db
 
 from . import grid, tech
-from .errors import SeilumError
+from .errors import PointError, SeilumError
 
 CACHE = Path("build/devices")
 DEVICE_GRID = 2 * grid.MANUFACTURING
-VALUE = r"\d+(?:p\d+)?"
+
+# A whole part with a leading zero is refused, since 05 would read back as 5 where 0p5 was meant.
+VALUE = r"(?:0|[1-9]\d*)(?:p\d+)?"
 
 
 class DeviceError(SeilumError):
@@ -31,6 +33,69 @@ def token(value):
 
 def number(text):
     return float(text.replace("p", ".").replace("m", "-"))
+
+
+# Name fields
+@dataclass(frozen=True)
+class Field:
+    label: str
+    pattern: str
+    meaning: str
+    hint: str = ""
+    repeats: bool = False
+
+    @classmethod
+    def value(cls, prefix, meaning, unit="W"):
+        return cls(f"{prefix}<{unit}>", rf"{prefix}({VALUE})", f"{meaning} {prefix}<{unit}>",
+                   f"um, with p for the point, as in {prefix}0p5")
+
+    @classmethod
+    def count(cls, prefix, meaning):
+        return cls(f"{prefix}<N>", rf"{prefix}(\d+)", f"{meaning} {prefix}<N>", "a whole number")
+
+    def read(self, part):
+        match = re.fullmatch(self.pattern, part)
+        return match and match.group(1)
+
+
+def _fits(parts, layout):
+    if not layout:
+        return not parts
+    if not parts or not layout[0].read(parts[0]):
+        return False
+    if layout[0].repeats:
+        return all(layout[0].read(part) for part in parts)
+    return _fits(parts[1:], layout[1:])
+
+
+# Each value of a name, by its fields between underscores. The first field that does not read is
+# reported as extra or missing when the rest of the name reads without it, else as wrong.
+def read_name(name, kind, layout, error=PointError):
+    layout = [Field(kind, f"({kind})", f"the kind {kind}")] + list(layout)
+    template = "_".join(field.label for field in layout)
+    parts = name.split("_")
+    last = len(layout) - 1
+    if layout[last].repeats:
+        layout += layout[last:] * (len(parts) - len(layout))
+
+    values = []
+    for n, field in enumerate(layout):
+        if n == len(parts) and n + 1 == len(layout):
+            raise error(f"cell {name}: field {n + 1}, {field.meaning}, is missing ({template})")
+        if n == len(parts):
+            span = "and" if n + 2 == len(layout) else "to"
+            raise error(f"cell {name}: fields {n + 1} {span} {len(layout)} are missing ({template})")
+        if not field.read(parts[n]):
+            if _fits(parts[n + 1:], layout[n:]):
+                raise error(f"cell {name}: field {n + 1} '{parts[n]}' is extra ({template})")
+            if _fits(parts[n:], layout[n + 1:]):
+                raise error(f"cell {name}: field {n + 1}, {field.meaning}, is missing ({template})")
+            hint = f" ({field.hint})" if field.hint else ""
+            raise error(f"cell {name}: field {n + 1} '{parts[n]}' is not {field.meaning}{hint}")
+        values.append(field.read(parts[n]))
+    if len(parts) > len(layout):
+        raise error(f"cell {name}: field {len(layout) + 1} '{parts[len(layout)]}' is extra ({template})")
+    return values[1:last] + [values[last:] if layout[last].repeats else values[last]]
 
 
 @dataclass(frozen=True)

@@ -2,6 +2,7 @@
 # conftest.py: shared device cache and built cells
 # ----------------------------------------------------------------------------
 
+import importlib.util
 from pathlib import Path
 
 import klayout.db as db
@@ -12,6 +13,13 @@ from seilum.cell import NAME
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
+
+
+def bench_script(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 @pytest.fixture(scope="session")

@@ -82,6 +82,34 @@ def test_cells_not_a_list_fails(tmp_path, devices, capsys):
     assert capsys.readouterr().err == f"{config}: [library] cells is not a list of cell names\n"
 
 
+@pytest.mark.parametrize("text, message", [
+    (f'[library]\ncells = ["{MIRROR}", "{CCPAIR}", "{MIRROR}"]\n', f"{MIRROR}: listed twice ([library] cells 1 and 3)"),
+    (f'[library]\ncells = ["{CCPAIR}", "{MIRROR}"]\n\n[[cell]]\nname = "{MIRROR}"\n',
+     f"{MIRROR}: listed twice ([library] cells 2 and [[cell]] 1)"),
+    ('[[cell]]\nname = "ffvco"\n\n[[cell]]\nname = "ckload"\n\n[[cell]]\nname = "ffvco"\n',
+     "ffvco: listed twice ([[cell]] 1 and 3)"),
+    (f'[library]\ncells = ["{MIRROR}", "{MIRROR}"]\n\n[[cell]]\nname = "{MIRROR}"\n',
+     f"{MIRROR}: listed 3 times ([library] cells 1, 2 and [[cell]] 1)"),
+])
+def test_cell_listed_twice_fails(tmp_path, devices, capsys, text, message):
+    config = tmp_path / "cells.toml"
+    config.write_text(text)
+    _plant(tmp_path, [MIRROR])
+    assert _run(tmp_path, config, devices) == 1
+    assert capsys.readouterr().err == f"{config}: {message}\n"
+    assert not any(path.exists() for path in _outputs(tmp_path, MIRROR))
+
+
+def test_cell_in_two_configs_is_built_once(tmp_path, devices, capsys):
+    first = _config(tmp_path, [MIRROR])
+    second = tmp_path / "other.toml"
+    second.write_text(first.read_text())
+    assert build.main([str(first), str(second), "--gds", str(tmp_path / "gds"), "--cells", str(tmp_path / "cells"),
+                       "--generic", str(ROOT / "cells"), "--devices", str(devices),
+                       "--benches", str(tmp_path / "benches")]) == 0
+    assert _sized(capsys.readouterr().out).count(f"built {MIRROR}\n") == 1
+
+
 # Cell errors
 @pytest.mark.parametrize("error", [build.ConfigError, GridError, magicgen.DeviceError, MimcapError, NetlistError,
                                    PatternError, PointError, RouteError, TechError])
@@ -104,15 +132,16 @@ def test_unknown_primitive_fails(tmp_path, devices, capsys):
 
 
 @pytest.mark.parametrize("name, message", [
-    ("stage_p1_n1", f"not a stage name ({STAGE_FIELDS})"),
+    ("stage_p1_n1", f"fields 4 to 14 are missing ({STAGE_FIELDS})"),
     ("stage_pp_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_h4_hl0p15_f1",
-     f"not a stage name ({STAGE_FIELDS})"),
-    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_f1", f"not a stage name ({STAGE_FIELDS})"),
-    ("mirror_nfet_w4", "not a mirror name (mirror_<nfet|pfet>_w<W>_l<L>_f<N>_r<N>_<ROWS>)"),
-    ("ccpair_nfet_wx_l1_f1_r1_dabbad", "not a ccpair name (ccpair_<nfet|pfet>_w<W>_l<L>_f<N>_r<N>_<ROWS>)"),
-    ("resbias_w0p69_l18", "not a resbias name (resbias_w<W>_l<L>_s<N>_e<W>)"),
-    ("resbias_w0p69_l18_s4", "not a resbias name (resbias_w<W>_l<L>_s<N>_e<W>)"),
-    ("mimcap_w2_l2_r1_c1", "not a mimcap name (mimcap_w<W>_l<L>_r<N>_c<N>_n<W>_ln<L>_p<W>_lp<L>)"),
+     "field 2 'pp' is not the DP pfet width p<W> (um, with p for the point, as in p0p5)"),
+    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_f1",
+     "field 12 'f1' is not the header width h<W> (um, with p for the point, as in h0p5)"),
+    ("mirror_nfet_w4", "fields 4 to 7 are missing (mirror_<nfet|pfet>_w<W>_l<L>_f<N>_r<N>_<ROWS>)"),
+    ("ccpair_nfet_wx_l1_f1_r1_dabbad", "field 3 'wx' is not the width w<W> (um, with p for the point, as in w0p5)"),
+    ("resbias_w0p69_l18", "fields 4 and 5 are missing (resbias_w<W>_l<L>_s<N>_e<W>)"),
+    ("resbias_w0p69_l18_s4", "field 5, the enable switch width e<W>, is missing (resbias_w<W>_l<L>_s<N>_e<W>)"),
+    ("mimcap_w2_l2_r1_c1", "fields 6 to 9 are missing (mimcap_w<W>_l<L>_r<N>_c<N>_n<W>_ln<L>_p<W>_lp<L>)"),
 ])
 def test_bad_name_gives_field_template(tmp_path, devices, capsys, name, message):
     config = _config(tmp_path, [name])

@@ -26,7 +26,7 @@ def test_name_round_trips():
 def test_garbled_name_raises():
     with pytest.raises(PointError) as error:
         Ccpair.from_name("ccpair_nfet_w2")
-    assert str(error.value) == "cell ccpair_nfet_w2: not a ccpair name (ccpair_<nfet|pfet>_w<W>_l<L>_f<N>_r<N>_<ROWS>)"
+    assert str(error.value) == "cell ccpair_nfet_w2: fields 4 to 7 are missing (ccpair_<nfet|pfet>_w<W>_l<L>_f<N>_r<N>_<ROWS>)"
 
 
 def test_pattern_off_ratio_raises():

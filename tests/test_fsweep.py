@@ -2,7 +2,6 @@
 # test_fsweep.py: fsweep post script on written waveforms
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import shutil
 import subprocess
 import sys
@@ -10,12 +9,10 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, bench_script
 
 SCRIPT = ROOT / "benches" / "fsweep.py"
-_spec = importlib.util.spec_from_file_location("fsweep", SCRIPT)
-fsweep = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(fsweep)
+fsweep = bench_script("fsweep")
 
 VDD = 1.8
 HOLD = 1e-6

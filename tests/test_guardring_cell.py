@@ -49,14 +49,14 @@ def test_listed_points_are_the_tested_ones():
 
 
 @pytest.mark.parametrize("name, message", [
-    ("guardring_p_w10", "not a guardring name (guardring_<p|n>_w<W>_h<H>)"),
-    ("guardring_p_w10_h6_h6", "not a guardring name (guardring_<p|n>_w<W>_h<H>)"),
-    ("guardring_x_w10_h6", "kind field 'x' is neither p nor n (guardring_<p|n>_w<W>_h<H>)"),
-    ("guardring_p_10_h6", "width field '10' is not w<W> (guardring_<p|n>_w<W>_h<H>)"),
-    ("guardring_p_w10_x6", "height field 'x6' is not h<H> (guardring_<p|n>_w<W>_h<H>)"),
-    ("guardring_p_w10_h", "height field 'h' is not h<H> (guardring_<p|n>_w<W>_h<H>)"),
-    ("guardring_p_w10p0_h6", "width field 'w10p0' reads back as 'w10'"),
-    ("guardring_p_w10_h06", "height field 'h06' reads back as 'h6'"),
+    ("guardring_p_w10", "field 4, the opening's height h<H>, is missing (guardring_<p|n>_w<W>_h<H>)"),
+    ("guardring_p_w10_h6_h6", "field 5 'h6' is extra (guardring_<p|n>_w<W>_h<H>)"),
+    ("guardring_p_h6", "field 3, the opening's width w<W>, is missing (guardring_<p|n>_w<W>_h<H>)"),
+    ("guardring_x_w10_h6", "field 2 'x' is not the ring kind (p or n)"),
+    ("guardring_p_10_h6", "field 3 '10' is not the opening's width w<W> (um, with p for the point, as in w0p5)"),
+    ("guardring_p_w10_x6", "field 4 'x6' is not the opening's height h<H> (um, with p for the point, as in h0p5)"),
+    ("guardring_p_w10_h", "field 4 'h' is not the opening's height h<H> (um, with p for the point, as in h0p5)"),
+    ("guardring_p_w10_h06", "field 4 'h06' is not the opening's height h<H> (um, with p for the point, as in h0p5)"),
 ])
 def test_name_error_names_the_field(name, message):
     with pytest.raises(PointError) as error:

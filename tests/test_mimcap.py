@@ -37,7 +37,7 @@ def test_name_carries_the_point():
 def test_foreign_name_raises():
     with pytest.raises(MimcapError) as error:
         Mimcap.from_name("mimcap_w2_l2_r1_c1")
-    assert str(error.value) == ("cell mimcap_w2_l2_r1_c1: not a mimcap name "
+    assert str(error.value) == ("cell mimcap_w2_l2_r1_c1: fields 6 to 9 are missing "
                                 "(mimcap_w<W>_l<L>_r<N>_c<N>_n<W>_ln<L>_p<W>_lp<L>)")
 
 

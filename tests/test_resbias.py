@@ -37,11 +37,15 @@ def test_name_carries_the_point():
     assert Resbias(2.85, 0.51, 3).model == "sky130_fd_pr__res_high_po_2p85"
 
 
-@pytest.mark.parametrize("name", ["resbias_w0p69_l18", "resbias_w0p69_l18_s4", "resbias_w0p69_l18_s4_e"])
-def test_foreign_name_raises(name):
+@pytest.mark.parametrize("name, message", [
+    ("resbias_w0p69_l18", "fields 4 and 5 are missing (resbias_w<W>_l<L>_s<N>_e<W>)"),
+    ("resbias_w0p69_l18_s4", "field 5, the enable switch width e<W>, is missing (resbias_w<W>_l<L>_s<N>_e<W>)"),
+    ("resbias_w0p69_l18_s4_e", "field 5 'e' is not the enable switch width e<W> (um, with p for the point, as in e0p5)"),
+])
+def test_foreign_name_raises(name, message):
     with pytest.raises(PointError) as error:
         Resbias.from_name(name)
-    assert str(error.value) == f"cell {name}: not a resbias name (resbias_w<W>_l<L>_s<N>_e<W>)"
+    assert str(error.value) == f"cell {name}: {message}"
 
 
 # Limits

@@ -66,7 +66,7 @@ def test_size_error_names_the_device(name, device, message):
 def test_garbled_name_raises():
     with pytest.raises(PointError) as error:
         Stage.from_name("stage_p1_n1")
-    assert str(error.value) == ("cell stage_p1_n1: not a stage name "
+    assert str(error.value) == ("cell stage_p1_n1: fields 4 to 14 are missing "
                                 "(stage_p<W>_n<W>_l<L>_fp<W>_fn<W>_fl<L>_t<W>_tl<L>_s<W>_sl<L>_h<W>_hl<L>_f<N>)")
 
 

@@ -12,28 +12,75 @@ cd "$(dirname "$0")/.."
 schematic=xschem/$name.sch
 outdir=build/xschem/raw
 raw=$outdir/$name.spice
+log=$outdir/$name.log
+symbol=xschem/$name.sym
+log_lines=12
 cell=cells/$name.spice
 output=${2:-$cell}
 
-if [[ ! -f $schematic ]]; then
-  echo "netlist.sh: $schematic not found" >&2
-  exit 1
-fi
+for file in "$schematic" "$symbol"; do
+  if [[ ! -f $file ]]; then
+    echo "netlist.sh: $file not found" >&2
+    exit 1
+  fi
+done
 
 # xschem netlist
+# xschem exits non-zero on a bad schematic, so its status is kept and set -e does not end the script here.
 mkdir -p "$HOME/.xschem" "$outdir" "$(dirname "$output")"
-rm -f "$raw"
-xschem -n -s -q -x \
+rm -f "$raw" "$log"
+status=0
+xschem -n -s -q -x -l "$log" \
   --tcl 'set top_is_subckt 1; set lvs_netlist 1; set undo_type memory' \
   --rcfile xschem/xschemrc \
-  -o "$outdir" -N "$name.spice" "$schematic"
+  -o "$outdir" -N "$name.spice" "$schematic" || status=$?
 
-if grep -q 'IS MISSING' "$raw" 2>/dev/null; then
-  echo "netlist.sh: xschem found no symbol for $(grep 'IS MISSING' "$raw" | head -1)" >&2
-  exit 1
+# Missing parts
+missing=()
+if ! head -n 1 "$schematic" | grep -aq '^v {xschem version='; then
+  missing+=("no 'v {xschem version=...}' line at the top")
 fi
-if ! grep -q '^\.subckt ' "$raw" 2>/dev/null; then
-  echo "netlist.sh: xschem wrote no .subckt for $name" >&2
+if [[ ! -f $raw ]]; then
+  missing+=("xschem wrote no netlist")
+elif ! grep -q '^\.subckt ' "$raw"; then
+  missing+=("xschem wrote no .subckt for $name")
+else
+  while read -r _ instance _ absent _; do
+    missing+=("no symbol $absent for instance $instance")
+  done < <(grep '^\* .* IS MISSING' "$raw")
+  read -ra drawn < <(sed -n 's/^\*\.PININFO //p' "$raw" | tr ' ' '\n' | cut -d: -f1 | tr '\n' ' ') || true
+  lacking=()
+  for pin in $(sed -n 's/^B 5 .*{name=\([^ }]*\).*/\1/p' "$symbol"); do
+    [[ " ${drawn[*]} " == *" $pin "* ]] || lacking+=("$pin")
+  done
+  if (( ${#lacking[@]} == 1 )); then
+    missing+=("no pin ${lacking[0]} of $symbol")
+  elif (( ${#lacking[@]} > 1 )); then
+    pins=$(printf ', %s' "${lacking[@]}")
+    missing+=("no pins ${pins:2} of $symbol")
+  fi
+fi
+
+# Report
+# The log is cut to xschem's complaints, each once and with paths relative to this folder. A record
+# that xschem skipped is named without its bytes, which may be anything.
+if (( status != 0 || ${#missing[@]} > 0 )); then
+  (( status == 0 )) || echo "netlist.sh: $schematic: xschem exited with status $status" >&2
+  LC_ALL=C awk -v root="$PWD/" '
+    function relative(text,  at) {
+      while ((at = index(text, root)) > 0) text = substr(text, 1, at - 1) substr(text, at + length(root))
+      return text
+    }
+    /^(Using run time directory|Sourcing )/ || /^-+\// { next }
+    skipping { if (index($0, "END SKIP RECORD")) skipping = 0; next }
+    /^SKIP RECORD/ { skipping = 1; $0 = "SKIP RECORD (a record it could not read, not shown)" }
+    /[^[:print:]\t]/ { next }
+    !seen[relative($0)]++ { print "netlist.sh: xschem: " relative($0) }
+  ' "$log" 2>/dev/null | head -n "$log_lines" >&2 || true
+  for item in "${missing[@]}"; do
+    echo "netlist.sh: $schematic: $item" >&2
+  done
+  echo "netlist.sh: $schematic: xschem's whole log is in $log" >&2
   exit 1
 fi
 

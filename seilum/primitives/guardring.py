@@ -2,7 +2,6 @@
 # guardring.py: closed tap ring drawn alone
 # ----------------------------------------------------------------------------
 
-import re
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -10,14 +9,16 @@ import klayout.db as db
 from .. import grid, tech
 from ..cell import Cell
 from ..errors import PointError
-from ..magicgen import DEVICE_GRID, VALUE, number, token
+from ..magicgen import DEVICE_GRID, Field, number, read_name, token
 from ..route import GuardRing, Router
 
 # Port b is tied to vss round a p+ ring and to vdd round an n-well ring
 TAPS = {"p": "ptap", "n": "ntap"}
 PORTS = ("b",)
-FIELDS = "guardring_<p|n>_w<W>_h<H>"
 SIZES = (("w", "width"), ("h", "height"))
+NAME_FIELDS = (Field("<p|n>", "(p|n)", "the ring kind (p or n)"),
+               Field.value("w", "the opening's width"),
+               Field.value("h", "the opening's height", "H"))
 
 # The implant bands of opposite sides leave a hole 0.25 um narrower than the
 # opening, which must still meet the implant spacing
@@ -50,22 +51,8 @@ class Guardring:
 
     @classmethod
     def from_name(cls, name):
-        fields = name.split("_")
-        if fields[0] != "guardring" or len(fields) != 4:
-            raise PointError(f"cell {name}: not a guardring name ({FIELDS})")
-        kind, sizes = fields[1], fields[2:]
-        if kind not in TAPS:
-            raise PointError(f"cell {name}: kind field '{kind}' is neither p nor n ({FIELDS})")
-        values = []
-        for (key, meaning), text in zip(SIZES, sizes):
-            match = re.fullmatch(rf"{key}({VALUE})", text)
-            if not match:
-                raise PointError(f"cell {name}: {meaning} field '{text}' is not {key}<{key.upper()}> ({FIELDS})")
-            value = number(match.group(1))
-            if token(value) != match.group(1):
-                raise PointError(f"cell {name}: {meaning} field '{text}' reads back as '{key}{token(value)}'")
-            values.append(value)
-        return cls(kind, *values)
+        kind, w, h = read_name(name, "guardring", NAME_FIELDS)
+        return cls(kind, number(w), number(h))
 
     # Netlist
     def netlist_values(self):

@@ -2,7 +2,6 @@
 # mimcap.py: MIM unit array with dummy ring and sampling switch
 # ----------------------------------------------------------------------------
 
-import re
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -10,11 +9,14 @@ import klayout.db as db
 from .. import grid, magicgen
 from ..cell import Cell
 from ..errors import PointError
-from ..magicgen import VALUE, number, token
+from ..magicgen import Field, number, read_name, token
 from ..route import Channel, GuardRing, Router, connect
 
 PORTS = ("vin", "hold", "sample", "sampleb", "vdd", "vss")
-NAME = re.compile(rf"^mimcap_w({VALUE})_l({VALUE})_r(\d+)_c(\d+)_n({VALUE})_ln({VALUE})_p({VALUE})_lp({VALUE})$")
+NAME_FIELDS = (Field.value("w", "the unit width"), Field.value("l", "the unit length", "L"),
+               Field.count("r", "the row count"), Field.count("c", "the column count"),
+               Field.value("n", "the switch nfet width"), Field.value("ln", "the switch nfet length", "L"),
+               Field.value("p", "the switch pfet width"), Field.value("lp", "the switch pfet length", "L"))
 
 # Array spacing (um)
 COLUMN_GAP = 0.60
@@ -56,10 +58,7 @@ class Mimcap:
 
     @classmethod
     def from_name(cls, name):
-        match = NAME.match(name)
-        if not match:
-            raise MimcapError(f"cell {name}: not a mimcap name (mimcap_w<W>_l<L>_r<N>_c<N>_n<W>_ln<L>_p<W>_lp<L>)")
-        w, l, rows, columns, nfet_w, nfet_l, pfet_w, pfet_l = match.groups()
+        w, l, rows, columns, nfet_w, nfet_l, pfet_w, pfet_l = read_name(name, "mimcap", NAME_FIELDS, MimcapError)
         return cls(number(w), number(l), int(rows), int(columns), number(nfet_w), number(nfet_l), number(pfet_w),
                    number(pfet_l))
 

@@ -2,13 +2,12 @@
 # resbias.py: series res_high_po bias resistor with enable switch
 # ----------------------------------------------------------------------------
 
-import re
 from dataclasses import dataclass
 
 from .. import grid, magicgen, tech
 from ..cell import Cell
 from ..errors import PointError
-from ..magicgen import VALUE, number, token
+from ..magicgen import Field, number, read_name, token
 from ..route import Channel, GuardRing, Router, connect
 
 # The simulated sheet resistance is 325 ohm/sq (sw_sky130_fd_pr__res_high_po_rs, line 17 of
@@ -24,8 +23,8 @@ L_MIN = 0.51
 SEGMENT_SPACE = 0.48
 SPINE_GAP = 0.5
 PORTS = ("p", "n", "en", "b")
-NAME = re.compile(rf"^resbias_w({VALUE})_l({VALUE})_s(\d+)_e({VALUE})$")
-FIELDS = "resbias_w<W>_l<L>_s<N>_e<W>"
+NAME_FIELDS = (Field.value("w", "the resistor width"), Field.value("l", "the segment length", "L"),
+               Field.count("s", "the segment count"), Field.value("e", "the enable switch width"))
 
 # Enable switch nfet
 SWITCH_L = 0.15
@@ -78,10 +77,7 @@ class Resbias:
 
     @classmethod
     def from_name(cls, name):
-        match = NAME.match(name)
-        if not match:
-            raise PointError(f"cell {name}: not a resbias name ({FIELDS})")
-        w, l, segments, switch_w = match.groups()
+        w, l, segments, switch_w = read_name(name, "resbias", NAME_FIELDS)
         return cls(number(w), number(l), int(segments), number(switch_w))
 
     # Netlist values

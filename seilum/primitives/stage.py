@@ -2,15 +2,13 @@
 # stage.py: starved inverter stage of the feedforward ring
 # ----------------------------------------------------------------------------
 
-import re
 from dataclasses import dataclass, fields
 
 import klayout.db as db
 
 from .. import grid, magicgen
 from ..cell import Cell
-from ..errors import PointError
-from ..magicgen import VALUE, number, token
+from ..magicgen import Field, number, read_name, token
 from ..route import Channel, GuardRing, Router, connect
 
 COLUMN_GAP = 0.40
@@ -19,8 +17,12 @@ PORTS = ("ina", "inb", "out", "vbn", "st", "enb", "vddr", "vdd", "vss")
 NAME_KEYS = (("dp_wp", "p"), ("dp_wn", "n"), ("dp_l", "l"), ("ff_wp", "fp"), ("ff_wn", "fn"), ("ff_l", "fl"),
              ("tail_w", "t"), ("tail_l", "tl"), ("start_w", "s"), ("start_l", "sl"), ("header_w", "h"),
              ("header_l", "hl"), ("fingers", "f"))
-FIELDS = "stage_" + "_".join(short + ("<N>" if key == "fingers" else "<L>" if key.endswith("_l") else "<W>")
-                             for key, short in NAME_KEYS)
+DEVICES = {"dp": "DP", "ff": "FF", "tail": "tail", "start": "start-up", "header": "header"}
+SIZES = {"wp": "pfet width", "wn": "nfet width", "w": "width", "l": "length"}
+NAME_FIELDS = tuple(Field.count(short, "the finger count") if key == "fingers" else
+                    Field.value(short, f"the {DEVICES[key.split('_')[0]]} {SIZES[key.split('_')[1]]}",
+                                "L" if key.endswith("_l") else "W")
+                    for key, short in NAME_KEYS)
 
 
 @dataclass(frozen=True)
@@ -52,12 +54,8 @@ class Stage:
 
     @classmethod
     def from_name(cls, name):
-        pattern = "^stage_" + "_".join(short + (r"(\d+)" if key == "fingers" else f"({VALUE})") for key, short in NAME_KEYS) + "$"
-        match = re.match(pattern, name)
-        if not match:
-            raise PointError(f"cell {name}: not a stage name ({FIELDS})")
         values = {}
-        for (key, _), text in zip(NAME_KEYS, match.groups()):
+        for (key, _), text in zip(NAME_KEYS, read_name(name, "stage", NAME_FIELDS)):
             values[key] = int(text) if key == "fingers" else number(text)
         return cls(**values)
 

@@ -2,17 +2,20 @@
 # units.py: unit arrays in a common-centroid pattern
 # ----------------------------------------------------------------------------
 
-import re
 from dataclasses import dataclass
 
 from .. import grid, magicgen, pattern, tech
 from ..cell import Cell
 from ..errors import PointError
-from ..magicgen import VALUE, number, token
+from ..magicgen import Field, number, read_name, token
 from ..route import Channel, GuardRing, Router, connect
 
 UNIT_GAP = 0.40
 SPINE_GAP = 0.5
+NAME_FIELDS = (Field("<nfet|pfet>", "(nfet|pfet)", "the device type", "nfet or pfet"),
+               Field.value("w", "the width"), Field.value("l", "the length", "L"),
+               Field.count("f", "the finger count"), Field.count("r", "the ratio"),
+               Field("<ROWS>", "([abd]+)", "a row of units", "letters a, b and d", repeats=True))
 
 
 @dataclass(frozen=True)
@@ -51,11 +54,8 @@ class UnitArray:
 
     @classmethod
     def from_name(cls, name):
-        match = re.match(rf"^{cls.PREFIX}_(nfet|pfet)_w({VALUE})_l({VALUE})_f(\d+)_r(\d+)_([abd_]+)$", name)
-        if not match:
-            raise PointError(f"cell {name}: not a {cls.PREFIX} name ({cls.PREFIX}_<nfet|pfet>_w<W>_l<L>_f<N>_r<N>_<ROWS>)")
-        kind, w, l, fingers, ratio, rows = match.groups()
-        return cls(kind, number(w), number(l), int(fingers), int(ratio), rows.replace("_", "/").upper())
+        kind, w, l, fingers, ratio, rows = read_name(name, cls.PREFIX, NAME_FIELDS)
+        return cls(kind, number(w), number(l), int(fingers), int(ratio), "/".join(rows).upper())
 
     # Netlist values
     def netlist_values(self):

@@ -41,7 +41,9 @@ A build starts by removing the GDS and netlists of every primitive point
 from `build/gds` and `build/cells`, so that a point taken off the list leaves
 nothing behind. Each point is written aside and moved into place whole. A
 point that fails leaves no file, and the build prints `CONFIG: CELL: message`
-and exits 1 after building the others. Devices are cached in
+and exits 1 after building the others. Under `make` these lines are followed
+by make's `make: *** [Makefile:31: gds] Error 1`, and make exits with status 2.
+Devices are cached in
 `build/devices`, keyed on the gencell command, the Magic version and the
 open_pdks commit in `$PDK_ROOT/sky130A/.config/nodeinfo.json`, and a device
 whose key differs is drawn again.
@@ -292,7 +294,7 @@ that `doc/ffvco.rst` names.
 |---|---|---|
 | `fsweep` | `benches/fsweep_short.sp` (8 points) or `benches/fsweep_long.sp` (36 points), post script `benches/fsweep.py` | `inl_pct`, `dnl_pct`, `kvco_mhz_per_v`, `f_lo_mhz`, `f_hi_mhz` |
 | `powerdown` | `benches/powerdown.sp` | ring node levels and supply current 1 us after EN falls, frequency and phase lags after both starts |
-| `vinsweep` | `benches/vinsweep.sp` | none (a waveform from 0.6 V to 1.4 V, from which `vin_lo` was chosen) |
+| `vinsweep` | `benches/vinsweep.sp` | none (a waveform from 0.6 V to 1.4 V, which `benches/window.py` turns into the INL and lowest `f_lo` of each `vin_lo`) |
 
 ## 5 Adding a parameter point
 
