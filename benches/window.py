@@ -97,7 +97,7 @@ def header(folder):
 def measure(folder, vdd, staircase):
     """VIN and frequency of every step, nan where too few periods settled."""
     first, step, count = staircase
-    time, ck, vin, _ = fsweep.read(folder / WAVEFORM, COLUMNS)
+    time, ck, vin, current = fsweep.read(folder / WAVEFORM, COLUMNS)
     found = fsweep.plateaus(time, vin)
     if len(found) != count:
         raise SweepError(f"{folder}: {len(found)} VIN plateaus found, the deck steps {count:g}")
@@ -109,12 +109,21 @@ def measure(folder, vdd, staircase):
             raise SweepError(f"{folder}: point {k} is at VIN {level:.5f} V, the deck steps to {want:.5f} V")
 
     edges = fsweep.falls(time, ck, vdd / 2)
-    frequency, periods = [], []
+    frequency, periods, supply = [], [], []
     for k, (start, end, _) in enumerate(found, 1):
         f, whole = fsweep.rate(edges, start, end, k)
         frequency.append(f if whole >= MIN_PERIODS else np.nan)
         periods.append(whole)
-    return levels, np.array(frequency), periods
+        supply.append(drawn(time, current, start + fsweep.SETTLE + (fsweep.LEAD if k == 1 else 0.0), end))
+    return levels, np.array(frequency), periods, supply
+
+
+def drawn(time, current, start, end):
+    """Mean supply current from start to end, in uA, positive when drawn from vdd."""
+    kept = (time >= start) & (time <= end)
+    if np.count_nonzero(kept) < 2:
+        return np.nan
+    return -np.trapezoid(current[kept], time[kept]) / (time[kept][-1] - time[kept][0]) * 1e6
 
 
 def window(levels, frequency, periods, vin_lo):
@@ -156,11 +165,12 @@ def table(paths, listing=False):
     figures = {}
     for point in wanted:
         folder, vdd, staircase = seen[point]
-        levels, frequency, periods = measure(folder, vdd, staircase)
-        for k, (level, f, whole) in enumerate(zip(levels, frequency, periods), 1):
+        levels, frequency, periods, supply = measure(folder, vdd, staircase)
+        for k, (level, f, whole, amps) in enumerate(zip(levels, frequency, periods, supply), 1):
             rate = f"{f / 1e6:.4f} MHz over" if np.isfinite(f) else "too few,"
             if listing:
-                lines.append(f"{named(*point)}: point {k}: VIN {level:.4f} V, {rate} {whole} periods")
+                lines.append(f"{named(*point)}: point {k}: VIN {level:.4f} V, {rate} {whole} periods, "
+                             f"{amps:.2f} uA")
         for vin_lo in STARTS:
             try:
                 figures[point, vin_lo] = window(levels, frequency, periods, vin_lo)

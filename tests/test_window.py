@@ -55,7 +55,7 @@ def deck(folder, corner, temp, count=STEPS, first=FIRST):
         f".param v_first = {first}\n.param v_step  = {STEP}\n.param points  = {count}\n")
 
 
-def waveform(folder, vin, falls):
+def waveform(folder, vin, falls, currents=None):
     """The staircase as the deck writes it, with ck falling at the given plateau times."""
     edges = np.concatenate([k * HOLD + np.asarray(times) for k, times in enumerate(falls)])
     ck_corners = [(0.0, VDD)]
@@ -68,11 +68,13 @@ def waveform(folder, vin, falls):
 
     # Every corner is a sample, so each crossing lies on one straight segment
     vin_corners = staircase(vin)
-    times = np.unique([t for t, _ in vin_corners + ck_corners])
+    supply_corners = staircase(-np.asarray(currents if currents is not None else [20e-6] * len(vin)))
+    times = np.unique([t for t, _ in vin_corners + ck_corners + supply_corners])
     ck = np.interp(times, *zip(*ck_corners))
     v = np.interp(times, *zip(*vin_corners))
+    supply = np.interp(times, *zip(*supply_corners))
     lines = [" time              v(ck)             v(vin)            i(vdd)           "]
-    lines += [f" {t:.10e}  {c:.10e}  {x:.10e} -2.0000000000e-05 " for t, c, x in zip(times, ck, v)]
+    lines += [f" {t:.10e}  {c:.10e}  {x:.10e} {i:.10e} " for t, c, x, i in zip(times, ck, v, supply)]
     path = folder / window.WAVEFORM
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -174,7 +176,7 @@ def test_points_are_listed_on_request(tmp_path, capsys):
     status, rows, out, _ = table(tmp_path, capsys, "--points")
     assert status == 0
     assert len(rows) == 5
-    assert "tt, 27 C: point 4: VIN 0.7500 V, 6.0000 MHz over 8 periods" in out
+    assert "tt, 27 C: point 4: VIN 0.7500 V, 6.0000 MHz over 8 periods, 20.00 uA" in out
     assert "ss, -40 C: point 1: VIN 0.6000 V, too few, 0 periods" in out
     assert "ff, 85 C: point 17: VIN 1.4000 V, 19.0000 MHz over 25 periods" in out
 
@@ -198,6 +200,19 @@ def test_window_point_needs_two_periods_after_settling(tmp_path, capsys, whole, 
         assert rows[0.75]["lowest"] == "ss, -40"
 
 
+def test_supply_current_is_the_settled_mean_of_each_step(tmp_path, capsys):
+    nine(tmp_path)
+    currents = [10e-6 + 1e-6 * k for k in range(STEPS)]
+    vin = levels()
+    deck(tmp_path / "ss_temp_-40.0", "ss", -40)
+    waveform(tmp_path / "ss_temp_-40.0", vin, [clock(f) for f in curve(vin=vin)], currents)
+    status, _, out, _ = table(tmp_path, capsys, "--points")
+    assert status == 0
+    assert "ss, -40 C: point 1: VIN 0.6000 V, " in out and "periods, 10.00 uA" in out
+    assert "ss, -40 C: point 6: VIN 0.8500 V, " in out and "periods, 15.00 uA" in out
+    assert "ss, -40 C: point 17: VIN 1.4000 V, " in out and "periods, 26.00 uA" in out
+
+
 def test_point_outside_every_window_may_lack_periods(tmp_path, capsys):
     falls = [clock(f) for f in curve()]
     falls[2] = []
@@ -206,8 +221,8 @@ def test_point_outside_every_window_may_lack_periods(tmp_path, capsys):
     run(tmp_path / "tt_temp_27.0", "tt", 27, falls=falls)
     status, _, out, _ = table(tmp_path, capsys, "--points")
     assert status == 0
-    assert "tt, 27 C: point 3: VIN 0.7000 V, too few, 0 periods" in out
-    assert "tt, 27 C: point 17: VIN 1.4000 V, too few, 0 periods" in out
+    assert "tt, 27 C: point 3: VIN 0.7000 V, too few, 0 periods, 20.00 uA" in out
+    assert "tt, 27 C: point 17: VIN 1.4000 V, too few, 0 periods, 20.00 uA" in out
 
 
 @pytest.mark.parametrize("count", [16, 18])
