@@ -580,7 +580,8 @@ The findings and their cover are listed below.
        reads a net's capacitance and resistors from an extracted netlist,
        and each figure of ``doc/ffvco.rst`` now names its command and
        commit. Figures whose run could not be named were taken out (the
-       schematic's frequency, the solver's times). G3 and R1 are corrected,
+       schematic's frequency, the solver's times), and the current over the
+       window is read again by ``benches/window.py --points``. G3 and R1 are corrected,
        and both places give 6.20 MHz (ss, -40 C) to 8.13 MHz (ff, 27 C).
      - ``tests/test_build.py`` (``test_size_printed_is_the_boundary``),
        ``tests/test_parasitics.py`` (a constructed netlist of split nets,

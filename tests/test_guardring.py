@@ -224,6 +224,14 @@ def test_command_with_bad_config_fails(tmp_path, capsys, text, message):
     assert message in capsys.readouterr().out
 
 
+def test_command_with_a_cell_listed_twice_fails(built, tmp_path, capsys):
+    shutil.copy(built(MIRROR), tmp_path / f"{MIRROR.name}.gds")
+    path = _config(tmp_path, [MIRROR.name])
+    path.write_text(path.read_text() + f'[[cell]]\nname = "{MIRROR.name}"\n')
+    assert _run(tmp_path, path) == 1
+    assert f"cells.toml: listed more than once: {MIRROR.name}" in capsys.readouterr().out
+
+
 def test_command_reports_every_cell_past_a_broken_one(built, tmp_path, capsys):
     edited(built(MIRROR), tmp_path / f"{MIRROR.name}.gds", _slot("bottom", 5))
     assert _run(tmp_path, str(_config(tmp_path, ["mirror_absent", MIRROR.name]))) == 1

@@ -144,6 +144,10 @@ def listed(config):
     cells += [(t["name"], t.get("layout", pattern)) for t in tables]
     if not cells or any(layout is None for _, layout in cells):
         raise CheckError(f"{path}: a cell has no layout pattern, or no cells are listed")
+    names = [cell for cell, _ in cells]
+    twice = sorted({cell for cell in names if names.count(cell) > 1})
+    if twice:
+        raise CheckError(f"{path}: listed more than once: {', '.join(twice)}")
     return [(cell, Path(layout.replace("{cell}", cell)) if layout else None) for cell, layout in cells]
 
 

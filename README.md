@@ -42,11 +42,11 @@ from `build/gds` and `build/cells`, so that a point taken off the list leaves
 nothing behind. Each point is written aside and moved into place whole. A
 point that fails leaves no file, and the build prints `CONFIG: CELL: message`
 and exits 1 after building the others. Under `make` these lines are followed
-by make's `make: *** [Makefile:31: gds] Error 1`, and make exits with status 2.
-Devices are cached in
-`build/devices`, keyed on the gencell command, the Magic version and the
-open_pdks commit in `$PDK_ROOT/sky130A/.config/nodeinfo.json`, and a device
-whose key differs is drawn again.
+by make's `make: *** [Makefile:31: gds] Error 1`, and make exits with status
+2. Devices are cached in `build/devices`, keyed on the gencell command, the
+Magic version and the open_pdks commit in
+`$PDK_ROOT/sky130A/.config/nodeinfo.json`, and a device whose key differs is
+drawn again.
 
 `make check-guard-rings` reads every built GDS and prints `guard ring open:
 CELL side S` for a ring side with a gap or without a contact, exiting 1. A
@@ -58,8 +58,10 @@ A row of `signoff/pending` names only what is not built or not met.
 `tests/test_pending.py` fails when a row would cover a drawn check (DRC,
 LVS, PEX, LEF) of a listed cell that the build makes, or a committed view
 that exists, since signoff would then read that item's failure as open. An
-exact row whose reason starts with `tool:` is the one exception. `make cells` replaces the
-netlists in `cells/` with those just generated, for committing.
+exact row whose reason starts with `tool:` is the one exception.
+
+`make cells` replaces the netlists in `cells/` with those just generated,
+for committing.
 signoff's `rebuilt` check fails when a committed netlist differs from the one
 just generated.
 
@@ -86,8 +88,8 @@ devices of `stage` and of the `mimcap` switch sit in an n-well ring on
 `guardring` primitive is one such ring alone, which passes DRC alone. signoff's
 LVS takes no schematic without a device, so the ring cell's LVS stays open in
 `signoff/pending` under a `tool:` row, and the ring check and the LVS of the
-primitives that carry a ring stand in for it.
-Each ring is signed off inside the primitives that carry it.
+primitives that carry a ring stand in for it. Each ring is also signed off
+inside the primitives that carry it.
 
 Power-down belongs to the primitives themselves, through the ports listed
 below. The clamp has one fixed size, the switch takes its width from the
@@ -356,19 +358,19 @@ Build output is written to `build/` and is not committed.
 ## 7 Build time
 
 The wall times on a clean clone are given below. The first `make` covers
-`.venv`, the xschem netlists, one Magic run for all devices, the 22 listed
+`.venv`, the xschem netlists, one Magic run for all devices, the 26 listed
 primitive layouts, the two blocks and the bench decks.
 
 | Command | Cores | Wall time | Run |
 |---|---|---|---|
-| `make`, first | 2 | 16.8 s | `/usr/bin/time taskset -c 2,3 make` on a clone at commit 2bf885f |
-| `make`, again | 2 | 1.2 s | the same, repeated |
-| `.ci/run` | 2 | 1955 s | `CI=true taskset -c 0,1 bash .ci/run` with an empty HOME on a clean clone at commit 2bf885f |
+| `make`, first | 2 | 21.4 s | `/usr/bin/time taskset -c 2,3 make` on a clone at commit 87e6ffc |
+| `make`, again | 2 | 1.3 s | the same, repeated |
+| `.ci/run` | 2 | 1643 s | `CI=true taskset -c 0,1 bash .ci/run` with an empty HOME on a clean clone at commit 7e5d407 |
 
-In that run of `.ci/run`, pytest took 103 s, `signoff run
-signoff/primitives.toml` 855 s (its `spec` check 396 s and its two faults
-412 s) and `signoff run signoff/coladc.toml` 979 s, of which the fsweep
-bench at the nine points took 978 s. A short-form fsweep run simulates
-23.4 us of the extracted block, so the nine runs on two cores took about
-220 s of one core each with KLU and 0.5 ns steps, about 15 times the 15 core-s
-that the plan's budget allowed.
+In that run of `.ci/run`, pytest took 88 s, `signoff run
+signoff/primitives.toml` 640 s (its `spec` check 304 s and its two faults
+336 s) and `signoff run signoff/coladc.toml` 900 s, nearly all of it the
+fsweep bench at the nine points. A short-form fsweep run simulates 23.4 us
+of the extracted block, so each of the nine runs takes about 200 s of one
+core with KLU and 0.5 ns steps, far above the 15 core-s that the plan's
+budget allowed.
