@@ -37,7 +37,7 @@ MIN_PERIODS = 2
 # Runs
 # ----------------------------------------------------------------------------
 def nine_points():
-    """(corner, temperature) of every point that the INL row is judged at."""
+    # Points of the INL row
     try:
         limits = tomllib.loads(LIMITS.read_text())
         corners = [corner["name"] for corner in limits["corner"]]
@@ -53,7 +53,7 @@ def named(corner, temp):
 
 
 def runs(paths):
-    """Run folders: each path is a run (holding run.sp) or a folder of runs."""
+    # Runs or folders of runs
     found = []
     for path in map(Path, paths):
         if (path / DECK).is_file():
@@ -67,7 +67,7 @@ def runs(paths):
 
 
 def header(folder):
-    """Corner, supply, temperature and staircase of a run, from its deck."""
+    # Point and staircase from the deck
     path = folder / DECK
     try:
         lines = path.read_text().splitlines()
@@ -95,7 +95,7 @@ def header(folder):
 # Points
 # ----------------------------------------------------------------------------
 def measure(folder, vdd, staircase):
-    """VIN and frequency of every step, nan where too few periods settled."""
+    # Steps, nan where too few periods
     first, step, count = staircase
     time, ck, vin, current = fsweep.read(folder / WAVEFORM, COLUMNS)
     found = fsweep.plateaus(time, vin)
@@ -119,7 +119,7 @@ def measure(folder, vdd, staircase):
 
 
 def drawn(time, current, start, end):
-    """Mean supply current from start to end, in uA, positive when drawn from vdd."""
+    # Mean current from vdd, uA
     kept = (time >= start) & (time <= end)
     if np.count_nonzero(kept) < 2:
         return np.nan
@@ -127,7 +127,7 @@ def drawn(time, current, start, end):
 
 
 def window(levels, frequency, periods, vin_lo):
-    """Figures of the window's points, by fsweep.py's rules."""
+    # Window figures by fsweep rules
     width = fsweep.WINDOW / (POINTS - 1)
     chosen = []
     for want in vin_lo + width * np.arange(POINTS):

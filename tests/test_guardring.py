@@ -215,7 +215,7 @@ def test_command_with_unbuilt_cell_fails(tmp_path, capsys):
     assert "no such layout" in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("text, message", [(None, "not found"), ("[library\n", "cells.toml"), ("[library]\n", "no cells are listed")])
+@pytest.mark.parametrize("text, message", [(None, "no such configuration"), ("[library\n", "cells.toml"), ("[library]\n", "no cells are listed")])
 def test_command_with_bad_config_fails(tmp_path, capsys, text, message):
     path = tmp_path / "cells.toml"
     if text is not None:

@@ -4,7 +4,6 @@
 
 import argparse
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -131,12 +130,7 @@ def check(path):
 
 def listed(config):
     path = Path(config)
-    if not path.is_file():
-        raise CheckError(f"{path} not found")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise CheckError(f"{path}: {error}") from error
+    data = pending.load(path)
     library = data.get("library", {})
     pattern = library.get("layout")
     tables = data.get("cell", [])

@@ -65,14 +65,19 @@ def read(path):
     return rows
 
 
-def config(path):
+def load(path):
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: no such configuration")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise CheckError(f"{path}: {error}") from error
+
+
+def config(path):
+    path = Path(path)
+    data = load(path)
 
     # Names with vars filled in
     name = data.get("name", path.stem)
