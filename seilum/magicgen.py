@@ -53,6 +53,10 @@ class Field:
     def count(cls, prefix, meaning):
         return cls(f"{prefix}<N>", rf"{prefix}(\d+)", f"{meaning} {prefix}<N>", "a whole number")
 
+    @classmethod
+    def ring(cls):
+        return cls("g<0|1>", r"g([01])", "the guard ring g<0|1>", "g1 with its ring, g0 without")
+
     def read(self, part):
         match = re.fullmatch(self.pattern, part)
         return match and match.group(1)
@@ -64,19 +68,31 @@ def _fits(parts, layout):
     if not parts or not layout[0].read(parts[0]):
         return False
     if layout[0].repeats:
-        return all(layout[0].read(part) for part in parts)
+        return any(all(layout[0].read(part) for part in parts[:n]) and _fits(parts[n:], layout[1:])
+                   for n in range(1, len(parts) + 1))
     return _fits(parts[1:], layout[1:])
 
 
 # Each value of a name, by its fields between underscores. The first field that does not read is
-# reported as extra or missing when the rest of the name reads without it, else as wrong.
+# reported as extra or missing when the rest of the name reads without it, else as wrong. A repeated
+# field takes every part in a row that it reads.
 def read_name(name, kind, layout, error=PointError):
     layout = [Field(kind, f"({kind})", f"the kind {kind}")] + list(layout)
     template = "_".join(field.label for field in layout)
     parts = name.split("_")
-    last = len(layout) - 1
-    if layout[last].repeats:
-        layout += layout[last:] * (len(parts) - len(layout))
+    repeated = next((n for n, field in enumerate(layout) if field.repeats), None)
+    count = 1
+    base = layout
+    if repeated is not None:
+        while repeated + count < len(parts) and layout[repeated].read(parts[repeated + count]):
+            count += 1
+        layout = layout[:repeated] + [layout[repeated]] * count + layout[repeated + 1:]
+
+    # Fields still to read from field n on, with a repeated field once
+    def rest(n):
+        if repeated is None or n <= repeated:
+            return base[n:]
+        return base[repeated:] if n < repeated + count else base[n - count + 1:]
 
     values = []
     for n, field in enumerate(layout):
@@ -86,16 +102,20 @@ def read_name(name, kind, layout, error=PointError):
             span = "and" if n + 2 == len(layout) else "to"
             raise error(f"cell {name}: fields {n + 1} {span} {len(layout)} are missing ({template})")
         if not field.read(parts[n]):
-            if _fits(parts[n + 1:], layout[n:]):
+            if _fits(parts[n + 1:], rest(n)):
                 raise error(f"cell {name}: field {n + 1} '{parts[n]}' is extra ({template})")
-            if _fits(parts[n:], layout[n + 1:]):
+            if _fits(parts[n:], rest(n + 1)):
                 raise error(f"cell {name}: field {n + 1}, {field.meaning}, is missing ({template})")
             hint = f" ({field.hint})" if field.hint else ""
             raise error(f"cell {name}: field {n + 1} '{parts[n]}' is not {field.meaning}{hint}")
         values.append(field.read(parts[n]))
     if len(parts) > len(layout):
         raise error(f"cell {name}: field {len(layout) + 1} '{parts[len(layout)]}' is extra ({template})")
-    return values[1:last] + [values[last:] if layout[last].repeats else values[last]]
+    values = values[1:]
+    if repeated is not None:
+        start = repeated - 1
+        values[start:start + count] = [values[start:start + count]]
+    return values
 
 
 @dataclass(frozen=True)

@@ -105,18 +105,18 @@ def _output_unit_missing(text):
 
 
 TT, FF_HOT = ("tt", 27), ("ff", 85)
-STAGE = "stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_h4_hl0p15_f1"
-MIRROR = "mirror_pfet_w2_l0p5_f1_r2_dbabd_dbabd"
-TAIL_DIODES = "mirror_nfet_w1_l2_f1_r1_dabbaabbad"
-RESBIAS = "resbias_w0p69_l17p17_s4_e0p42"
+STAGE = "stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_h4_hl0p15_f1_g1"
+MIRROR = "mirror_pfet_w2_l0p5_f1_r2_dbabd_dbabd_g1"
+TAIL_DIODES = "mirror_nfet_w1_l2_f1_r1_dabbaabbad_g1"
+RESBIAS = "resbias_w0p69_l17p17_s4_e0p42_g1"
 FAULTS = [
-    ("mimcap", "mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35", _unit_missing, "cap_error_units", TT),
-    ("mimcap", "mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35", _pfet_missing, "track_error_mv", TT),
-    ("mimcap", "mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35", _nfet_missing, "track_error_mv", TT),
-    ("mimcap", "mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35", _dummies_missing, "hold_error_mv", FF_HOT),
-    ("mimcap", "mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35", _dummy_clocks_swapped, "hold_error_mv", FF_HOT),
-    ("mimcap", "mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35", _switch_scaled(2), "hold_error_mv", FF_HOT),
-    ("mimcap", "mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35", _switch_scaled(3), "hold_error_mv", FF_HOT),
+    ("mimcap", "mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35_g1", _unit_missing, "cap_error_units", TT),
+    ("mimcap", "mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35_g1", _pfet_missing, "track_error_mv", TT),
+    ("mimcap", "mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35_g1", _nfet_missing, "track_error_mv", TT),
+    ("mimcap", "mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35_g1", _dummies_missing, "hold_error_mv", FF_HOT),
+    ("mimcap", "mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35_g1", _dummy_clocks_swapped, "hold_error_mv", FF_HOT),
+    ("mimcap", "mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35_g1", _switch_scaled(2), "hold_error_mv", FF_HOT),
+    ("mimcap", "mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35_g1", _switch_scaled(3), "hold_error_mv", FF_HOT),
     ("resbias", RESBIAS, _segment_shorted, "resistance_error_pct", TT),
     ("resbias", RESBIAS, _switch_gate_tied_high, "off_current_na", TT),
     ("stage", STAGE, _tails_halved, "pulldown_error_pct", TT),
@@ -228,6 +228,6 @@ def test_limit_edges(values, passes):
 # its bin), so this point simulates only extracted, where each finger is a device of its own
 @pytest.mark.xfail(strict=True, reason="kit models: Dsub below zero for nfet_01v8 W=4 nf=4 L=1")
 def test_schematic_of_four_finger_mirror_simulates(tmp_path):
-    assert _run(tmp_path, "mirror", "mirror_nfet_w4_l1_f4_r2_dbabd")
+    assert _run(tmp_path, "mirror", "mirror_nfet_w4_l1_f4_r2_dbabd_g1")
 
 

@@ -14,7 +14,7 @@ from seilum.primitives import KINDS, from_name
 CONFIG = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
 NAMES = CONFIG["library"]["cells"]
 EXEMPT = [name for name in NAMES if name.split("_", 1)[0] in benches.UNBENCHED]
-EXTRA = "mirror_nfet_w2_l0p5_f1_r4_dbbabbd"
+EXTRA = "mirror_nfet_w2_l0p5_f1_r4_dbbabbd_g1"
 
 
 def _decks(tmp_path, names):
@@ -69,15 +69,15 @@ def test_kind_without_points_leaves_no_deck(tmp_path):
 
 
 def test_mirror_tail_bias_follows_the_pattern(tmp_path):
-    deck = _decks(tmp_path, ["mirror_nfet_w2_l1_f2_r1_dabbad_dbaabd"])[0].read_text()
+    deck = _decks(tmp_path, ["mirror_nfet_w2_l1_f2_r1_dabbad_dbaabd_g1"])[0].read_text()
     assert "it1 vdd tin1 dc 4u" in deck
     assert "i(vt1) / 4u" in deck
     assert "vt1 low tout1 0" in deck
 
 
 @pytest.mark.parametrize("name, ratio, clamped", [
-    ("mirror_nfet_w1_l2_f1_r1_dabbaabbad", "x1 in1 out1 0 0 0 ", "xo1 oin1 oout1 vdd 0 0 "),
-    ("mirror_pfet_w4_l1_f1_r1_dabbad", "x1 in1 out1 vdd vdd vdd ", "xo1 oin1 oout1 0 vdd vdd "),
+    ("mirror_nfet_w1_l2_f1_r1_dabbaabbad_g1", "x1 in1 out1 0 0 0 ", "xo1 oin1 oout1 vdd 0 0 "),
+    ("mirror_pfet_w4_l1_f1_r1_dabbad_g1", "x1 in1 out1 vdd vdd vdd ", "xo1 oin1 oout1 0 vdd vdd "),
 ])
 def test_mirror_clamp_off_and_on(tmp_path, name, ratio, clamped):
     deck = _decks(tmp_path, [name])[0].read_text()
@@ -87,7 +87,7 @@ def test_mirror_clamp_off_and_on(tmp_path, name, ratio, clamped):
 
 
 def test_resbias_reference_carries_the_switch(tmp_path):
-    name = "resbias_w0p69_l18_s4_e2"
+    name = "resbias_w0p69_l18_s4_e2_g1"
     deck = _decks(tmp_path, [name])[0].read_text()
     assert f"x1 p1 0 vdd 0 {name}\n" in deck
     assert "xr1_3 r1_3 s1 0 sky130_fd_pr__res_high_po_0p69 l=18\n" in deck
@@ -96,7 +96,7 @@ def test_resbias_reference_carries_the_switch(tmp_path):
 
 
 def test_stage_reference_takes_the_name_sizes(tmp_path):
-    name = "stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_h4_hl0p15_f1"
+    name = "stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_h4_hl0p15_f1_g1"
     deck = _decks(tmp_path, [name])[0].read_text()
     assert "xrdown1ta xrdown1a vbn1 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 " in deck
     assert "xdiode1 vbn1 vbn1 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 " in deck
@@ -106,7 +106,7 @@ def test_stage_reference_takes_the_name_sizes(tmp_path):
 
 
 def test_stage_header_follows_its_copy(tmp_path):
-    name = "stage_p0p42_n0p42_l0p15_fp0p42_fn0p42_fl0p15_t0p42_tl0p15_s0p42_sl0p15_h0p42_hl0p15_f1"
+    name = "stage_p0p42_n0p42_l0p15_fp0p42_fn0p42_fl0p15_t0p42_tl0p15_s0p42_sl0p15_h0p42_hl0p15_f1_g1"
     deck = _decks(tmp_path, [name])[0].read_text()
     assert f"xdpdown1 vdd 0 odpdown1 vdd 0 vdd dpdownrail1 vdd 0 {name}" in deck
     assert "xrdpdown1h rdpdownrail1 vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 " in deck

@@ -22,11 +22,11 @@ from seilum.tech import TechError
 
 from conftest import ROOT
 
-MIRROR = "mirror_nfet_w0p42_l0p15_f1_r1_dabbad"
-CCPAIR = "ccpair_nfet_w0p42_l0p15_f1_r1_dabbad"
-RESBIAS = "resbias_w0p35_l0p51_s1_e4"
-PMIRROR = "mirror_pfet_w4_l1_f1_r1_dabbad"
-STAGE_FIELDS = "stage_p<W>_n<W>_l<L>_fp<W>_fn<W>_fl<L>_t<W>_tl<L>_s<W>_sl<L>_h<W>_hl<L>_f<N>"
+MIRROR = "mirror_nfet_w0p42_l0p15_f1_r1_dabbad_g1"
+CCPAIR = "ccpair_nfet_w0p42_l0p15_f1_r1_dabbad_g1"
+RESBIAS = "resbias_w0p35_l0p51_s1_e4_g1"
+PMIRROR = "mirror_pfet_w4_l1_f1_r1_dabbad_g1"
+STAGE_FIELDS = "stage_p<W>_n<W>_l<L>_fp<W>_fn<W>_fl<L>_t<W>_tl<L>_s<W>_sl<L>_h<W>_hl<L>_f<N>_g<0|1>"
 
 
 def _config(tmp_path, names):
@@ -118,10 +118,10 @@ def test_library_errors_share_one_base(error):
 
 
 def test_name_not_in_canonical_form_fails(tmp_path, devices, capsys):
-    config = _config(tmp_path, ["mirror_nfet_w4p00_l1_f1_r1_dabbad"])
+    config = _config(tmp_path, ["mirror_nfet_w4p00_l1_f1_r1_dabbad_g1"])
     assert _run(tmp_path, config, devices) == 1
-    assert capsys.readouterr().err == (f"{config}: mirror_nfet_w4p00_l1_f1_r1_dabbad: reads back as "
-                                       "mirror_nfet_w4_l1_f1_r1_dabbad, which is the name to list\n")
+    assert capsys.readouterr().err == (f"{config}: mirror_nfet_w4p00_l1_f1_r1_dabbad_g1: reads back as "
+                                       "mirror_nfet_w4_l1_f1_r1_dabbad_g1, which is the name to list\n")
 
 
 def test_unknown_primitive_fails(tmp_path, devices, capsys):
@@ -132,16 +132,16 @@ def test_unknown_primitive_fails(tmp_path, devices, capsys):
 
 
 @pytest.mark.parametrize("name, message", [
-    ("stage_p1_n1", f"fields 4 to 14 are missing ({STAGE_FIELDS})"),
-    ("stage_pp_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_h4_hl0p15_f1",
+    ("stage_p1_n1", f"fields 4 to 15 are missing ({STAGE_FIELDS})"),
+    ("stage_pp_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_h4_hl0p15_f1_g1",
      "field 2 'pp' is not the DP pfet width p<W> (um, with p for the point, as in p0p5)"),
     ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_f1",
      "field 12 'f1' is not the header width h<W> (um, with p for the point, as in h0p5)"),
-    ("mirror_nfet_w4", "fields 4 to 7 are missing (mirror_<nfet|pfet>_w<W>_l<L>_f<N>_r<N>_<ROWS>)"),
+    ("mirror_nfet_w4", "fields 4 to 8 are missing (mirror_<nfet|pfet>_w<W>_l<L>_f<N>_r<N>_<ROWS>_g<0|1>)"),
     ("ccpair_nfet_wx_l1_f1_r1_dabbad", "field 3 'wx' is not the width w<W> (um, with p for the point, as in w0p5)"),
-    ("resbias_w0p69_l18", "fields 4 and 5 are missing (resbias_w<W>_l<L>_s<N>_e<W>)"),
-    ("resbias_w0p69_l18_s4", "field 5, the enable switch width e<W>, is missing (resbias_w<W>_l<L>_s<N>_e<W>)"),
-    ("mimcap_w2_l2_r1_c1", "fields 6 to 9 are missing (mimcap_w<W>_l<L>_r<N>_c<N>_n<W>_ln<L>_p<W>_lp<L>)"),
+    ("resbias_w0p69_l18", "fields 4 to 6 are missing (resbias_w<W>_l<L>_s<N>_e<W>_g<0|1>)"),
+    ("resbias_w0p69_l18_s4", "fields 5 and 6 are missing (resbias_w<W>_l<L>_s<N>_e<W>_g<0|1>)"),
+    ("mimcap_w2_l2_r1_c1", "fields 6 to 10 are missing (mimcap_w<W>_l<L>_r<N>_c<N>_n<W>_ln<L>_p<W>_lp<L>_g<0|1>)"),
 ])
 def test_bad_name_gives_field_template(tmp_path, devices, capsys, name, message):
     config = _config(tmp_path, [name])
@@ -150,14 +150,14 @@ def test_bad_name_gives_field_template(tmp_path, devices, capsys, name, message)
 
 
 @pytest.mark.parametrize("name, message", [
-    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p41_fl0p15_t1_tl2_s0p42_sl0p15_h4_hl0p15_f1",
+    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p41_fl0p15_t1_tl2_s0p42_sl0p15_h4_hl0p15_f1_g1",
      "FF nfet: w/fingers = 0.41 um is under the kit's minimum of 0.42 um for nfet"),
-    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p14_h4_hl0p15_f1",
+    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p14_h4_hl0p15_f1_g1",
      "start-up nfet: l = 0.14 um is under the kit's minimum of 0.15 um for nfet"),
-    ("mirror_nfet_w0p425_l1_f1_r1_dabbad",
+    ("mirror_nfet_w0p425_l1_f1_r1_dabbad_g1",
      "w/fingers = 0.425 um is off the 0.01 um grid (w/fingers = 0.425/1 and l must lie on the 0.01 um grid)"),
-    ("resbias_w0p5_l18_s4_e2", "w = 0.5 um is not a width of sky130_fd_pr__res_high_po (0.35, 0.69, 1.41, 2.85, 5.73)"),
-    ("resbias_w0p69_l18_s4_e0p41",
+    ("resbias_w0p5_l18_s4_e2_g1", "w = 0.5 um is not a width of sky130_fd_pr__res_high_po (0.35, 0.69, 1.41, 2.85, 5.73)"),
+    ("resbias_w0p69_l18_s4_e0p41_g1",
      "enable switch nfet: w/fingers = 0.41 um is under the kit's minimum of 0.42 um for nfet"),
 ])
 def test_size_error_names_the_cell(tmp_path, devices, capsys, name, message):
@@ -167,7 +167,7 @@ def test_size_error_names_the_cell(tmp_path, devices, capsys, name, message):
 
 
 def test_command_prints_no_traceback(tmp_path):
-    name = "stage_p1p68_n0p42_l0p3_fp1p68_fn0p41_fl0p15_t1_tl2_s0p42_sl0p15_h4_hl0p15_f1"
+    name = "stage_p1p68_n0p42_l0p3_fp1p68_fn0p41_fl0p15_t1_tl2_s0p42_sl0p15_h4_hl0p15_f1_g1"
     config = _config(tmp_path, [name])
     command = [sys.executable, "-m", "seilum.build", str(config), "--gds", str(tmp_path / "gds"),
                "--cells", str(tmp_path / "cells"), "--benches", str(tmp_path / "benches")]
@@ -190,7 +190,7 @@ def test_size_printed_is_the_boundary(tmp_path, devices, capsys):
 
 
 def test_unlisted_output_is_removed(tmp_path, devices, capsys):
-    leftover = "mirror_nfet_w9_l1_f1_r1_dabbad"
+    leftover = "mirror_nfet_w9_l1_f1_r1_dabbad_g1"
     _plant(tmp_path, [leftover, MIRROR])
     others = [tmp_path / "gds" / "block_top.gds", tmp_path / "cells" / "mirror.spice",
               tmp_path / "cells" / "mirrors_old.spice"]

@@ -19,14 +19,14 @@ TWO_ROWS = Ccpair("nfet", 2.0, 1.0, 2, 1, "ABBA/BAAB")
 
 
 def test_name_round_trips():
-    assert TWO_ROWS.name == "ccpair_nfet_w2_l1_f2_r1_dabbad_dbaabd"
+    assert TWO_ROWS.name == "ccpair_nfet_w2_l1_f2_r1_dabbad_dbaabd_g1"
     assert from_name(TWO_ROWS.name).name == TWO_ROWS.name
 
 
 def test_garbled_name_raises():
     with pytest.raises(PointError) as error:
         Ccpair.from_name("ccpair_nfet_w2")
-    assert str(error.value) == "cell ccpair_nfet_w2: fields 4 to 7 are missing (ccpair_<nfet|pfet>_w<W>_l<L>_f<N>_r<N>_<ROWS>)"
+    assert str(error.value) == "cell ccpair_nfet_w2: fields 4 to 8 are missing (ccpair_<nfet|pfet>_w<W>_l<L>_f<N>_r<N>_<ROWS>_g<0|1>)"
 
 
 def test_pattern_off_ratio_raises():

@@ -10,7 +10,7 @@ from seilum import grid, kitcells, magicgen, tech
 from seilum.cell import Cell, CellError, read_pins
 from seilum.primitives import from_name
 
-POINT = "ccpair_nfet_w0p42_l0p15_f1_r1_dabbad"
+POINT = "ccpair_nfet_w0p42_l0p15_f1_r1_dabbad_g1"
 SHIFT = (6.8, -3.4)
 
 
@@ -71,7 +71,7 @@ def test_two_instances_are_one_cell_in_the_gds(primitive, tmp_path):
 
 
 def test_a_device_used_in_two_primitives_is_one_cell(devices, tmp_path):
-    first = from_name("mirror_nfet_w1_l2_f1_r1_dabbad")
+    first = from_name("mirror_nfet_w1_l2_f1_r1_dabbad_g1")
     found = magicgen.generate(first.requests(), devices)
     with cells.library():
         built = first.build(found)

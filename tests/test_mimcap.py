@@ -30,30 +30,30 @@ def test_name_round_trip(point):
 
 
 def test_name_carries_the_point():
-    assert TYPICAL.name == "mimcap_w5_l5_r2_c2_n0p84_ln0p15_p0p84_lp0p35"
-    assert from_name("mimcap_w2_l2_r1_c1_n0p84_ln0p15_p0p84_lp0p35") == SMALLEST
+    assert TYPICAL.name == "mimcap_w5_l5_r2_c2_n0p84_ln0p15_p0p84_lp0p35_g1"
+    assert from_name("mimcap_w2_l2_r1_c1_n0p84_ln0p15_p0p84_lp0p35_g1") == SMALLEST
 
 
 def test_foreign_name_raises():
     with pytest.raises(MimcapError) as error:
         Mimcap.from_name("mimcap_w2_l2_r1_c1")
-    assert str(error.value) == ("cell mimcap_w2_l2_r1_c1: fields 6 to 9 are missing "
-                                "(mimcap_w<W>_l<L>_r<N>_c<N>_n<W>_ln<L>_p<W>_lp<L>)")
+    assert str(error.value) == ("cell mimcap_w2_l2_r1_c1: fields 6 to 10 are missing "
+                                "(mimcap_w<W>_l<L>_r<N>_c<N>_n<W>_ln<L>_p<W>_lp<L>_g<0|1>)")
 
 
 # Limits
 @pytest.mark.parametrize("args, message", [
-    ((5.0, 5.0, 0, 2), "cell mimcap_w5_l5_r0_c2_n0p84_ln0p15_p0p84_lp0p35: cap_mim_m3_1 rows = 0 "
+    ((5.0, 5.0, 0, 2), "cell mimcap_w5_l5_r0_c2_n0p84_ln0p15_p0p84_lp0p35_g1: cap_mim_m3_1 rows = 0 "
                        "must be a whole number of 1 or more"),
-    ((5.0, 5.0, 2, 0), "cell mimcap_w5_l5_r2_c0_n0p84_ln0p15_p0p84_lp0p35: cap_mim_m3_1 columns = 0 "
+    ((5.0, 5.0, 2, 0), "cell mimcap_w5_l5_r2_c0_n0p84_ln0p15_p0p84_lp0p35_g1: cap_mim_m3_1 columns = 0 "
                        "must be a whole number of 1 or more"),
-    ((1.99, 5.0, 2, 2), "cell mimcap_w1p99_l5_r2_c2_n0p84_ln0p15_p0p84_lp0p35: cap_mim_m3_1 w = 1.99 um "
+    ((1.99, 5.0, 2, 2), "cell mimcap_w1p99_l5_r2_c2_n0p84_ln0p15_p0p84_lp0p35_g1: cap_mim_m3_1 w = 1.99 um "
                         "is under the kit's minimum of 2 um"),
-    ((5.0, 1.99, 2, 2), "cell mimcap_w5_l1p99_r2_c2_n0p84_ln0p15_p0p84_lp0p35: cap_mim_m3_1 l = 1.99 um "
+    ((5.0, 1.99, 2, 2), "cell mimcap_w5_l1p99_r2_c2_n0p84_ln0p15_p0p84_lp0p35_g1: cap_mim_m3_1 l = 1.99 um "
                         "is under the kit's minimum of 2 um"),
-    ((5.005, 5.0, 2, 2), "cell mimcap_w5p005_l5_r2_c2_n0p84_ln0p15_p0p84_lp0p35: cap_mim_m3_1 w = 5.005 um "
+    ((5.005, 5.0, 2, 2), "cell mimcap_w5p005_l5_r2_c2_n0p84_ln0p15_p0p84_lp0p35_g1: cap_mim_m3_1 w = 5.005 um "
                          "is off the 0.01 um grid (the unit is drawn centred on its origin)"),
-    ((30.01, 5.0, 2, 2), "cell mimcap_w30p01_l5_r2_c2_n0p84_ln0p15_p0p84_lp0p35: cap_mim_m3_1 w = 30.01 um "
+    ((30.01, 5.0, 2, 2), "cell mimcap_w30p01_l5_r2_c2_n0p84_ln0p15_p0p84_lp0p35_g1: cap_mim_m3_1 w = 30.01 um "
                          "is over the generator's maximum of 30 um"),
 ])
 def test_bad_parameter_raises(args, message):

@@ -22,9 +22,9 @@ TYPICAL = POINTS[1]
 
 
 # Names
-@pytest.mark.parametrize("name", ["resbias_w0p35_l0p51_s1_e4", "resbias_w0p69_l17p17_s4_e0p42",
-                                  "resbias_w1p41_l6_s8_e4", "resbias_w5p73_l20_s2_e10", "resbias_w0p69_l18_s4_e2",
-                                  "resbias_w2p85_l100_s12_e20"])
+@pytest.mark.parametrize("name", ["resbias_w0p35_l0p51_s1_e4_g1", "resbias_w0p69_l17p17_s4_e0p42_g1",
+                                  "resbias_w1p41_l6_s8_e4_g1", "resbias_w5p73_l20_s2_e10_g1", "resbias_w0p69_l18_s4_e2_g1",
+                                  "resbias_w2p85_l100_s12_e20_g1"])
 def test_name_round_trip(name):
     point = from_name(name)
     assert isinstance(point, Resbias)
@@ -32,15 +32,15 @@ def test_name_round_trip(name):
 
 
 def test_name_carries_the_point():
-    assert from_name("resbias_w1p41_l6_s8_e4") == Resbias(1.41, 6.0, 8, 4.0)
-    assert from_name("resbias_w0p69_l18_s4_e2p5").switch_w == 2.5
+    assert from_name("resbias_w1p41_l6_s8_e4_g1") == Resbias(1.41, 6.0, 8, 4.0)
+    assert from_name("resbias_w0p69_l18_s4_e2p5_g1").switch_w == 2.5
     assert Resbias(2.85, 0.51, 3).model == "sky130_fd_pr__res_high_po_2p85"
 
 
 @pytest.mark.parametrize("name, message", [
-    ("resbias_w0p69_l18", "fields 4 and 5 are missing (resbias_w<W>_l<L>_s<N>_e<W>)"),
-    ("resbias_w0p69_l18_s4", "field 5, the enable switch width e<W>, is missing (resbias_w<W>_l<L>_s<N>_e<W>)"),
-    ("resbias_w0p69_l18_s4_e", "field 5 'e' is not the enable switch width e<W> (um, with p for the point, as in e0p5)"),
+    ("resbias_w0p69_l18", "fields 4 to 6 are missing (resbias_w<W>_l<L>_s<N>_e<W>_g<0|1>)"),
+    ("resbias_w0p69_l18_s4", "fields 5 and 6 are missing (resbias_w<W>_l<L>_s<N>_e<W>_g<0|1>)"),
+    ("resbias_w0p69_l18_s4_e_g1", "field 5 'e' is not the enable switch width e<W> (um, with p for the point, as in e0p5)"),
 ])
 def test_foreign_name_raises(name, message):
     with pytest.raises(PointError) as error:
@@ -50,13 +50,13 @@ def test_foreign_name_raises(name, message):
 
 # Limits
 @pytest.mark.parametrize("w, l, segments, message", [
-    (0.5, 18.0, 4, "cell resbias_w0p5_l18_s4_e2: w = 0.5 um is not a width of sky130_fd_pr__res_high_po "
+    (0.5, 18.0, 4, "cell resbias_w0p5_l18_s4_e2_g1: w = 0.5 um is not a width of sky130_fd_pr__res_high_po "
                    "(0.35, 0.69, 1.41, 2.85, 5.73)"),
-    (0.69, 0.5, 4, "cell resbias_w0p69_l0p5_s4_e2: l = 0.5 um is under the kit's minimum of 0.51 um "
+    (0.69, 0.5, 4, "cell resbias_w0p69_l0p5_s4_e2_g1: l = 0.5 um is under the kit's minimum of 0.51 um "
                    "for sky130_fd_pr__res_high_po_0p69"),
-    (0.69, 18.005, 4, "cell resbias_w0p69_l18p005_s4_e2: l = 18.005 um of sky130_fd_pr__res_high_po_0p69 "
+    (0.69, 18.005, 4, "cell resbias_w0p69_l18p005_s4_e2_g1: l = 18.005 um of sky130_fd_pr__res_high_po_0p69 "
                       "is off the 0.01 um grid"),
-    (0.69, 18.0, 0, "cell resbias_w0p69_l18_s0_e2: segments = 0 of sky130_fd_pr__res_high_po_0p69 "
+    (0.69, 18.0, 0, "cell resbias_w0p69_l18_s0_e2_g1: segments = 0 of sky130_fd_pr__res_high_po_0p69 "
                     "must be a whole number of 1 or more"),
 ])
 def test_bad_parameter_raises(w, l, segments, message):
@@ -66,9 +66,9 @@ def test_bad_parameter_raises(w, l, segments, message):
 
 
 @pytest.mark.parametrize("switch_w, message", [
-    (0.41, "cell resbias_w0p69_l18_s4_e0p41: enable switch nfet: w/fingers = 0.41 um is under the kit's "
+    (0.41, "cell resbias_w0p69_l18_s4_e0p41_g1: enable switch nfet: w/fingers = 0.41 um is under the kit's "
            "minimum of 0.42 um for nfet"),
-    (2.005, "cell resbias_w0p69_l18_s4_e2p005: enable switch nfet: w/fingers = 2.005 um is off the 0.01 um grid "
+    (2.005, "cell resbias_w0p69_l18_s4_e2p005_g1: enable switch nfet: w/fingers = 2.005 um is off the 0.01 um grid "
             "(w/fingers = 2.005/1 and l must lie on the 0.01 um grid)"),
 ])
 def test_bad_switch_raises(switch_w, message):

@@ -134,7 +134,7 @@ def test_pins_only_on_the_edges_asked_for(devices):
     from seilum import magicgen
     from seilum.primitives import from_name
 
-    point = from_name("mimcap_w6_l20_r5_c1_n1_ln0p15_p1_lp0p35")
+    point = from_name("mimcap_w6_l20_r5_c1_n1_ln0p15_p1_lp0p35_g1")
     cell = point.build(magicgen.generate(point.requests(), devices))
     assert {p.side for p in cell.pins} == {"bottom"}
     assert all(p.box.bottom == cell.boundary.bottom for p in cell.pins)
@@ -144,7 +144,7 @@ def test_straps_join_a_port_spine_with_a_row_of_vias(devices):
     from seilum import magicgen
     from seilum.primitives import from_name
 
-    point = from_name("resbias_w0p69_l17p17_s4_e0p42")
+    point = from_name("resbias_w0p69_l17p17_s4_e0p42_g1")
     cell = point.build(magicgen.generate(point.requests(), devices))
     via2 = [s.dbbox() for s in cell.top.shapes(cell.index("via2")).each()]
     for pin in (p for p in cell.pins if p.side == "top"):

@@ -32,29 +32,29 @@ def test_fingers_need_long_gates():
 
 
 def test_header_has_one_finger():
-    point = Stage.from_name("stage_p3p36_n0p84_l0p3_fp3p36_fn0p84_fl0p3_t2_tl2_s0p42_sl0p15_h6p72_hl0p15_f2")
+    point = Stage.from_name("stage_p3p36_n0p84_l0p3_fp3p36_fn0p84_fl0p3_t2_tl2_s0p42_sl0p15_h6p72_hl0p15_f2_g1")
     header = point.roles()["MH"]
     assert (header.kind, header.w, header.l, header.fingers) == ("pfet", 6.72, 0.15, 1)
 
 
 @pytest.mark.parametrize("name, device, message", [
-    ("stage_p0p41_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_h4_hl0p15_f1", "DP pfet",
+    ("stage_p0p41_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_h4_hl0p15_f1_g1", "DP pfet",
      "w/fingers = 0.41 um is under the kit's minimum of 0.42 um for pfet"),
-    ("stage_p1p68_n0p415_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_h4_hl0p15_f1", "DP nfet",
+    ("stage_p1p68_n0p415_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_h4_hl0p15_f1_g1", "DP nfet",
      "w/fingers = 0.415 um is off the 0.01 um grid (w/fingers = 0.415/1 and l must lie on the 0.01 um grid)"),
-    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p14_t1_tl2_s0p42_sl0p15_h4_hl0p15_f1", "FF pfet",
+    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p14_t1_tl2_s0p42_sl0p15_h4_hl0p15_f1_g1", "FF pfet",
      "l = 0.14 um is under the kit's minimum of 0.15 um for pfet"),
-    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p41_fl0p15_t1_tl2_s0p42_sl0p15_h4_hl0p15_f1", "FF nfet",
+    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p41_fl0p15_t1_tl2_s0p42_sl0p15_h4_hl0p15_f1_g1", "FF nfet",
      "w/fingers = 0.41 um is under the kit's minimum of 0.42 um for nfet"),
-    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl0p14_s0p42_sl0p15_h4_hl0p15_f1", "tail nfet",
+    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl0p14_s0p42_sl0p15_h4_hl0p15_f1_g1", "tail nfet",
      "l = 0.14 um is under the kit's minimum of 0.15 um for nfet"),
-    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p41_sl0p15_h4_hl0p15_f1", "start-up nfet",
+    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p41_sl0p15_h4_hl0p15_f1_g1", "start-up nfet",
      "w/fingers = 0.41 um is under the kit's minimum of 0.42 um for nfet"),
-    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_h0p41_hl0p15_f1", "header pfet",
+    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_h0p41_hl0p15_f1_g1", "header pfet",
      "w/fingers = 0.41 um is under the kit's minimum of 0.42 um for pfet"),
-    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_h3p36_hl0p14_f1", "header pfet",
+    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_h3p36_hl0p14_f1_g1", "header pfet",
      "l = 0.14 um is under the kit's minimum of 0.15 um for pfet"),
-    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_h3p365_hl0p15_f1", "header pfet",
+    ("stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_h3p365_hl0p15_f1_g1", "header pfet",
      "w/fingers = 3.365 um is off the 0.01 um grid (w/fingers = 3.365/1 and l must lie on the 0.01 um grid)"),
 ])
 def test_size_error_names_the_device(name, device, message):
@@ -66,8 +66,8 @@ def test_size_error_names_the_device(name, device, message):
 def test_garbled_name_raises():
     with pytest.raises(PointError) as error:
         Stage.from_name("stage_p1_n1")
-    assert str(error.value) == ("cell stage_p1_n1: fields 4 to 14 are missing "
-                                "(stage_p<W>_n<W>_l<L>_fp<W>_fn<W>_fl<L>_t<W>_tl<L>_s<W>_sl<L>_h<W>_hl<L>_f<N>)")
+    assert str(error.value) == ("cell stage_p1_n1: fields 4 to 15 are missing "
+                                "(stage_p<W>_n<W>_l<L>_fp<W>_fn<W>_fl<L>_t<W>_tl<L>_s<W>_sl<L>_h<W>_hl<L>_f<N>_g<0|1>)")
 
 
 def test_stage_ports_are_labelled(built):

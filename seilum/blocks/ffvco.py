@@ -14,11 +14,11 @@ from ..route import DROP_WIDTH, Bus, GuardRing, RouteError, Router, lift, riser
 PORTS = ("vin", "en", "ck", "vdd", "vss")
 PROBES = ("n1", "n2", "n3", "n4", "vbn")
 
-STAGE = "stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_h4_hl0p15_f1"
-MIRROR = "mirror_pfet_w4_l1_f1_r1_dabbad"
-DIODE = "mirror_nfet_w1_l2_f1_r1_dabbaabbad"
-PAIR = "ccpair_nfet_w5_l1_f1_r1_dabbad"
-RESISTOR = "resbias_w0p69_l18_s4_e2"
+STAGE = "stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_h4_hl0p15_f1_g1"
+MIRROR = "mirror_pfet_w4_l1_f1_r1_dabbad_g1"
+DIODE = "mirror_nfet_w1_l2_f1_r1_dabbaabbad_g1"
+PAIR = "ccpair_nfet_w5_l1_f1_r1_dabbad_g1"
+RESISTOR = "resbias_w0p69_l18_s4_e2_g1"
 INVERTER = "sky130_fd_sc_hd__inv_1"
 DELAY = "sky130_fd_sc_hd__clkdlybuf4s25_1"
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"

@@ -16,7 +16,7 @@ PORTS = ("vin", "hold", "sample", "sampleb", "vdd", "vss")
 NAME_FIELDS = (Field.value("w", "the unit width"), Field.value("l", "the unit length", "L"),
                Field.count("r", "the row count"), Field.count("c", "the column count"),
                Field.value("n", "the switch nfet width"), Field.value("ln", "the switch nfet length", "L"),
-               Field.value("p", "the switch pfet width"), Field.value("lp", "the switch pfet length", "L"))
+               Field.value("p", "the switch pfet width"), Field.value("lp", "the switch pfet length", "L"), Field.ring())
 
 # Array spacing (um)
 COLUMN_GAP = 0.60
@@ -43,6 +43,7 @@ class Mimcap:
     nfet_l: float = 0.15
     pfet_w: float = 0.84
     pfet_l: float = 0.35
+    ring: bool = True
 
     def __post_init__(self):
         for key in ("rows", "columns"):
@@ -54,13 +55,13 @@ class Mimcap:
     @property
     def name(self):
         return (f"mimcap_w{token(self.w)}_l{token(self.l)}_r{self.rows}_c{self.columns}"
-                f"_n{token(self.nfet_w)}_ln{token(self.nfet_l)}_p{token(self.pfet_w)}_lp{token(self.pfet_l)}")
+                f"_n{token(self.nfet_w)}_ln{token(self.nfet_l)}_p{token(self.pfet_w)}_lp{token(self.pfet_l)}_g{int(self.ring)}")
 
     @classmethod
     def from_name(cls, name):
-        w, l, rows, columns, nfet_w, nfet_l, pfet_w, pfet_l = read_name(name, "mimcap", NAME_FIELDS, MimcapError)
+        w, l, rows, columns, nfet_w, nfet_l, pfet_w, pfet_l, ring = read_name(name, "mimcap", NAME_FIELDS, MimcapError)
         return cls(number(w), number(l), int(rows), int(columns), number(nfet_w), number(nfet_l), number(pfet_w),
-                   number(pfet_l))
+                   number(pfet_l), ring == "1")
 
     @property
     def units(self):

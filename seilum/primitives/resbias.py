@@ -24,7 +24,7 @@ SEGMENT_SPACE = 0.48
 SPINE_GAP = 0.5
 PORTS = ("p", "n", "en", "b")
 NAME_FIELDS = (Field.value("w", "the resistor width"), Field.value("l", "the segment length", "L"),
-               Field.count("s", "the segment count"), Field.value("e", "the enable switch width"))
+               Field.count("s", "the segment count"), Field.value("e", "the enable switch width"), Field.ring())
 
 # Enable switch nfet
 SWITCH_L = 0.15
@@ -44,6 +44,7 @@ class Resbias:
     l: float = 17.17
     segments: int = 4
     switch_w: float = 2.0
+    ring: bool = True
 
     def __post_init__(self):
         model = self.model
@@ -73,12 +74,12 @@ class Resbias:
 
     @property
     def name(self):
-        return f"resbias_w{token(self.w)}_l{token(self.l)}_s{self.segments}_e{token(self.switch_w)}"
+        return f"resbias_w{token(self.w)}_l{token(self.l)}_s{self.segments}_e{token(self.switch_w)}_g{int(self.ring)}"
 
     @classmethod
     def from_name(cls, name):
-        w, l, segments, switch_w = read_name(name, "resbias", NAME_FIELDS)
-        return cls(number(w), number(l), int(segments), number(switch_w))
+        w, l, segments, switch_w, ring = read_name(name, "resbias", NAME_FIELDS)
+        return cls(number(w), number(l), int(segments), number(switch_w), ring == "1")
 
     # Netlist values
     def netlist_values(self):

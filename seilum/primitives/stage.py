@@ -22,7 +22,7 @@ SIZES = {"wp": "pfet width", "wn": "nfet width", "w": "width", "l": "length"}
 NAME_FIELDS = tuple(Field.count(short, "the finger count") if key == "fingers" else
                     Field.value(short, f"the {DEVICES[key.split('_')[0]]} {SIZES[key.split('_')[1]]}",
                                 "L" if key.endswith("_l") else "W")
-                    for key, short in NAME_KEYS)
+                    for key, short in NAME_KEYS) + (Field.ring(),)
 
 
 @dataclass(frozen=True)
@@ -40,6 +40,7 @@ class Stage:
     header_w: float = 4.0
     header_l: float = 0.15
     fingers: int = 1
+    ring: bool = True
 
     def __post_init__(self):
         self.roles()
@@ -50,14 +51,15 @@ class Stage:
         for key, short in NAME_KEYS:
             value = getattr(self, key)
             parts.append(f"{short}{value}" if key == "fingers" else f"{short}{token(value)}")
-        return "stage_" + "_".join(parts)
+        return "stage_" + "_".join(parts) + f"_g{int(self.ring)}"
 
     @classmethod
     def from_name(cls, name):
         values = {}
-        for (key, _), text in zip(NAME_KEYS, read_name(name, "stage", NAME_FIELDS)):
+        *texts, ring = read_name(name, "stage", NAME_FIELDS)
+        for (key, _), text in zip(NAME_KEYS, texts):
             values[key] = int(text) if key == "fingers" else number(text)
-        return cls(**values)
+        return cls(**values, ring=ring == "1")
 
     # Devices by role
     def roles(self):
@@ -82,7 +84,7 @@ class Stage:
 
     # Netlist values
     def netlist_values(self):
-        values = {f.name: getattr(self, f.name) for f in fields(self) if f.name != "fingers"}
+        values = {f.name: getattr(self, f.name) for f in fields(self) if f.name not in ("fingers", "ring")}
         values["nf"] = self.fingers
         return {"model": None, "values": values}
 

@@ -15,7 +15,7 @@ SPINE_GAP = 0.5
 NAME_FIELDS = (Field("<nfet|pfet>", "(nfet|pfet)", "the device type", "nfet or pfet"),
                Field.value("w", "the width"), Field.value("l", "the length", "L"),
                Field.count("f", "the finger count"), Field.count("r", "the ratio"),
-               Field("<ROWS>", "([abd]+)", "a row of units", "letters a, b and d", repeats=True))
+               Field("<ROWS>", "([abd]+)", "a row of units", "letters a, b and d", repeats=True), Field.ring())
 
 
 @dataclass(frozen=True)
@@ -26,6 +26,7 @@ class UnitArray:
     fingers: int = 1
     ratio: int = 1
     pattern: str = "DABBAD"
+    ring: bool = True
 
     # Set by each primitive. NETS gives the gate, drain and source of each letter, and BESIDE the
     # width, length, gate, drain and source of each fixed device.
@@ -50,12 +51,12 @@ class UnitArray:
     @property
     def name(self):
         return (f"{self.PREFIX}_{self.kind}_w{token(self.w)}_l{token(self.l)}_f{self.fingers}"
-                f"_r{self.ratio}_{pattern.name(self.rows)}")
+                f"_r{self.ratio}_{pattern.name(self.rows)}_g{int(self.ring)}")
 
     @classmethod
     def from_name(cls, name):
-        kind, w, l, fingers, ratio, rows = read_name(name, cls.PREFIX, NAME_FIELDS)
-        return cls(kind, number(w), number(l), int(fingers), int(ratio), "/".join(rows).upper())
+        kind, w, l, fingers, ratio, rows, ring = read_name(name, cls.PREFIX, NAME_FIELDS)
+        return cls(kind, number(w), number(l), int(fingers), int(ratio), "/".join(rows).upper(), ring == "1")
 
     # Netlist values
     def netlist_values(self):

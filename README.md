@@ -105,11 +105,11 @@ back from the name. The names are formed as follows.
 
 | Primitive | Name | Example |
 |---|---|---|
-| `mirror` | `mirror_KIND_wW_lL_fF_rN_PATTERN` | `mirror_pfet_w4_l1_f1_r1_dabbad` |
-| `ccpair` | `ccpair_KIND_wW_lL_fF_r1_PATTERN` | `ccpair_nfet_w2_l1_f2_r1_dabbad_dbaabd` |
-| `resbias` | `resbias_wW_lL_sSEGMENTS_eWS` (segment width and length, switch width) | `resbias_w0p69_l18_s4_e2` |
-| `mimcap` | `mimcap_wW_lL_rROWS_cCOLUMNS_nWN_lnLN_pWP_lpLP` (unit size, active array, switch sizes) | `mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35` |
-| `stage` | `stage_pWP_nWN_lL_fpWP_fnWN_flL_tW_tlL_sW_slL_hW_hlL_fF` (DP, FF, tail, start-up and header sizes, fingers) | `stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_h4_hl0p15_f1` |
+| `mirror` | `mirror_KIND_wW_lL_fF_rN_PATTERN_gG` | `mirror_pfet_w4_l1_f1_r1_dabbad_g1` |
+| `ccpair` | `ccpair_KIND_wW_lL_fF_r1_PATTERN_gG` | `ccpair_nfet_w2_l1_f2_r1_dabbad_dbaabd_g1` |
+| `resbias` | `resbias_wW_lL_sSEGMENTS_eWS_gG` (segment width and length, switch width) | `resbias_w0p69_l18_s4_e2_g1` |
+| `mimcap` | `mimcap_wW_lL_rROWS_cCOLUMNS_nWN_lnLN_pWP_lpLP_gG` (unit size, active array, switch sizes) | `mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35_g1` |
+| `stage` | `stage_pWP_nWN_lL_fpWP_fnWN_flL_tW_tlL_sW_slL_hW_hlL_fF_gG` (DP, FF, tail, start-up and header sizes, fingers) | `stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_h4_hl0p15_f1_g1` |
 | `guardring` | `guardring_KIND_wW_hH` (`p` or `n`, width and height of the opening inside the tap, 0.63 um at least) | `guardring_n_w6_h12` |
 
 Every primitive takes its total width `w`, as the kit's xschem symbols do.
@@ -118,6 +118,10 @@ origin, so `w/fingers` and `l` must lie on the 0.01 um grid. More than one
 finger needs `l` of 0.26 um or more, since Magic places gate contacts on both
 sides of shorter fingers. A mirror pattern gets a dummy added at any row end
 that lacks one (`ABBA/BAAB` is drawn as `DABBAD/DBAABD`).
+
+The last field `G` is the cell's own guard ring. `g1` draws the closed ring
+and is the form signed off alone, and `g0` leaves it out for a cell that a
+block places inside a ringed section. A guard ring cell has no such field.
 
 The res_high_po body is simulated at 325 ohm/sq, from
 `sw_sky130_fd_pr__res_high_po_rs` on line 17 of
@@ -184,13 +188,13 @@ up to 2 times, so the row asks for 4.
 The mirror's tail row holds the output where a ring tail sits, so that the
 output conductance counts. Every listed point delivers 4.4 % to 13.4 % less
 than N times its input there, the tail diode unit
-`mirror_nfet_w1_l2_f1_r1_dabbad` 6.8 % at most. A shortfall of 15 % keeps
+`mirror_nfet_w1_l2_f1_r1_dabbad_g1` 6.8 % at most. A shortfall of 15 % keeps
 the ring's frequency span above its 16 MHz row with margin, since the
 pre-layout study of the plan found 25.8 MHz with 5 fF a node. An excess of
 more than 3 % means a wrong ratio. A mirror of 0.42/0.15 um units fell 42 %
 to 58 % short, so it was taken off the list as no mirror for a tail. The
 block's diode array of eight tail units,
-`mirror_nfet_w1_l2_f1_r1_dabbaabbad`, delivers 5.9 % to 6.8 % less.
+`mirror_nfet_w1_l2_f1_r1_dabbaabbad_g1`, delivers 5.9 % to 6.8 % less.
 
 The off rows hold each cell as power-down leaves it. In
 `signoff run signoff/primitives.toml` with the points now listed, a clamped
@@ -198,7 +202,7 @@ mirror passed 0.071 nA at most and a resistor with `en` low 0.32 nA at most,
 both at ff and 85 C. The reference of the value row carries a kit nfet of
 the switch's size with the kit symbol's contact estimates, as in the stage
 bench, so that the switch's on-resistance (0.47 kohm for 2 um at tt and
-27 C) is not read as an error. At tt and 27 C, `resbias_w0p69_l18_s4_e2`
+27 C) is not read as an error. At tt and 27 C, `resbias_w0p69_l18_s4_e2_g1`
 reads 36.8 kohm with its switch.
 
 Magic's extraction puts a resistance between the switch and the cell's ports
@@ -207,7 +211,7 @@ and -40 C, the cell read about 65 ohm over its reference with switches of 4,
 6, 8, 10 and 14 um, and 170 to 250 ohm with 2, 3, 5 and 20 um. The switch
 of a short resistor is therefore chosen by its `resbias_value` figure. The
 pins of section 4 add one via2 and a met3 spine to each port, which took
-`resbias_w0p35_l0p51_s1_e4` from 4.5 % to 5.37 % at ff and -40 C. Each
+`resbias_w0p35_l0p51_s1_e4_g1` from 4.5 % to 5.37 % at ff and -40 C. Each
 resbias port spine therefore has met2 under it wherever no other net's met2
 comes near, joined by a row of vias, and the point reads 4.92 % there
 (`.ci/run` at commit 1bb66cd), close to its 5 % row.
@@ -225,7 +229,7 @@ the switch lets go.
 The figures below come from `signoff run signoff/primitives.toml` at commit
 8254df1. The hold capacitance is 1.24 to 1.34 pF at tt. Extraction gives
 0.70 fF from `hold` to `vin` in
-`mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35`, most of it the switch
+`mimcap_w12_l12_r2_c2_n0p84_ln0p15_p0p84_lp0p35_g1`, most of it the switch
 devices' own source and drain metal. Moving `vin` by 0.35 V then moves the
 1258 fF hold node by 0.19 mV. At tt and 27 C the bench reads 0.27 to
 0.29 mV for a downward move and 0.13 to 0.15 mV for an upward one, so
@@ -236,7 +240,7 @@ row G17), which the column's clock drivers must keep. Magic's extraction
 adds a parasitic to every MIM unit (24.5 fF on each 6 x 20 um unit, review
 row G20), which the `mimcap_cap` row counts as wiring.
 
-The narrowest listed array, `mimcap_w6_l20_r5_c1_n1_ln0p15_p1_lp0p35`, is
+The narrowest listed array, `mimcap_w6_l20_r5_c1_n1_ln0p15_p1_lp0p35_g1`, is
 33.66 um wide and 162.52 um tall between its boundaries, as `make` prints
 them, so none fits the 20 um column of the column ADC's stretch row yet.
 
@@ -247,8 +251,8 @@ after 200 ns, a shorted resbias segment reads 24 % low, and at ff and 85 C
 the hold error rises above the 0.5 mV row without the dummies, with their
 clocks swapped, and with a switch two or three times too wide. With the
 clamp asserted, a mirror without its clamp passes 10.6 uA
-(`mirror_nfet_w1_l2_f1_r1_dabbaabbad`) or 21 uA
-(`mirror_pfet_w2_l0p5_f1_r2_dbabd_dbabd`), and a resistor whose switch gate
+(`mirror_nfet_w1_l2_f1_r1_dabbaabbad_g1`) or 21 uA
+(`mirror_pfet_w2_l0p5_f1_r2_dbabd_dbabd_g1`), and a resistor whose switch gate
 is tied to `p` passes 49 uA with `en` low.
 
 ## 4 Blocks
@@ -336,7 +340,7 @@ In a pattern, `a` is a unit of the diode (input) device, `b` a unit of the
 output device and `d` a dummy on the body net. Every row carries a dummy at
 each end, the rows are equally long, and the centroids of A and B must
 coincide. B must hold N times as many units as A. For example,
-`mirror_nfet_w2_l0p5_f1_r4_dbbabbd` is an nfet 1:4 mirror with one diode unit
+`mirror_nfet_w2_l0p5_f1_r4_dbbabbd_g1` is an nfet 1:4 mirror with one diode unit
 between four output units in one row.
 
 ## 6 Repository
