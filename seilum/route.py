@@ -100,7 +100,8 @@ class Router:
         if not edges or set(edges) - {"bottom", "top"}:
             raise RouteError(f"pin edges {edges} must be bottom, top or both")
         spines = self.spines(x0, order, ports)
-        ring.close()
+        if ring is not None:
+            ring.close()
         boundary = self.cell.enclose()
         for port in ports:
             spine = spines[port]
@@ -315,6 +316,49 @@ class GuardRing:
             enclosure = tech.rule("nwell.ntap.enclosure")
             self.well = cell.box("nwell", outer.enlarged(enclosure, enclosure))
         return outer
+
+
+# Tap bar along a cell edge, for a cell without its own ring
+class TapRail:
+    def __init__(self, router, net, kind, left, right, y):
+        if kind not in ("ptap", "ntap"):
+            raise RouteError(f"tap rail kind {kind} is neither ptap nor ntap")
+        self.router, self.net, self.kind = router, net, kind
+        size = tech.rule("licon.size")
+        end = tech.rule("tap.licon.enclosure")
+        self.width = size + 2 * end
+        self.y = grid.nearest(y)
+        self.band = _box(left, self.y - self.width / 2, right, self.y + self.width / 2)
+        if self.band.width() < self.width:
+            raise RouteError(f"tap rail on {net} from {left:g} to {right:g} um is shorter than its width")
+        cell = router.cell
+
+        # Tap, implant and contacts
+        implant = "psdm" if kind == "ptap" else "nsdm"
+        grow = tech.rule("implant.diff.enclosure")
+        cell.box("tap", self.band)
+        cell.box(implant, self.band.enlarged(grow, grow))
+        margin = tech.rule("li.licon.end") + size / 2
+        count = int((self.band.width() - 2 * margin) // GuardRing.PITCH) + 1
+        first = grid.nearest(self.band.center().x - (count - 1) * GuardRing.PITCH / 2)
+        self.xs = [grid.snap(first + i * GuardRing.PITCH) for i in range(count)]
+        cell.box("li", _box(self.band.left + end, self.y - size / 2, self.band.right - end, self.y + size / 2))
+        for x in self.xs:
+            cell.box("licon", _centred(x, self.y, size, size))
+            cell.box("mcon", _centred(x, self.y, size, size))
+
+        # met1 rail
+        half = max(size / 2 + tech.rule("met1.mcon.end"), VIA1 / 2 + tech.rule("met1.via1.end"))
+        self.rail = router.metal("met1", net, _box(self.band.left + end, self.y - half, self.band.right - end, self.y + half))
+        self.well = None
+        if kind == "ntap":
+            enclosure = tech.rule("nwell.ntap.enclosure")
+            self.well = cell.box("nwell", self.band.enlarged(enclosure, enclosure))
+
+    # Outer edge of the implant or well
+    def reach(self):
+        grow = tech.rule("nwell.ntap.enclosure") if self.kind == "ntap" else tech.rule("implant.diff.enclosure")
+        return self.width / 2 + grow
 
 
 def connect(placed, gate_channel, strip_channel, g, d, s):
