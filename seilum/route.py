@@ -100,9 +100,12 @@ class Router:
         if not edges or set(edges) - {"bottom", "top"}:
             raise RouteError(f"pin edges {edges} must be bottom, top or both")
         spines = self.spines(x0, order, ports)
-        if ring is not None:
+        outline = None
+        if isinstance(ring, EdgeRails):
+            outline = ring.close()
+        elif ring is not None:
             ring.close()
-        boundary = self.cell.enclose()
+        boundary = self.cell.enclose(outline)
         for port in ports:
             spine = spines[port]
             low = boundary.bottom if "bottom" in edges else spine.bottom
@@ -338,7 +341,9 @@ class TapRail:
         grow = tech.rule("implant.diff.enclosure")
         cell.box("tap", self.band)
         cell.box(implant, self.band.enlarged(grow, grow))
-        margin = tech.rule("li.licon.end") + size / 2
+        # The li bar stops short of the band's ends by the tap enclosure, so the end contacts keep that
+        # and the li end clear of them.
+        margin = end + tech.rule("li.licon.end") + size / 2
         count = int((self.band.width() - 2 * margin) // GuardRing.PITCH) + 1
         first = grid.nearest(self.band.center().x - (count - 1) * GuardRing.PITCH / 2)
         self.xs = [grid.snap(first + i * GuardRing.PITCH) for i in range(count)]
@@ -359,6 +364,42 @@ class TapRail:
     def reach(self):
         grow = tech.rule("nwell.ntap.enclosure") if self.kind == "ntap" else tech.rule("implant.diff.enclosure")
         return self.width / 2 + grow
+
+
+# Body rails on the top and bottom edges, for a cell without its own ring. Each rail is centred on the
+# boundary, so that a cell abutting above or below shares it.
+class EdgeRails:
+    VIA_PITCH = 2 * GuardRing.PITCH
+
+    def __init__(self, router, net, kind, inner=None, gap=GuardRing.GAP):
+        if kind not in ("ptap", "ntap"):
+            raise RouteError(f"edge rail kind {kind} is neither ptap nor ntap")
+        self.router, self.net, self.kind = router, net, kind
+        inner = router.cell.bbox() if inner is None else inner
+        if inner.empty():
+            raise RouteError(f"edge rails on {net} have nothing between them")
+        half = (tech.rule("licon.size") + 2 * tech.rule("tap.licon.enclosure")) / 2
+        self.top = grid.up(inner.top + gap + half, grid.PLACEMENT)
+        self.bottom = grid.down(inner.bottom - gap - half, grid.PLACEMENT)
+        self.rails = []
+
+        # Strap track on the top rail, joined to its met1 by via1
+        xs = [grid.snap(grid.up(inner.left, grid.MANUFACTURING) + GuardRing.PITCH + i * self.VIA_PITCH)
+              for i in range(int((inner.width() - 2 * GuardRing.PITCH) // self.VIA_PITCH) + 1)]
+        for x in xs:
+            router.cell.box("via1", _centred(x, self.top, VIA1, VIA1))
+        self.track = router.track(net, self.top, xs[0] - VIA1_MET2[0] / 2, xs[-1] + VIA1_MET2[0] / 2)
+
+    # Rails across the whole cell, and the boundary between their centres
+    def close(self):
+        box = self.router.cell.bbox()
+        left, right = grid.down(box.left, grid.PLACEMENT), grid.up(box.right, grid.PLACEMENT)
+        self.rails = [TapRail(self.router, self.net, self.kind, left, right, y) for y in (self.bottom, self.top)]
+        if self.kind == "ntap":
+            grow = self.rails[0].reach()
+            self.router.cell.box("nwell", db.DBox(left - tech.rule("nwell.ntap.enclosure"), self.bottom - grow,
+                                                  right + tech.rule("nwell.ntap.enclosure"), self.top + grow))
+        return db.DBox(left, self.bottom, right, self.top)
 
 
 def connect(placed, gate_channel, strip_channel, g, d, s):

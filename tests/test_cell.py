@@ -31,10 +31,9 @@ def _rounded(pins):
     return [(net, layer, tuple(round(v, 4) for v in (b.left, b.bottom, b.right, b.top))) for net, layer, b in pins]
 
 
-def test_every_port_has_a_pin_on_the_top_and_bottom_edges(primitive):
+def test_every_port_has_one_pin_on_the_top_edge(primitive):
     _, built = primitive
-    sides = {(p.net, p.side) for p in built.pins}
-    assert sides == {(net, side) for net in ("da", "ga", "sa", "db", "gb", "sb", "b") for side in ("top", "bottom")}
+    assert sorted((p.net, p.side) for p in built.pins) == sorted((net, "top") for net in ("da", "ga", "sa", "db", "gb", "sb", "b"))
     for value in (built.boundary.left, built.boundary.bottom, built.boundary.right, built.boundary.top):
         grid.steps(value, grid.PLACEMENT)
 
@@ -186,10 +185,11 @@ def test_failed_build_fails_again_with_its_own_error():
 
 
 # Block wiring against instances and kit cells
-def _stacked(library, built, name):
+# The upper instance is mirrored, so that its pins face down
+def _stacked(library, built, name, low_mirrored=False):
     block = Cell(name, library)
-    low = block.instance("XL", built, 0.0, 0.0)
-    high = block.instance("XH", built, 0.0, grid.up(low.boundary.top + 4.08 - built.boundary.bottom, grid.PLACEMENT))
+    low = block.instance("XL", built, 0.0, built.boundary.top if low_mirrored else 0.0, mirror=low_mirrored)
+    high = block.instance("XH", built, 0.0, grid.up(low.boundary.top + 4.08 + built.boundary.top, grid.PLACEMENT), mirror=True)
     return block, low, high
 
 
@@ -198,7 +198,7 @@ def test_drop_across_an_instance_raises(primitive, order):
     from seilum.route import Bus, RouteError, Router
 
     library, built = primitive
-    block, low, high = _stacked(library, built, f"block_drop_{order}")
+    block, low, high = _stacked(library, built, f"block_drop_{order}", low_mirrored=True)
     bus = Bus(Router(block), ["da", "db"], low.boundary.bottom - 0.68)
     pins = [high.pin("da", "bottom"), low.pin("db", "bottom")]
     if order == "low_first":

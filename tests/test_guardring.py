@@ -201,7 +201,7 @@ def _run(tmp_path, config, rows=()):
 def test_command_counts_and_passes(built, tmp_path, capsys):
     shutil.copy(built(MIRROR), tmp_path / f"{MIRROR.name}.gds")
     assert _run(tmp_path, str(_config(tmp_path, [MIRROR.name]))) == 0
-    assert "1 rings and 4 sides read in 1 cells, 0 open cells not built, 0 misses" in capsys.readouterr().out
+    assert "1 rings and 4 sides read in 1 cells, 0 tap rails, 0 open cells not built, 0 misses" in capsys.readouterr().out
 
 
 def test_command_prints_open_side(built, tmp_path, capsys):
@@ -253,7 +253,7 @@ def test_kit_cells_need_no_ring(tmp_path, capsys):
     with cells.library():
         Ckload().build({}).write(tmp_path / "ckload.gds")
     assert _run(tmp_path, str(_block_config(tmp_path, ["ckload"], str(tmp_path / "{cell}.gds")))) == 0
-    assert "read in 1 cells, 0 open cells not built, 0 misses" in capsys.readouterr().out
+    assert "read in 1 cells, 0 tap rails, 0 open cells not built, 0 misses" in capsys.readouterr().out
 
 
 def test_unbuilt_cell_listed_as_pending_is_printed_open(tmp_path, capsys):
@@ -262,7 +262,7 @@ def test_unbuilt_cell_listed_as_pending_is_printed_open(tmp_path, capsys):
     assert _run(tmp_path, config, rows) == 0
     out = capsys.readouterr().out
     assert "guard ring check: coladc open (" in out and "block:drc:coladc the column ADC's layout" in out
-    assert "0 cells, 1 open cells not built, 0 misses" in out
+    assert "0 cells, 0 tap rails, 1 open cells not built, 0 misses" in out
 
 
 @pytest.mark.parametrize("rows", [[], [("block:lvs:coladc", "not built")], [("other:drc:coladc", "not built")],

@@ -7,7 +7,7 @@ import pytest
 from seilum import parasitics
 from seilum.parasitics import ParasiticsError
 
-from conftest import CASES
+from conftest import CASES, ROOT
 
 SPLIT = CASES / "parasitics" / "split.spice"
 
@@ -60,3 +60,72 @@ def test_bad_file_fails(case, message):
 def test_command_fails_on_absent_net(capsys):
     assert parasitics.main([str(SPLIT), "a", "c"]) == 1
     assert "no net c" in capsys.readouterr().err
+
+
+# Port table
+TABLE = CASES / "parasitics" / "table"
+
+
+@pytest.fixture
+def at_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
+
+
+def rows_of(folder):
+    return dict(parasitics.table_rows(TABLE / "cells.toml", TABLE / folder))
+
+
+def test_table_sums_ports_and_counts_supply_resistors(at_root):
+    rows = rows_of("good")
+    assert {port: net.total_ff for port, net in rows["amp_x1"].items()} == pytest.approx(
+        {"in": 3, "out": 1.5, "vdd": 3, "vss": 5})
+    assert [rows["amp_x1"][port].resistors for port in ("vdd", "vss")] == [2, 1]
+    assert rows["ring_r1"] == {"b": None}
+
+
+def test_table_one_per_kind_with_supply_columns(at_root):
+    text = parasitics.render(parasitics.table_rows(TABLE / "cells.toml", TABLE / "good"))
+    lines = [line.replace(" ", "") for line in text.splitlines()]
+    assert lines[0] == "|amp|infF|outfF|vddfF|vssfF|Rvdd|Rvss|"
+    assert lines[2:4] == ["|amp_x1|3.00|1.50|3.00|5.00|2|1|", "|amp_x2|4.00|1.25|1.25|4.00|0|0|"]
+    assert lines[5:8] == ["|ring|bfF|Rb|", "|:--------|-----:|-----:|", "|ring_r1|none|none|"]
+
+
+def test_table_rst_rules_match_columns(at_root):
+    text = parasitics.render(parasitics.table_rows(TABLE / "cells.toml", TABLE / "good"), "rst")
+    lines = text.splitlines()
+    assert lines[0] == lines[2] == lines[5] and [len(rule) for rule in lines[0].split()] == [6, 5, 6, 6, 6, 5, 5]
+    assert lines[3].split() == ["amp_x1", "3.00", "1.50", "3.00", "5.00", "2", "1"]
+
+
+@pytest.mark.parametrize("config, folder, message", [
+    ("cells.toml", "absent", "absent/amp_x1.spice: no such netlist"),
+    ("cells.toml", "missing-port", "no port vss of amp_x1"),
+    ("cells.toml", "garbled", "unreadable element"),
+    ("cells.toml", "other-cell", "no .subckt amp_x1"),
+    ("garbled.toml", "good", "garbled.toml"),
+    ("absent.toml", "good", "no such configuration")])
+def test_table_bad_input_fails(at_root, config, folder, message):
+    with pytest.raises(ParasiticsError, match=message):
+        parasitics.table_rows(TABLE / config, TABLE / folder)
+
+
+def test_table_default_folder_is_the_run(at_root, capsys):
+    assert parasitics.main(["--table", str(TABLE / "cells.toml")]) == 1
+    assert "build/signoff/cells/netlists/amp_x1.spice: no such netlist" in capsys.readouterr().err
+
+
+def test_table_command_prints(at_root, capsys):
+    assert parasitics.main(["--table", str(TABLE / "cells.toml"), "--netlists", str(TABLE / "good")]) == 0
+    assert capsys.readouterr().out.count("| amp_x") == 2
+
+
+def test_table_takes_no_netlist():
+    with pytest.raises(SystemExit):
+        parasitics.main(["--table", str(TABLE / "cells.toml"), str(SPLIT)])
+
+
+def test_table_blank_for_a_port_the_cell_lacks():
+    rows = [("amp_x1", {"in": None, "vdd": None}), ("amp_x2", {"in": None})]
+    lines = [line.replace(" ", "") for line in parasitics.render(rows).splitlines()]
+    assert lines[2:4] == ["|amp_x1|none|none|none|", "|amp_x2|none|||"]

@@ -136,8 +136,8 @@ def test_pins_only_on_the_edges_asked_for(devices):
 
     point = from_name("mimcap_w6_l20_r5_c1_n1_ln0p15_p1_lp0p35_g1")
     cell = point.build(magicgen.generate(point.requests(), devices))
-    assert {p.side for p in cell.pins} == {"bottom"}
-    assert all(p.box.bottom == cell.boundary.bottom for p in cell.pins)
+    assert {p.side for p in cell.pins} == {"top"}
+    assert all(p.box.top == cell.boundary.top for p in cell.pins)
 
 
 def test_straps_join_a_port_spine_with_a_row_of_vias(devices):

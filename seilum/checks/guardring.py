@@ -14,6 +14,8 @@ from . import pending
 from .layout import CheckError, read
 
 SIDES = ("left", "bottom", "right", "top")
+EDGES = ("bottom", "top")
+RINGLESS = "_g0"
 KIT_CELLS = "sky130_fd_sc_hd__"
 WIDTH = tech.rule("licon.size") + 2 * tech.rule("tap.licon.enclosure")
 
@@ -23,6 +25,7 @@ class Report:
     cell: str
     rings: int = 0
     sides: int = 0
+    rails: int = 0
     misses: list = field(default_factory=list)
 
 
@@ -73,6 +76,36 @@ def _closed(polygon):
     return polygon.holes() > 0 and any(p.holes() > 0 for p in db.Region(polygon).sized(-1).each())
 
 
+# Cell edges from the drawn boundary, else the cell's extent
+def _outline(layout, top):
+    drawn = db.Region(top.shapes(layout.layer(*tech.layer("boundary"))))
+    return drawn.bbox() if not drawn.is_empty() else top.bbox()
+
+
+# Contacted tap rail along each long edge, for a cell drawn without a ring
+def _rails(layout, top, report, tap, licon, devices, width):
+    outline = _outline(layout, top)
+    for edge in EDGES:
+        y = outline.top if edge == "top" else outline.bottom
+        near = (tap & db.Region(db.Box(outline.left, y - width, outline.right, y + width))).merged()
+        report.sides += 1
+        if near.is_empty():
+            report.misses.append(f"tap rail missing: {top.name} side {edge} (no tap along the edge)")
+            continue
+        spans = []
+        for polygon in near.each():
+            centre = polygon.bbox().center().y
+            line = db.Region(db.Box(outline.left, centre, outline.right, centre + 1))
+            spans.append(((line - db.Region(polygon)).is_empty(), polygon))
+        whole = [polygon for full, polygon in spans if full]
+        if not whole:
+            report.misses.append(f"tap rail missing: {top.name} side {edge} (gap in the tap)")
+        elif (licon & db.Region(whole[0])).is_empty():
+            report.misses.append(f"tap rail missing: {top.name} side {edge} (no contact)")
+        else:
+            report.rails += 1
+
+
 def check(path):
     layout, top = read(path)
     report = Report(top.name)
@@ -103,6 +136,16 @@ def check(path):
         surrounded[kind].insert(box)
     if devices.is_empty() and not rings and kit.is_empty():
         raise CheckError(f"{path}: no devices and no ring in {top.name}")
+
+    # A g0 cell drawn without any ring has rails, and a tap in each well with a pfet
+    if top.name.endswith(RINGLESS) and not rings:
+        _rails(layout, top, report, tap, licon, devices, width)
+        contacted = tap & licon
+        for well in nwell.each():
+            own = db.Region(well)
+            if not devices.inside(own).is_empty() and contacted.interacting(own).is_empty():
+                report.misses.append(f"n-well tap missing: {top.name} well around {to_um(well.bbox().center())}")
+        return report
 
     for polygon in sorted(rings, key=lambda p: (p.bbox().left, p.bbox().bottom)):
         report.rings += 1
@@ -150,7 +193,7 @@ def main(argv=None):
     parser.add_argument("configs", nargs="+")
     parser.add_argument("--pending", default="signoff/pending")
     args = parser.parse_args(argv)
-    rings = sides = cells = 0
+    rings = sides = rails = cells = 0
     misses = []
     opened = []
     try:
@@ -184,11 +227,12 @@ def main(argv=None):
             cells += 1
             rings += report.rings
             sides += report.sides
+            rails += report.rails
             misses += report.misses
     for line in opened + misses:
         print(line)
-    print(f"guard rings: {rings} rings and {sides} sides read in {cells} cells, {len(opened)} open cells not built,"
-          f" {len(misses)} misses")
+    print(f"guard rings: {rings} rings and {sides} sides read in {cells} cells, {rails} tap rails, {len(opened)} open cells"
+          f" not built, {len(misses)} misses")
     return 1 if misses else 0
 
 

@@ -6,11 +6,11 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from .. import grid, magicgen
+from .. import grid, magicgen, tech
 from ..cell import Cell
 from ..errors import PointError
 from ..magicgen import Field, number, read_name, token
-from ..route import Channel, GuardRing, Router, connect
+from ..route import VIA1_MET2, Channel, EdgeRails, GuardRing, Router, TapRail, connect
 
 PORTS = ("vin", "hold", "sample", "sampleb", "vdd", "vss")
 NAME_FIELDS = (Field.value("w", "the unit width"), Field.value("l", "the unit length", "L"),
@@ -99,12 +99,12 @@ class Mimcap:
         cell = Cell(self.name)
         router = Router(cell)
         switch = self._switch(cell, router, roles)
-        self._array(cell, router, roles["C"], switch.right, switch.top + ARRAY_GAP)
+        self._array(cell, router, roles["C"], switch.right, switch.bottom - ARRAY_GAP)
 
-        # Substrate ring and spines
-        ring = GuardRing(router, "vss", "ptap")
-        # Pins are on the bottom edge only, so that no port runs up the array.
-        router.finish(ring, cell.bbox().right + SPINE_GAP, PORTS, order=("hold", "vss", "vin"), edges=("bottom",))
+        # Substrate ring or edge rails, and spines. The switch sits above the array, so that no port
+        # runs down the array to its pin on the top edge.
+        body = GuardRing(router, "vss", "ptap", strap="top") if self.ring else EdgeRails(router, "vss", "ptap")
+        router.finish(body, cell.bbox().right + SPINE_GAP, PORTS, order=("hold", "vss", "vin"), edges=("top",))
         return cell
 
     def _switch(self, cell, router, roles):
@@ -137,20 +137,32 @@ class Mimcap:
 
         low = min(p.bbox.left for p in (mp, mpd, mn, mnd))
         high = max(p.bbox.right for p in (mp, mpd, mn, mnd))
-        well = GuardRing(router, "vdd", "ntap", db.DBox(low, min(mp.bbox.bottom, mpd.bbox.bottom), high, upper.top),
-                         strap="top", bare=("bottom",))
-        well.close(widen=False)
-        return db.DBox(low, lower.bottom, well.well.right, well.well.top)
+        if self.ring:
+            well = GuardRing(router, "vdd", "ntap", db.DBox(low, min(mp.bbox.bottom, mpd.bbox.bottom), high, upper.top),
+                             strap="top", bare=("bottom",))
+            well.close(widen=False)
+            return db.DBox(low, lower.bottom, well.well.right, well.well.top)
 
-    def _array(self, cell, router, unit, right, bottom):
+        # n-well tap above the pfets, one well over both, on the ring's footprint
+        reach = GuardRing.reach("ntap")
+        width = tech.rule("licon.size") + 2 * tech.rule("tap.licon.enclosure")
+        rail = TapRail(router, "vdd", "ntap", low, high, grid.nearest(upper.top + GuardRing.GAP + width / 2))
+        vias = rail.xs[::2]
+        for x in vias:
+            router.via1("vdd", x, rail.y)
+        router.track("vdd", rail.y, vias[0] - VIA1_MET2[0] / 2, vias[-1] + VIA1_MET2[0] / 2)
+        well = cell.box("nwell", db.DBox(low - reach, gates.top, high + reach, rail.y + rail.reach()))
+        return db.DBox(low, lower.bottom, well.right, well.top)
+
+    def _array(self, cell, router, unit, right, top):
         pitch_x = grid.up(unit.bbox.width() + COLUMN_GAP)
         pitch_y = grid.up(unit.bbox.height() + ROW_GAP)
         count_x, count_y = self.columns + 2, self.rows + 2
 
-        # Array origin over the switch
+        # Array origin under the switch
         span = (count_x - 1) * pitch_x + unit.bbox.width() + BAR_GAP + BUS_WIDTH / 2 + LINK_STEP
         origin_x = grid.nearest(right - span - unit.bbox.left)
-        origin_y = grid.nearest(bottom - unit.bbox.bottom)
+        origin_y = grid.nearest(top - (count_y - 1) * pitch_y - unit.bbox.top)
 
         # Units in a dummy ring
         placed = {}
@@ -203,7 +215,7 @@ class Mimcap:
         router.metal("met4", "hold", db.DBox(bar_left, buses[0].bottom, bar_right, buses[-1].top))
 
         # Links to the switch
-        hold_y = grid.nearest(buses[0].center().y)
+        hold_y = grid.nearest(buses[-1].center().y)
         bar_x = grid.nearest((bar_left + bar_right) / 2)
         router.via3("hold", bar_x, hold_y)
         router.via2("hold", bar_x + LINK_STEP, hold_y)
@@ -211,6 +223,6 @@ class Mimcap:
         router.track("hold", hold_y, bar_x + LINK_STEP - 0.25, bar_x + LINK_STEP + 0.25)
 
         vss_x = grid.nearest(sheet.right - LINK_STEP)
-        vss_y = grid.nearest(sheet.bottom + LINK_STEP)
+        vss_y = grid.nearest(sheet.top - LINK_STEP)
         router.via2("vss", vss_x, vss_y)
         router.track("vss", vss_y, vss_x - 0.25, vss_x + 0.25)

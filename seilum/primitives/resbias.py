@@ -8,7 +8,7 @@ from .. import grid, magicgen, tech
 from ..cell import Cell
 from ..errors import PointError
 from ..magicgen import Field, number, read_name, token
-from ..route import Channel, GuardRing, Router, connect
+from ..route import Channel, EdgeRails, GuardRing, Router, connect
 
 # The simulated sheet resistance is 325 ohm/sq (sw_sky130_fd_pr__res_high_po_rs, line 17 of
 # libs.tech/combined/continuous/parameters_res_nom.spice). Each device adds one head of
@@ -134,9 +134,10 @@ class Resbias:
         top.draw()
         bottom.draw()
 
-        # Body ring clear of psdm
+        # Body ring or edge rails, clear of psdm
         margin = tech.rule("implant.space") + tech.rule("implant.diff.enclosure") - GuardRing.GAP
-        ring = GuardRing(router, "b", "ptap", cell.bbox() + implants[1].enlarged(margin, margin))
+        inner = cell.bbox() + implants[1].enlarged(margin, margin)
+        body = GuardRing(router, "b", "ptap", inner, strap="top") if self.ring else EdgeRails(router, "b", "ptap", inner)
         right = max(p.bbox.right for p in placed + [enable])
-        router.finish(ring, right + SPINE_GAP, PORTS, straps=True)
+        router.finish(body, right + SPINE_GAP, PORTS, edges=("top",), straps=True)
         return cell

@@ -8,7 +8,7 @@ from .. import grid, magicgen, pattern, tech
 from ..cell import Cell
 from ..errors import PointError
 from ..magicgen import Field, number, read_name, token
-from ..route import Channel, GuardRing, Router, connect
+from ..route import Channel, EdgeRails, GuardRing, Router, connect
 
 UNIT_GAP = 0.40
 SPINE_GAP = 0.5
@@ -107,8 +107,9 @@ class UnitArray:
             gates.draw()
             strips.draw()
 
-        # Body ring and well
-        ring = GuardRing(router, "b", "ptap" if self.kind == "nfet" else "ntap")
+        # Body ring, or rails on the edges
+        tap = "ptap" if self.kind == "nfet" else "ntap"
+        body = GuardRing(router, "b", tap, strap="top") if self.ring else EdgeRails(router, "b", tap)
         right = max(p.bbox.right for _, _, row in rows for _, p in row)
-        router.finish(ring, right + SPINE_GAP, self.PORTS)
+        router.finish(body, right + SPINE_GAP, self.PORTS, edges=("top",))
         return cell

@@ -1,0 +1,2 @@
+[library
+cells = ["amp_x1"]

@@ -122,6 +122,14 @@ that lacks one (`ABBA/BAAB` is drawn as `DABBAD/DBAABD`).
 The last field `G` is the cell's own guard ring. `g1` draws the closed ring
 and is the form signed off alone, and `g0` leaves it out for a cell that a
 block places inside a ringed section. A guard ring cell has no such field.
+A `g0` cell has a contacted tap rail of its body along its top and bottom
+edges instead, each centred on the boundary and as wide as the cell, so that
+cells stacked in a column share them. A pfet array has ntap rails and one
+n-well over its devices and both rails, and `mimcap` keeps an ntap bar above
+its pfet switch devices. The ffvco points in their `g0` form are at most
+20 um wide. The diode `mirror_nfet_w1_l2_f1_r1_dabbaabbad` is drawn in that
+form as `mirror_nfet_w1_l2_f1_r1_dabd_dbad_dbad_dabd_g0`, with the same four
+A and four B units.
 
 The res_high_po body is simulated at 325 ohm/sq, from
 `sw_sky130_fd_pr__res_high_po_rs` on line 17 of
@@ -261,11 +269,12 @@ A block places primitive cells and sky130_fd_sc_hd cells as instances and
 wires their pins. One `klayout.db` layout holds a whole build, so a primitive
 or a Magic device that is used twice is one cell referenced twice. Every cell
 of the library draws its boundary (235/4) on the 0.34 um placement pitch, and
-each of its ports is a met3 spine from the bottom edge to the top edge with a
-pin at both ends. `mimcap` has its pins at the bottom edge only, beside its
-switch, since a spine up its array took `mimcap_cap` to 0.549 units (ff,
-85 C) against its 0.5 unit row. With the pins at the bottom its worst is 0.465
-units (`.ci/run` at commit 1bb66cd). A block runs met4 buses between rows of cells, met3 drops
+each port of a primitive is a met3 run from its lowest track up to one pin on
+the top edge. The body port is reached from the top rail or the top side of
+the ring. `mimcap` draws its switch above its array, since a spine up the
+array took `mimcap_cap` to 0.549 units (ff, 85 C) against its 0.5 unit row
+(`.ci/run` at commit 1bb66cd). Block ports run on met3 from the bottom edge to
+the top edge with a pin at both ends. A block runs met4 buses between rows of cells, met3 drops
 from the pins to the buses and met3 risers between buses, and raises an error
 when a drop, riser or track crosses an instance of its own cells. Kit cells
 are read from the kit's GDS and LEF, and their li1 pins are lifted to met3
@@ -275,7 +284,12 @@ The wiring of a net is read from an extracted netlist by `python -m
 seilum.parasitics NETLIST NET ...`, which sums the capacitors on every piece
 of each named net (Magic names them `NET__*`), lists what each couples to and
 counts the resistors inside the net. `doc/ffvco.rst` section 7 gives the ring
-nodes, `vbn` and `vss` of `ffvco` from it.
+nodes, `vbn` and `vss` of `ffvco` from it. With `--table CONFIG` it prints, for
+every cell that the configuration lists, the wiring of each port and the
+resistors on `vdd`, `vss` and `b` from the netlists of the last `signoff run`
+(one markdown or rst table a kind). `tests/test_wire_capacitance.py` extracts
+two plain met1 wires with `signoff extract` and checks the reader's sum
+against the kit's met1 area and perimeter values in `sky130A.tech`.
 
 The blocks built so far are listed below. `signoff/coladc.toml` lists them
 with the column ADC, `coladc`, whose layout and views stand at their future
