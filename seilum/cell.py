@@ -224,9 +224,12 @@ class Cell:
     def _device_cell(self, device):
         return self._copy(self.library.source(device.gds), device.cell_name)
 
-    def place(self, name, device, x, y, mirror=False):
+    # Here too mirror flips y and flip flips x, before a turn of rotate degrees counter-clockwise
+    def place(self, name, device, x, y, mirror=False, flip=False, rotate=0):
         x, y = grid.snap(x, name=f"{name} x"), grid.snap(y, name=f"{name} y")
-        trans = db.DCplxTrans(1.0, 0.0, mirror, x, y)
+        if rotate % 90:
+            raise CellError(f"device {name}: turn of {rotate} degrees is not a multiple of 90")
+        trans = db.DCplxTrans(1.0, (rotate + (180 if flip else 0)) % 360, mirror != flip, x, y)
         instance = self.top.insert(db.DCellInstArray(self._device_cell(device).cell_index(), trans))
         instance.set_property(NAME, name)
         moved = lambda boxes: sorted((trans * b for b in boxes), key=lambda b: b.left)

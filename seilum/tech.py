@@ -51,6 +51,7 @@ LAYERS = {
 RULES = {
     "diff.width":              0.15,
     "diff.space":              0.27,
+    "poly.space":              0.21,
     "licon.size":              0.17,
     "licon.space":             0.17,
     "tap.licon.enclosure":     0.12,

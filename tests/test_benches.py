@@ -106,7 +106,7 @@ def test_stage_reference_takes_the_name_sizes(tmp_path):
 
 
 def test_stage_header_follows_its_copy(tmp_path):
-    name = "stage_p0p42_n0p42_l0p15_fp0p42_fn0p42_fl0p15_t0p42_tl0p15_s0p42_sl0p15_h0p42_hl0p15_f1_g1"
+    name = "stage_p0p42_n0p42_l0p15_fp0p42_fn0p42_fl0p15_t0p42_tl0p5_s0p42_sl0p15_h0p42_hl0p15_f1_g1"
     deck = _decks(tmp_path, [name])[0].read_text()
     assert f"xdpdown1 vdd 0 odpdown1 vdd 0 vdd dpdownrail1 vdd 0 {name}" in deck
     assert "xrdpdown1h rdpdownrail1 vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 " in deck

@@ -48,4 +48,4 @@ def test_schematic_names_the_parts_that_the_layout_places():
 
 def test_schematic_naming_another_point_raises():
     with pytest.raises(netlist.NetlistError, match="the layout places"):
-        netlist.block("ffvco", ROOT / "build" / "xschem", ["stage_p0p42_n0p42_l0p15_fp0p42_fn0p42_fl0p15_t0p42_tl0p15_s0p42_sl0p15_h0p42_hl0p15_f1_g1"])
+        netlist.block("ffvco", ROOT / "build" / "xschem", ["stage_p0p42_n0p42_l0p15_fp0p42_fn0p42_fl0p15_t0p42_tl0p5_s0p42_sl0p15_h0p42_hl0p15_f1_g1"])

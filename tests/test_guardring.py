@@ -62,7 +62,7 @@ def _strip(name):
 
 
 # Built primitives
-@pytest.mark.parametrize("point, rings", [(MIRROR, 1), (Mirror("pfet", 2.0, 0.5, 1, 2, "BAB/BAB"), 1), (Stage(), 2),
+@pytest.mark.parametrize("point, rings", [(MIRROR, 1), (Mirror("pfet", 2.0, 0.5, 1, 2, "BAB/BAB"), 1), (Stage(), 1),
                                          (Ccpair(), 1), (Resbias(), 1), (Mimcap(), 2)],
                          ids=lambda v: getattr(v, "name", str(v)))
 def test_built_rings_are_closed(built, point, rings):
@@ -100,10 +100,10 @@ def test_ring_without_tap_is_missing(built, tmp_path):
     assert misses and all(m.startswith(f"guard ring missing: {MIRROR.name} around") for m in misses)
 
 
-def test_inner_ring_of_stage_opened(built, tmp_path):
+def test_ring_of_stage_opened(built, tmp_path):
     def change(lay, top):
         tap = db.Region(top.shapes(_layer(lay, "tap"))).merged()
-        inner = min(tap.each(), key=lambda p: p.bbox().area()).bbox()
+        inner = max(tap.each(), key=lambda p: p.bbox().area()).bbox()
         cut = db.Box(inner.left, inner.center().y, inner.left + 500, inner.center().y + 5)
         _replace(lay, top, "tap", tap - db.Region(cut))
     path = edited(built(Stage()), tmp_path / "inner.gds", change)
@@ -149,14 +149,14 @@ def test_four_corners_touching_at_points_fail(built, tmp_path):
     assert len(misses) == 4 and all("corner" in m for m in misses)
 
 
-def test_n_well_ring_removed_fails(built, tmp_path):
+def test_stage_well_tap_removed_fails(built, tmp_path):
     def change(lay, top):
         tap = db.Region(top.shapes(_layer(lay, "tap"))).merged()
-        inner = min(tap.each(), key=lambda p: p.bbox().area())
-        _replace(lay, top, "tap", tap - db.Region(inner))
+        well = db.Region(top.shapes(_layer(lay, "nwell")))
+        _replace(lay, top, "tap", tap.not_interacting(well))
     path = edited(built(Stage()), tmp_path / "well.gds", change)
     misses = guardring.check(path).misses
-    assert misses and all(m.startswith(f"guard ring missing: {Stage().name} n-well ring around") for m in misses)
+    assert misses and all(m.startswith(f"n-well tap missing: {Stage().name} well around") for m in misses)
 
 
 # Inputs

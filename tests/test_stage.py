@@ -28,13 +28,56 @@ def test_tail_under_minimum_raises():
 def test_fingers_need_long_gates():
     with pytest.raises(DeviceError, match="l = 0.15 um with fingers = 2"):
         Stage(3.36, 0.84, 0.3, 3.36, 0.84, 0.15, 2.0, 2.0, 0.42, 0.15, 6.72, 0.15, 2)
-    Stage(3.36, 0.84, 0.3, 3.36, 0.84, 0.3, 2.0, 2.0, 0.42, 0.15, 6.72, 0.15, 2)
+
+
+def test_compact_stage_takes_one_finger():
+    with pytest.raises(PointError, match="fingers = 2, where the compact stage is drawn with one finger"):
+        Stage(3.36, 0.84, 0.3, 3.36, 0.84, 0.3, 2.0, 2.0, 0.42, 0.15, 6.72, 0.15, 2)
+
+
+@pytest.mark.parametrize("tail_l", [0.49, 0.15])
+def test_short_tail_raises(tail_l):
+    with pytest.raises(PointError, match=f"tail length tl = {tail_l:g} um is under 0.5 um"):
+        Stage(tail_l=tail_l)
+    Stage(tail_l=0.5)
 
 
 def test_header_has_one_finger():
-    point = Stage.from_name("stage_p3p36_n0p84_l0p3_fp3p36_fn0p84_fl0p3_t2_tl2_s0p42_sl0p15_h6p72_hl0p15_f2_g1")
+    point = Stage.from_name("stage_p3p36_n0p84_l0p3_fp3p36_fn0p84_fl0p3_t2_tl2_s0p42_sl0p15_h6p72_hl0p15_f1_g1")
     header = point.roles()["MH"]
     assert (header.kind, header.w, header.l, header.fingers) == ("pfet", 6.72, 0.15, 1)
+
+
+# Pins on the sides where neighbours meet, and rails or a ring
+SIDES = {"ina": "left", "enb": "left", "vbn": "left", "out": "right", "st": "right", "inb": "bottom",
+         "vss": "bottom", "vddr": "top", "vdd": "top"}
+
+
+@pytest.mark.parametrize("ring", [False, True])
+def test_pins_on_their_sides(built, ring):
+    from seilum.cell import read_pins
+    path = built(Stage(ring=ring))
+    import klayout.db as db
+    lay = db.Layout()
+    lay.read(str(path))
+    top = lay.top_cell()
+    boundary = db.Region(top.begin_shapes_rec(lay.layer(235, 4))).bbox().to_dtype(lay.dbu)
+    pins = read_pins(path)
+    assert sorted(net for net, _, _ in pins) == sorted(SIDES)
+    for net, _, box in pins:
+        edge = {"left": box.left - boundary.left, "right": boundary.right - box.right,
+                "bottom": box.bottom - boundary.bottom, "top": boundary.top - box.top}[SIDES[net]]
+        assert abs(edge) < 1e-6, net
+
+
+def test_ring_less_stage_fits_the_column(built):
+    import klayout.db as db
+    lay = db.Layout()
+    lay.read(str(built(Stage(ring=False))))
+    top = lay.top_cell()
+    boundary = db.Region(top.begin_shapes_rec(lay.layer(235, 4))).bbox().to_dtype(lay.dbu)
+    assert boundary.width() <= 20.0
+    assert boundary.width() * boundary.height() <= 80.0
 
 
 @pytest.mark.parametrize("name, device, message", [

@@ -9,7 +9,7 @@ import klayout.db as db
 from .. import grid, kitcells
 from ..cell import Cell, current
 from ..primitives import from_name
-from ..route import DROP_WIDTH, Bus, GuardRing, RouteError, Router, lift, riser
+from ..route import DROP_WIDTH, Bus, GuardRing, RouteError, Router, _box, lift, riser
 
 PORTS = ("vin", "en", "ck", "vdd", "vss")
 PROBES = ("n1", "n2", "n3", "n4", "vbn")
@@ -37,12 +37,13 @@ ROW = [("TAP0", TAP, {}), ("XEN", INVERTER, {"A": "en", "Y": "enb"}), ("XD", DEL
        ("XB4", INVERTER, {"A": "n4"}), ("TAP1", TAP, {})]
 
 # Bus nets, top track first
-RING_SIGNALS = ["n1", "n2", "n3", "n4", "enb", "st3", "en", "ck", "vdd", "vss"]
-SUPPLIES = ["vbn", "vdd", "vss"]
+RING_SIGNALS = ["n1", "n2", "n3", "n4", "enb", "st3", "en", "ck", "vbn", "vdd", "vss"]
+SUPPLIES = ["vdd", "vss"]
 BIAS_BUS = ["vbn", "vdd", "vss", "en", "enb", "iin", "vs", "vin"]
-SIGNALS = ("ina", "inb", "out", "st", "enb")
+SIGNALS = ("ina", "inb", "out", "st", "enb", "vbn", "vss")
 
 CELL_GAP = 0.68
+LANE = 0.68
 ROW_GAP = 1.36
 SECTION_GAP = 2.72
 
@@ -80,15 +81,22 @@ class Ffvco:
             x = bias[name].boundary.right + CELL_GAP
         lower = Bus.above(router, BIAS_BUS, max(i.boundary.top for i in bias.values()))
 
-        # Ring rows facing the signal bus. The lower row is shifted right until no pin of one row lies
-        # over one of the other.
+        # Ring rows facing the signal bus, the lower row upside down. Side pins reach the bus in met3
+        # lanes beside their stage, so stages in a row stand apart by their lanes, and the lower row is
+        # shifted right until no lane or pin of one row lies over one of the other.
         stage = built[STAGE]
-        pin_offsets = [p.box.center().x for p in stage.pins]
+        sides = {side: sorted((p for p in stage.pins if p.side == side and p.net in SIGNALS),
+                              key=lambda p: -p.box.center().y) for side in ("left", "right")}
+        lanes = max(len(pins) for pins in sides.values())
+        gap = grid.up(CELL_GAP + 2 * lanes * LANE, pitch)
+        offsets = [p.box.center().x for p in stage.pins if p.side == "bottom" and p.net in SIGNALS]
+        offsets += [stage.boundary.left - (k + 1) * LANE for k in range(len(sides["left"]))]
+        offsets += [stage.boundary.right + (k + 1) * LANE for k in range(len(sides["right"]))]
 
         def row_span(left):
-            first = grid.up(left - stage.boundary.left, pitch)
-            second = grid.up(first + stage.boundary.right + CELL_GAP + stage.boundary.right, pitch)
-            xs = [first + x for x in pin_offsets] + [second - x for x in pin_offsets]
+            first = grid.up(left - stage.boundary.left + lanes * LANE, pitch)
+            second = grid.up(first + stage.boundary.right + gap + stage.boundary.right, pitch)
+            xs = [first + x for x in offsets] + [second - x for x in offsets]
             return RowSpan(first, second, min(xs), max(xs))
 
         top_span = row_span(0.0)
@@ -97,13 +105,13 @@ class Ffvco:
             left = round(left + pitch, 6)
         low_span = row_span(left)
 
-        def row(names, span, y):
-            placed = (cell.instance(names[0], stage, span.first_origin, y),
-                      cell.instance(names[1], stage, span.second_origin, y, flip=True))
+        def row(names, span, y, mirror=False):
+            placed = (cell.instance(names[0], stage, span.first_origin, y, mirror=mirror),
+                      cell.instance(names[1], stage, span.second_origin, y, mirror=mirror, flip=True))
             return dict(zip(names, placed))
 
         below = Bus.above(router, SUPPLIES, lower.top + ROW_GAP)
-        ring = row(("XS3", "XS4"), low_span, below.top - stage.boundary.bottom)
+        ring = row(("XS3", "XS4"), low_span, below.top + stage.boundary.top, mirror=True)
         upper = Bus.above(router, RING_SIGNALS, max(i.boundary.top for i in ring.values()))
         ring.update(row(("XS1", "XS2"), top_span, upper.top - stage.boundary.bottom))
         above = Bus.above(router, SUPPLIES, max(ring[n].boundary.top for n in ("XS1", "XS2")))
@@ -119,13 +127,27 @@ class Ffvco:
             std[name] = cell.kit(name, macro, row_x, row_y)
             row_x = round(row_x + macro.width, 6)
 
-        # Instance pins to buses
+        # Instance pins to buses, side pins through their lanes
         for name, nets in RING:
-            inner, outer, bus = ("bottom", "top", above) if name in ("XS1", "XS2") else ("top", "bottom", below)
+            instance = ring[name]
+            facing, outer, bus = ("bottom", "top", above) if name in ("XS1", "XS2") else ("top", "bottom", below)
             for port in SIGNALS:
-                upper.attach(nets[port], ring[name].pin(port, inner))
-            for port in SUPPLIES:
-                bus.attach(nets[port], ring[name].pin(port, outer))
+                pin = instance.pin(port)
+                if pin.side == facing:
+                    upper.attach(nets[port], pin)
+            bus.attach(nets["vdd"], instance.pin("vdd", outer))
+            for side in ("left", "right"):
+                pins = sorted((p for p in instance.pins if p.side == side and p.net in SIGNALS),
+                              key=lambda p: abs(p.box.center().y - (upper.top + upper.bottom) / 2))
+                for k, pin in enumerate(pins):
+                    step = (k + 1) * LANE
+                    x = grid.nearest(instance.boundary.left - step if side == "left" else instance.boundary.right + step)
+                    y = pin.box.center().y
+                    edge = pin.box.left if side == "left" else pin.box.right
+                    router.metal("met3", nets[pin.net], _box(edge, pin.box.bottom, x, pin.box.top))
+                    router.metal("met3", nets[pin.net], _box(x - DROP_WIDTH / 2, pin.box.bottom, x + DROP_WIDTH / 2,
+                                                              pin.box.top))
+                    upper.drop(nets[pin.net], x, y)
         for name, _, nets in BIAS:
             for port, net in nets.items():
                 lower.attach(net, bias[name].pin(port, "top"))
@@ -147,7 +169,7 @@ class Ffvco:
         right = max(i.boundary.right for i in list(ring.values()) + list(bias.values()) + list(std.values()))
         x = grid.up(right + SECTION_GAP, pitch)
         ports = {}
-        for net, buses in (("vbn", [above, below, lower]), ("enb", [upper, lower]), ("vin", [lower]), ("en", [upper, lower]),
+        for net, buses in (("vbn", [upper, lower]), ("enb", [upper, lower]), ("vin", [lower]), ("en", [upper, lower]),
                            ("ck", [upper]), ("vdd", [above, upper, below, lower]), ("vss", [above, upper, below, lower])):
             riser(net, x, buses)
             if net in PORTS:

@@ -165,9 +165,15 @@ def check(path):
     for polygon in devices.not_inside(closed["ptap"] + closed["ntap"]).not_inside(
             surrounded["ptap"] + surrounded["ntap"]).each():
         report.misses.append(f"guard ring missing: {top.name} around {to_um(polygon.bbox().center())}")
+    # A pfet outside an n-well ring needs a contacted tap in its own well, as in a compact stage whose
+    # well is tapped by a rail inside the substrate ring
+    contacted = tap & licon
+    wells = nwell.merged()
     pfets = devices.inside(nwell)
     for polygon in pfets.not_inside(closed["ntap"]).not_inside(surrounded["ntap"]).each():
-        report.misses.append(f"guard ring missing: {top.name} n-well ring around {to_um(polygon.bbox().center())}")
+        own = wells.interacting(db.Region(polygon))
+        if contacted.interacting(own).is_empty():
+            report.misses.append(f"n-well tap missing: {top.name} well around {to_um(polygon.bbox().center())}")
     return report
 
 
