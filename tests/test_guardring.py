@@ -15,6 +15,7 @@ from seilum.primitives import Ccpair, Mimcap, Mirror, Resbias, Stage
 from conftest import CASES, edited
 
 MIRROR = Mirror("nfet", 4.0, 1.0, 1, 1, "DABBAD")
+PFET_MIRROR = Mirror("pfet", 4.0, 1.0, 1, 1, "DABBAD")
 
 
 def _layer(lay, name):
@@ -157,6 +158,37 @@ def test_stage_well_tap_removed_fails(built, tmp_path):
     path = edited(built(Stage()), tmp_path / "well.gds", change)
     misses = guardring.check(path).misses
     assert misses and all(m.startswith(f"n-well tap missing: {Stage().name} well around") for m in misses)
+
+
+
+# Pfet wells
+def test_n_well_ring_of_pfet_mirror_opened_fails(built, tmp_path):
+    path = edited(built(PFET_MIRROR), tmp_path / "open.gds", _slot("left", 5))
+    assert guardring.check(path).misses == [f"guard ring open: {PFET_MIRROR.name} side left (gap in the tap)"]
+
+
+def _halved_inside_section(lay, top):
+    # Both sides cut wide, then a contacted substrate ring 2 um out
+    _slot("left", 2000)(lay, top)
+    box = _outer_ring(lay, top)
+    middle = box.center()
+    cut = db.Box(box.right - 500, middle.y, box.right, middle.y + 2000)
+    _replace(lay, top, "tap", db.Region(top.shapes(_layer(lay, "tap"))).merged() - db.Region(cut))
+    section = top.bbox().enlarged(2000, 2000)
+    top.shapes(_layer(lay, "tap")).insert(db.Region(section) - db.Region(section.enlarged(-410, -410)))
+    centre = section.center()
+    for x, y in ((section.left + 205, centre.y), (section.right - 205, centre.y),
+                 (centre.x, section.bottom + 205), (centre.x, section.top - 205)):
+        top.shapes(_layer(lay, "licon")).insert(db.Box(x - 85, y - 85, x + 85, y + 85))
+
+
+# The halves of the n-well ring each hold a contacted tap in the pfets' well, and neither bounding box holds a
+# device, so no ring is read and the closed substrate ring alone passes the pfets.
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="known miss: an n-well ring cut in two inside a closed substrate ring passes")
+def test_n_well_ring_halved_inside_section_fails(built, tmp_path):
+    path = edited(built(PFET_MIRROR), tmp_path / "halved.gds", _halved_inside_section)
+    assert guardring.check(path).misses
 
 
 # Inputs
