@@ -6,7 +6,7 @@ The table in this document tracks the findings of the design review of the
 plan (R1 to R12), of the second review of the plan (S1 and S2), of the first
 blocks built on it (L1 to L5) and of the review of the guard rings and the
 other primitives (G rows), of the generated benches (H rows), of the
-block-building change (B rows) and of the third review of main (T rows). Each row gives the failing case and its severity,
+block-building change (B rows), of the third review of main (T rows) and of the compact stage (C rows). Each row gives the failing case and its severity,
 the fix or the reason for none, and the test or run that covers it. A case
 that is not covered yet is marked open, with the step of the plan's order of
 work that will cover it.
@@ -650,6 +650,39 @@ The findings and their cover are listed below.
        a slot named by side), ``tests/test_benches.py`` (the exemption is the
        ring alone), ``signoff run signoff/primitives.toml`` (DRC and PEX of
        the four ring cells).
+   * - C1
+     - medium
+     - The compact stage joins its P and N gates in poly across the well gap,
+       where no n-well ring fits, but the ring check asked for a closed n-well
+       ring around every pfet, so no compact stage could pass it.
+     - The rule follows the plan's one ring a section. A pfet outside an
+       n-well ring needs a contacted tap in its own well, and every device
+       still needs a closed ring (``g1`` and blocks) or contacted rails on its
+       top and bottom edges (``g0``). Tap distance is left to Magic's LU.3,
+       which signoff's DRC runs. The reviewer ran the stage with its well
+       rail removed ('n-well tap missing'), its ring cut ('guard ring open'),
+       a ``g1`` pfet mirror with its n-well ring opened (still open), ffvco
+       as built (no miss) and a well tapped 19 um away (Magic LU.3 only).
+     - ``tests/test_guardring.py`` (``test_stage_well_tap_removed_fails``,
+       ``test_ring_of_stage_opened``,
+       ``test_n_well_ring_of_pfet_mirror_opened_fails``). Open, listed as a
+       strict expected failure: an n-well ring halved inside a section's
+       closed ring passes, as an nfet cell's ring already did
+       (``test_n_well_ring_halved_inside_section_fails``).
+   * - C2
+     - low
+     - In ``ffvco`` a cut in one stage's ring reads only ``ffvco side left``,
+       twice for two stages, with no instance named.
+     - None yet. The ring check reads the flattened layout.
+     - Open, step 3 (the compact ``ffvco``).
+   * - C3
+     - low
+     - The ring check reads a tap as n-type when it touches n-well, not by
+       its implant, so a substrate ring overlapping a pfet's well passes as
+       that well's tap.
+     - None in the ring check. Magic's full rules in signoff's DRC report
+       such a layout (diff/tap.11, nwell.4, LU.3).
+     - Open, step 3 (the compact ``ffvco``).
 
 The cases of the second review come from a reading of the plan alone. No
 simulation was run for them, because the sample-and-hold, the buffers and the
@@ -683,3 +716,9 @@ Rows T1 to T8 come from a review of main at commit c016e10, which ran
 ``.ci/run`` on a clean clone, damaged built files and schematics on copies,
 and tried the build's errors as a new user would. Each row's cover was run
 in ``make test`` at the commit that closed it.
+
+Rows C1 to C3 come from a reviewer who had no part in the compact stage. The
+reviewer built the layouts of commit 7dc2d11, edited copies with klayout.db
+scripts, ran the ring check of that commit and of commit 195925a on them,
+and ran Magic's full DRC rules on the stretched well case. signoff's LVS and
+the benches were not part of that review.

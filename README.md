@@ -82,9 +82,12 @@ The primitives built so far are listed below.
 | `mimcap` | cap_mim_m3_1, nfet_01v8_lvt, pfet_01v8_lvt | sample-and-hold capacitor of unit MIMs with a ring of dummy units, top plates joined on `hold` in met4, and its transmission-gate switch with a half-size dummy beside each device |
 | `guardring` | none | closed tap ring alone on its one port `b`, p+ (to be tied to `vss`) or in an n-well (to be tied to `vdd`), with its opening left clear and the port spine over its right side |
 
-Every primitive sits in a closed p+ ring on its substrate net, and the P
-devices of `stage` and of the `mimcap` switch sit in an n-well ring on
-`vdd`. The rings are drawn by `GuardRing` in `seilum/route.py`, and the
+In its `g1` form every primitive sits in a closed p+ ring on its substrate
+net. The P devices of the pfet arrays and of the `mimcap` switch sit in an
+n-well ring on `vdd`, and those of `stage` in one n-well tapped by a rail
+along its top edge, since the compact stage joins its P and N gates in poly
+across the well gap, where no ring fits. `make check-guard-rings` asks a
+contacted tap in the well of every pfet outside an n-well ring. The rings are drawn by `GuardRing` in `seilum/route.py`, and the
 `guardring` primitive is one such ring alone, which passes DRC alone. signoff's
 LVS takes no schematic without a device, so the ring cell's LVS stays open in
 `signoff/pending` under a `tool:` row, and the ring check and the LVS of the
@@ -130,6 +133,22 @@ its pfet switch devices. The ffvco points in their `g0` form are at most
 20 um wide. The diode `mirror_nfet_w1_l2_f1_r1_dabbaabbad` is drawn in that
 form as `mirror_nfet_w1_l2_f1_r1_dabd_dbad_dbad_dabd_g0`, with the same four
 A and four B units.
+
+The ring's stage is drawn for low node capacitance, as two inverter columns
+joined in poly with one output bar between the wells. The figures below come
+from `taskset -c 0,1 signoff run signoff/primitives.toml` at commit 7dc2d11
+and `python -m seilum.parasitics --table signoff/primitives.toml`, and
+`doc/primitives.rst` gives every listed point. The first stage, extracted
+alone at commit fa77f45, was 17.34 um by 17.00 um with 8.59 fF on `out`,
+6.14 fF on `ina` and 6.00 fF on `inb`.
+
+| Cell | Size, um | `out`, fF | `ina`, fF | `inb`, fF | R on `vdd` | R on `vss` |
+|---|---|---|---|---|---|---|
+| `stage_p1p68_..._f1_g0` | 7.14 x 8.50 | 1.73 | 1.14 | 1.36 | 64 | 47 |
+| `stage_p1p68_..._f1_g1` | 9.86 x 11.90 | 1.92 | 1.29 | 1.59 | 64 | 36 |
+| `stage_p0p42_..._tl0p5_..._f1_g1` | 7.82 x 9.18 | 1.46 | 1.20 | 1.43 | 41 | 36 |
+
+The stage is drawn with one finger a device and a tail of 0.5 um or longer.
 
 The res_high_po body is simulated at 325 ohm/sq, from
 `sw_sky130_fd_pr__res_high_po_rs` on line 17 of
@@ -270,7 +289,9 @@ wires their pins. One `klayout.db` layout holds a whole build, so a primitive
 or a Magic device that is used twice is one cell referenced twice. Every cell
 of the library draws its boundary (235/4) on the 0.34 um placement pitch, and
 each port of a primitive is a met3 run from its lowest track up to one pin on
-the top edge. The body port is reached from the top rail or the top side of
+the top edge. The stage has its pins on the sides where a neighbour in the
+column meets them (`doc/primitives.rst`), and `ffvco` reaches its side pins
+through met3 lanes beside each stage. The body port is reached from the top rail or the top side of
 the ring. `mimcap` draws its switch above its array, since a spine up the
 array took `mimcap_cap` to 0.549 units (ff, 85 C) against its 0.5 unit row
 (`.ci/run` at commit 1bb66cd). Block ports run on met3 from the bottom edge to
@@ -369,7 +390,7 @@ The repository is organised as follows.
 | `cells/` | SPICE netlisted from xschem at concrete parameter points |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, with their inputs in `tests/cases` and the planted faults in `tests/faults` |
-| `doc/` | the design review table (`doc/design_review.rst`) and the VCO block's report (`doc/ffvco.rst`) |
+| `doc/` | the design review table (`doc/design_review.rst`), the compact primitives and their terminal wiring (`doc/primitives.rst`) and the VCO block's report (`doc/ffvco.rst`) |
 
 Build output is written to `build/` and is not committed.
 
