@@ -397,19 +397,20 @@ Build output is written to `build/` and is not committed.
 ## 7 Build time
 
 The wall times on a clean clone are given below. The first `make` covers
-`.venv`, the xschem netlists, one Magic run for all devices, the 26 listed
+`.venv`, the xschem netlists, one Magic run for all devices, the 31 listed
 primitive layouts, the two blocks and the bench decks.
 
 | Command | Cores | Wall time | Run |
 |---|---|---|---|
 | `make`, first | 2 | 21.4 s | `/usr/bin/time taskset -c 2,3 make` on a clone at commit 87e6ffc |
 | `make`, again | 2 | 1.3 s | the same, repeated |
-| `.ci/run` | 2 | 1643 s | `CI=true taskset -c 0,1 bash .ci/run` with an empty HOME on a clean clone at commit 7e5d407 |
+| `.ci/run` | 2 | 2614 s | `CI=true taskset -c 0,1 bash .ci/run` with an empty HOME on a clean clone at commit 47549d7 |
 
 In that run of `.ci/run`, pytest took 88 s, `signoff run
-signoff/primitives.toml` 640 s (its `spec` check 304 s and its two faults
-336 s) and `signoff run signoff/coladc.toml` 900 s, nearly all of it the
-fsweep bench at the nine points. A short-form fsweep run simulates 23.4 us
-of the extracted block, so each of the nine runs takes about 200 s of one
-core with KLU and 0.5 ns steps, far above the 15 core-s that the plan's
-budget allowed.
+signoff/primitives.toml` 594 s (its `spec` check 304 s and its two faults
+289 s) and `signoff run signoff/coladc.toml` 1917 s, nearly all of it the
+fsweep bench at the nine points, two at a time. A short-form fsweep run
+simulates 23.4 us of the extracted block. With the compact stage the ring
+runs faster and each run took 324 s to 450 s (from the times of its files),
+against about 200 s on the first block, far above the 15 core-s that the
+plan's budget allowed.
