@@ -10,7 +10,7 @@ KINDS      := ccpair guardring mimcap mirror resbias stage
 SCHEMATICS := $(wildcard xschem/*.sch)
 GENERIC    := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all gds cells test signoff signoff-long check-guard-rings venv clean
+.PHONY: all gds cells test signoff signoff-long check-guard-rings costs venv clean
 
 all: gds
 
@@ -57,3 +57,7 @@ clean:
 # Long-form benches, outside CI
 signoff-long: gds
 	signoff run signoff/coladc.toml -D form=long
+
+# Single-run costs of the startup, mc and conversion benches, outside CI
+costs: gds
+	$(PYTHON) benches/costs.py $(if $(F_SLOW),--f-slow $(F_SLOW))

@@ -4,18 +4,23 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-FORMS = {"short": 8, "long": 36}
+FORMS = {"short": 8, "long": 36, "fine": 8}
 WAVEFORM = "fsweep.txt"
-COLUMNS = ("time", "v(ck)", "v(vin)")
+COLUMNS = ("time", "v(ck)", "v(vin)", "i(vdd)")
 WINDOW = 0.35
-SETTLE = 200e-9
-LEAD = 1e-6
-MIN_PERIODS = 10
+MIN_PERIODS = 3
+
+# Settling times of the block, shared with the deck, in seconds below 1 ms
+BLOCK = Path(__file__).resolve().parent / "fsweep_block.inc"
+MAX_TIME = 1e-3
+TIMING = ("settle", "lead")
+PARAM = re.compile(r"\.param\s+(\w+)\s*=\s*(\S+)\s*$")
 
 # Plateau detection tolerances
 LEVEL_TOLERANCE = 1e-4
@@ -27,9 +32,39 @@ WINDOW_TOLERANCE = 1e-3
 # can make all its steps rise.
 MIN_SPAN = 0.01
 
+# A rise under a part per billion counts as none, since the rates of two equal
+# points can differ by rounding in the fall times.
+MIN_RISE = 1e-9
+
 
 class SweepError(Exception):
     pass
+
+
+# ----------------------------------------------------------------------------
+# Block timing
+# ----------------------------------------------------------------------------
+def timing(path=None):
+    """Settle and lead in seconds from the block's include"""
+    path = Path(BLOCK if path is None else path)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise SweepError(f"{path}: not readable ({error})") from None
+    params = dict(match.groups() for match in map(PARAM.match, lines) if match)
+
+    found = []
+    for name in TIMING:
+        if name not in params:
+            raise SweepError(f"{path}: no .param {name}")
+        try:
+            value = float(params[name])
+        except ValueError:
+            value = math.nan
+        if not 0 <= value < MAX_TIME:
+            raise SweepError(f"{path}: .param {name} is not a time in seconds: '{params[name]}'")
+        found.append(value)
+    return tuple(found)
 
 
 # ----------------------------------------------------------------------------
@@ -96,8 +131,8 @@ def plateaus(time, vin):
 # ----------------------------------------------------------------------------
 # Points
 # ----------------------------------------------------------------------------
-def points(time, ck, vin, vdd, expected):
-    """VIN, frequency, periods per point"""
+def points(time, ck, vin, vdd, expected, settle, lead):
+    """VIN, frequency, whole periods and counted falls per point"""
     found = plateaus(time, vin)
     if len(found) != expected:
         raise SweepError(f"{len(found)} VIN plateaus found, the form has {expected}")
@@ -111,23 +146,46 @@ def points(time, ck, vin, vdd, expected):
         raise SweepError(f"VIN spans {levels[-1] - levels[0]:.4f} V, not the {WINDOW} V window")
 
     edges = falls(time, ck, vdd / 2)
-    frequency, periods = [], []
+    frequency, periods, counted = [], [], []
     for k, (start, end, level) in enumerate(found, 1):
-        f, whole = rate(edges, start, end, k)
+        kept = settled(edges, start + settle + (lead if k == 1 else 0.0), end)
+        f, whole = rate(kept)
         if whole < MIN_PERIODS:
             raise SweepError(f"point {k} (VIN {level:.4f} V) has {whole} whole ck periods "
                              f"after settling, {MIN_PERIODS} needed")
         frequency.append(f)
         periods.append(whole)
-    return levels, np.array(frequency), periods
+        counted.append(kept)
+    return levels, np.array(frequency), periods, counted
 
 
-def rate(edges, start, end, k):
-    """Frequency and whole periods of point k from its falls after settling."""
-    settle = SETTLE + (LEAD if k == 1 else 0.0)
-    kept = edges[(edges >= start + settle) & (edges <= end)]
+def settled(edges, start, end):
+    return edges[(edges >= start) & (edges <= end)]
+
+
+def rate(kept):
+    """Frequency and whole periods from the falls kept at one point"""
     whole = max(len(kept) - 1, 0)
     return (whole / (kept[-1] - kept[0]) if whole else math.nan), whole
+
+
+def charge(time, current, at):
+    """Charge from time[0] to each time in at, by trapezoids over the samples"""
+    steps = np.diff(time) * (current[1:] + current[:-1]) / 2
+    total = np.concatenate([[0.0], np.cumsum(steps)])
+    i = np.clip(np.searchsorted(time, at, side="right") - 1, 0, len(time) - 2)
+    between = np.interp(at, time, current)
+    return total[i] + (at - time[i]) * (current[i] + between) / 2
+
+
+def supply(time, current, kept):
+    """Mean current drawn from vdd over the whole periods kept, uA"""
+    first, last = kept[0], kept[-1]
+    drawn = -np.diff(charge(time, current, np.array([first, last])))[0] / (last - first) * 1e6
+    if not drawn > 0:
+        raise SweepError(f"supply current over the last point's periods is {drawn:.4f} uA, "
+                         "not a current drawn from vdd")
+    return drawn
 
 
 # ----------------------------------------------------------------------------
@@ -139,8 +197,9 @@ def figures(levels, frequency):
         raise SweepError(f"frequency span is {span / 1e6:.4f} MHz, under {MIN_SPAN:.0%} of "
                          f"{frequency[0] / 1e6:.4f} MHz at the first point")
     steps = np.diff(frequency)
-    if np.any(steps <= 0):
-        k = int(np.flatnonzero(steps <= 0)[0]) + 1
+    flat = steps <= MIN_RISE * frequency[:-1]
+    if np.any(flat):
+        k = int(np.flatnonzero(flat)[0]) + 1
         raise SweepError(f"frequency does not rise from point {k} to point {k + 1}")
 
     slope, offset = np.polyfit(levels, frequency, 1)
@@ -151,6 +210,7 @@ def figures(levels, frequency):
         "kvco_mhz_per_v": slope / 1e6,
         "f_lo_mhz": frequency[0] / 1e6,
         "f_hi_mhz": frequency[-1] / 1e6,
+        "span_mhz": span / 1e6,
     }
 
 
@@ -178,9 +238,11 @@ def main(argv=None):
         if not vdd > 0 or math.isinf(vdd):
             raise SweepError(f"SIGNOFF_VDD is not a positive number: '{text}'")
 
-        time, ck, vin = read(folder / WAVEFORM)
-        levels, frequency, periods = points(time, ck, vin, vdd, FORMS[argv[0]])
+        settle, lead = timing()
+        time, ck, vin, current = read(folder / WAVEFORM)
+        levels, frequency, periods, counted = points(time, ck, vin, vdd, FORMS[argv[0]], settle, lead)
         result = figures(levels, frequency)
+        result["i_hi_ua"] = supply(time, current, counted[-1])
     except SweepError as error:
         print(f"fsweep.py: {error}", file=sys.stderr)
         return 1

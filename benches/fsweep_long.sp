@@ -1,12 +1,12 @@
 * fsweep_long.sp: ffvco frequency over the input window, 36 points
 * ----------------------------------------------------------------------------
 
-* Each point is held for 2.8 us, and the first 1 us longer while the ring
-* starts. fsweep.py drops the first 200 ns of each as settling, and the 2.6 us
-* left hold 11.5 periods at 4.43 MHz, the lowest rate of the extracted block
-* (ss, -40 C, bottom of the window), where 10 whole periods are needed.
+* Each point is held for the settling time and four of the block's slowest
+* periods, and the first point for the lead longer while the ring starts
+* (benches/fsweep_block.inc). fsweep.py counts the whole periods after
+* settling and needs three.
 .param points = 36
-.param hold   = 2.8u
+.param step   = 0.5n
 
 .include benches/fsweep.inc
 .end

@@ -28,9 +28,12 @@ PARAM = re.compile(r"\.param\s+(\w+)\s*=\s*(.+?)\s*$")
 ROW_FORMAT = "{:8}{:13}{:11}{:11}{:13}{}"
 
 # The deck holds each point 1.6 us, which leaves the slowest points of the
-# table (near 2.7 MHz) two or three whole periods after settling, not the ten
-# that fsweep.py asks for.
+# table (near 2.7 MHz) two or three whole periods after settling.
 MIN_PERIODS = 2
+
+# Falls dropped after each step, and after EN at the first point
+SETTLE = 200e-9
+LEAD = 1e-6
 
 
 # ----------------------------------------------------------------------------
@@ -111,10 +114,11 @@ def measure(folder, vdd, staircase):
     edges = fsweep.falls(time, ck, vdd / 2)
     frequency, periods, supply = [], [], []
     for k, (start, end, _) in enumerate(found, 1):
-        f, whole = fsweep.rate(edges, start, end, k)
+        settled = start + SETTLE + (LEAD if k == 1 else 0.0)
+        f, whole = fsweep.rate(fsweep.settled(edges, settled, end))
         frequency.append(f if whole >= MIN_PERIODS else np.nan)
         periods.append(whole)
-        supply.append(drawn(time, current, start + fsweep.SETTLE + (fsweep.LEAD if k == 1 else 0.0), end))
+        supply.append(drawn(time, current, settled, end))
     return levels, np.array(frequency), periods, supply
 
 

@@ -6,7 +6,9 @@ The table in this document tracks the findings of the design review of the
 plan (R1 to R12), of the second review of the plan (S1 and S2), of the first
 blocks built on it (L1 to L5) and of the review of the guard rings and the
 other primitives (G rows), of the generated benches (H rows), of the
-block-building change (B rows), of the third review of main (T rows) and of the compact stage (C rows). Each row gives the failing case and its severity,
+block-building change (B rows), of the third review of main (T rows), of the compact stage (P rows), of the
+plan's review of the column change (C rows) and of the column floorplan (F
+rows). Each row gives the failing case and its severity,
 the fix or the reason for none, and the test or run that covers it. A case
 that is not covered yet is marked open, with the step of the plan's order of
 work that will cover it.
@@ -650,7 +652,7 @@ The findings and their cover are listed below.
        a slot named by side), ``tests/test_benches.py`` (the exemption is the
        ring alone), ``signoff run signoff/primitives.toml`` (DRC and PEX of
        the four ring cells).
-   * - C1
+   * - P1
      - medium
      - The compact stage joins its P and N gates in poly across the well gap,
        where no n-well ring fits, but the ring check asked for a closed n-well
@@ -669,13 +671,13 @@ The findings and their cover are listed below.
        strict expected failure: an n-well ring halved inside a section's
        closed ring passes, as an nfet cell's ring already did
        (``test_n_well_ring_halved_inside_section_fails``).
-   * - C2
+   * - P2
      - low
      - In ``ffvco`` a cut in one stage's ring reads only ``ffvco side left``,
        twice for two stages, with no instance named.
      - None yet. The ring check reads the flattened layout.
      - Open, step 3 (the compact ``ffvco``).
-   * - C3
+   * - P3
      - low
      - The ring check reads a tap as n-type when it touches n-well, not by
        its implant, so a substrate ring overlapping a pfet's well passes as
@@ -717,7 +719,7 @@ Rows T1 to T8 come from a review of main at commit c016e10, which ran
 and tried the build's errors as a new user would. Each row's cover was run
 in ``make test`` at the commit that closed it.
 
-Rows C1 to C3 come from a reviewer who had no part in the compact stage. The
+Rows P1 to P3 come from a reviewer who had no part in the compact stage. The
 reviewer built the layouts of commit 7dc2d11, edited copies with klayout.db
 scripts, ran the ring check of that commit and of commit 195925a on them,
 and ran Magic's full DRC rules on the stretched well case. signoff's LVS and

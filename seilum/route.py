@@ -224,7 +224,7 @@ class GuardRing:
     PITCH = 0.36
     GAP = 0.34
 
-    def __init__(self, router, net, kind, inner=None, strap="bottom", bare=(), gap=GAP):
+    def __init__(self, router, net, kind, inner=None, strap="bottom", bare=(), gap=GAP, pitch=PITCH):
         if kind not in ("ptap", "ntap"):
             raise RouteError(f"guard ring kind {kind} is neither ptap nor ntap")
         if strap not in ("bottom", "top"):
@@ -232,6 +232,7 @@ class GuardRing:
         if strap in bare or set(bare) - {"bottom", "top", "left", "right"}:
             raise RouteError(f"guard ring bare sides {bare} must be sides other than the strap side {strap}")
         self.router, self.net, self.kind, self.strap, self.bare = router, net, kind, strap, tuple(bare)
+        self.pitch = pitch
         self.size = tech.rule("licon.size")
         self.end = tech.rule("tap.licon.enclosure")
         self.width = self.size + 2 * self.end
@@ -269,9 +270,9 @@ class GuardRing:
 
     def _contacts(self, low, high):
         margin = tech.rule("li.licon.end") + self.size / 2
-        count = int((high - low - 2 * margin) // self.PITCH) + 1
-        first = grid.nearest((low + high) / 2 - (count - 1) * self.PITCH / 2)
-        return [grid.snap(first + i * self.PITCH) for i in range(count)]
+        count = int((high - low - 2 * margin) // self.pitch) + 1
+        first = grid.nearest((low + high) / 2 - (count - 1) * self.pitch / 2)
+        return [grid.snap(first + i * self.pitch) for i in range(count)]
 
     @classmethod
     def reach(cls, kind):
@@ -323,6 +324,8 @@ class GuardRing:
 
 # Tap bar along a cell edge, for a cell without its own ring
 class TapRail:
+    PITCH = 1.44
+
     def __init__(self, router, net, kind, left, right, y):
         if kind not in ("ptap", "ntap"):
             raise RouteError(f"tap rail kind {kind} is neither ptap nor ntap")
@@ -344,9 +347,9 @@ class TapRail:
         # The li bar stops short of the band's ends by the tap enclosure, so the end contacts keep that
         # and the li end clear of them.
         margin = end + tech.rule("li.licon.end") + size / 2
-        count = int((self.band.width() - 2 * margin) // GuardRing.PITCH) + 1
-        first = grid.nearest(self.band.center().x - (count - 1) * GuardRing.PITCH / 2)
-        self.xs = [grid.snap(first + i * GuardRing.PITCH) for i in range(count)]
+        count = int((self.band.width() - 2 * margin) // self.PITCH) + 1
+        first = grid.nearest(self.band.center().x - (count - 1) * self.PITCH / 2)
+        self.xs = [grid.snap(first + i * self.PITCH) for i in range(count)]
         cell.box("li", _box(self.band.left + end, self.y - size / 2, self.band.right - end, self.y + size / 2))
         for x in self.xs:
             cell.box("licon", _centred(x, self.y, size, size))

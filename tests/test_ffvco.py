@@ -25,15 +25,29 @@ def block(devices, tmp_path_factory):
     return built, path
 
 
-def test_ports_are_pins_on_both_edges(block):
+# VIN from the pixel side, ck to the digital strip, en across, supplies along both ends
+def test_ports_are_pins_where_the_column_meets_them(block):
     built, path = block
-    assert {(p.net, p.side) for p in built.pins} == {(net, side) for net in PORTS for side in ("top", "bottom")}
+    assert {(p.net, p.layer, p.side) for p in built.pins} == {
+        ("vin", "met4", "top"), ("ck", "met3", "bottom"), ("en", "met3", "left"), ("en", "met3", "right"),
+        ("vdd", "met4", "top"), ("vdd", "met4", "bottom"), ("vss", "met4", "top"), ("vss", "met4", "bottom")}
     assert sorted({net for net, _, _ in read_pins(path)}) == sorted(PORTS)
+
+
+def test_en_pins_face_each_other(block):
+    built, _ = block
+    left, right = (p.box for p in built.pins if p.net == "en")
+    assert left.center().y == right.center().y
+
+
+def test_column_is_at_most_20_um_wide(block):
+    built, _ = block
+    assert built.boundary.width() <= 20.0
 
 
 def test_probes_are_labelled_on_metal(block):
     built, _ = block
-    assert sorted(net for net, layer, _ in built.labels if layer == "met4") == sorted(PROBES)
+    assert sorted(net for net, layer, _ in built.labels if layer == "met3" and net in PROBES) == sorted(PROBES)
 
 
 def test_every_part_is_signed_off_alone():

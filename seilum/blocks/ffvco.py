@@ -2,58 +2,79 @@
 # ffvco.py: feedforward four-stage ring VCO with its V-to-I and bias
 # ----------------------------------------------------------------------------
 
-from typing import NamedTuple
-
 import klayout.db as db
 
 from .. import grid, kitcells
 from ..cell import Cell, current
 from ..primitives import from_name
-from ..route import DROP_WIDTH, Bus, GuardRing, RouteError, Router, _box, lift, riser
+from ..route import GuardRing, RouteError, Router, lift
 
 PORTS = ("vin", "en", "ck", "vdd", "vss")
 PROBES = ("n1", "n2", "n3", "n4", "vbn")
 
-STAGE = "stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_h4_hl0p15_f1_g1"
-MIRROR = "mirror_pfet_w4_l1_f1_r1_dabbad_g1"
-DIODE = "mirror_nfet_w1_l2_f1_r1_dabbaabbad_g1"
-PAIR = "ccpair_nfet_w5_l1_f1_r1_dabbad_g1"
-RESISTOR = "resbias_w0p69_l18_s4_e2_g1"
+STAGE = "stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_h4_hl0p15_f1_g0"
+MIRROR = "mirror_pfet_w4_l1_f1_r1_dabd_dbad_g0"
+DIODE = "mirror_nfet_w1_l2_f1_r1_dad_dbd_dbd_dad_g0"
+PAIR = "ccpair_nfet_w5_l1_f1_r1_dabd_dbad_g0"
+RESISTOR = "resbias_w0p69_l22_s4_e2_g0"
 INVERTER = "sky130_fd_sc_hd__inv_1"
 DELAY = "sky130_fd_sc_hd__clkdlybuf4s25_1"
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 
 # Stage i takes its DP input from n(i-1) and its FF input from n(i-2). XS3 is released last after
 # power-down (st3), so that n1 falls first.
-RING = [(f"XS{i}", {"ina": f"n{(i - 2) % 4 + 1}", "inb": f"n{(i - 3) % 4 + 1}", "out": f"n{i}",
-                    "st": "st3" if i == 3 else "enb", "enb": "enb", "vbn": "vbn", "vdd": "vdd", "vss": "vss"})
-        for i in range(1, 5)]
-BIAS = [("XP", MIRROR, {"in": "iin", "out": "vbn", "clamp": "en", "s": "vdd", "b": "vdd"}),
-        ("XV", PAIR, {"da": "iin", "ga": "vin", "sa": "vs", "db": "vss", "gb": "vss", "sb": "vss", "b": "vss"}),
-        ("XR", RESISTOR, {"p": "vs", "n": "vss", "en": "en", "b": "vss"}),
-        ("XN", DIODE, {"in": "vbn", "out": "vbn", "clamp": "enb", "s": "vss", "b": "vss"})]
-ROW = [("TAP0", TAP, {}), ("XEN", INVERTER, {"A": "en", "Y": "enb"}), ("XD", DELAY, {"A": "enb", "X": "st3"}),
-       ("XB1", INVERTER, {"A": "n1", "Y": "ck"}), ("XB2", INVERTER, {"A": "n2"}), ("XB3", INVERTER, {"A": "n3"}),
-       ("XB4", INVERTER, {"A": "n4"}), ("TAP1", TAP, {})]
+RING = {f"XS{i}": {"ina": f"n{(i - 2) % 4 + 1}", "inb": f"n{(i - 3) % 4 + 1}", "out": f"n{i}",
+                   "st": "st3" if i == 3 else "enb", "enb": "enb", "vbn": "vbn"}
+        for i in range(1, 5)}
 
-# Bus nets, top track first
-RING_SIGNALS = ["n1", "n2", "n3", "n4", "enb", "st3", "en", "ck", "vbn", "vdd", "vss"]
-SUPPLIES = ["vdd", "vss"]
-BIAS_BUS = ["vbn", "vdd", "vss", "en", "enb", "iin", "vs", "vin"]
-SIGNALS = ("ina", "inb", "out", "st", "enb", "vbn", "vss")
+# Bias cells from the top, with the net of each pin. The pair's partner is held off at the input
+# device's drain and source, which matches their bias and keeps its wiring off vss.
+BIAS = [("XV", PAIR, {"b": "vss", "da": "iin", "ga": "vin", "sa": "vs", "db": "iin", "gb": "vs", "sb": "vs"}),
+        ("XR", RESISTOR, {"b": "vss", "p": "vs", "n": "vss", "en": "en"}),
+        ("XP", MIRROR, {"in": "iin", "out": "vbn", "clamp": "en", "s": "vdd"}),
+        ("XN", DIODE, {"b": "vss", "in": "vbn", "out": "vbn", "clamp": "enb", "s": "vss"})]
 
-CELL_GAP = 0.68
-LANE = 0.68
-ROW_GAP = 1.36
-SECTION_GAP = 2.72
+# ----------------------------------------------------------------------------
+# Column plan (um from the left boundary)
+# ----------------------------------------------------------------------------
+PITCH = grid.PLACEMENT
+WIDTH = 55 * PITCH
+RING_LEFT = 0.68
+RING_RIGHT = 18.02
+STAGE_LEFT = 1.70
+JUNCTION = 1.02
+RAIL_WIDTH = 0.60
+VSS_RAIL = 2 * PITCH
+VDD_RAIL = WIDTH - 2 * PITCH
+VDD_STACK = 18.19
+VSS_STACK = 0.51
+
+# met3 columns over the ring rows, each clear of the stage pins that it passes
+OUTER = 0.51
+CK = 19 * PITCH
+N1_UP = 13 * PITCH
+N3_UP = 10 * PITCH
+N4_UP = 21 * PITCH
+VBN = 34 * PITCH
+ENB = 36 * PITCH
+EN_DROP = 11.50
+
+# Bias trunks in met4
+TRUNKS = {"en": 12 * PITCH, "iin": 18 * PITCH, "vs": 21 * PITCH, "enb": 29 * PITCH, "vbn": VBN}
+
+CHANNEL = 12 * PITCH
+STD_GAP = 3 * PITCH
+SECTION_GAP = 4 * PITCH
+LEVEL = 2 * PITCH
+LINE = 0.34
+
+# Each ring contact adds resistors to vss in the extracted netlist, so section rings are contacted
+# sparsely.
+RING_CONTACTS = 5.76
 
 
-# Ring row origins, pin span
-class RowSpan(NamedTuple):
-    first_origin: float
-    second_origin: float
-    pins_left: float
-    pins_right: float
+def _box(x0, y0, x1, y1):
+    return db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
 
 
 class Ffvco:
@@ -68,144 +89,339 @@ class Ffvco:
     def build(self, devices):
         library = current()
         built = {part.name: library.get(part, devices) for part in self.parts()}
-        cell = Cell(self.name)
-        router = Router(cell)
-        pitch = grid.PLACEMENT
+        return _Drawing(self.name, built).draw()
 
-        # Bias row and its bus
-        x = 0.0
-        bias = {}
-        for name, point, _ in BIAS:
-            child = built[point]
-            bias[name] = cell.instance(name, child, grid.up(x - child.boundary.left, pitch), -child.boundary.bottom)
-            x = bias[name].boundary.right + CELL_GAP
-        lower = Bus.above(router, BIAS_BUS, max(i.boundary.top for i in bias.values()))
 
-        # Ring rows facing the signal bus, the lower row upside down. Side pins reach the bus in met3
-        # lanes beside their stage, so stages in a row stand apart by their lanes, and the lower row is
-        # shifted right until no lane or pin of one row lies over one of the other.
-        stage = built[STAGE]
-        sides = {side: sorted((p for p in stage.pins if p.side == side and p.net in SIGNALS),
-                              key=lambda p: -p.box.center().y) for side in ("left", "right")}
-        lanes = max(len(pins) for pins in sides.values())
-        gap = grid.up(CELL_GAP + 2 * lanes * LANE, pitch)
-        offsets = [p.box.center().x for p in stage.pins if p.side == "bottom" and p.net in SIGNALS]
-        offsets += [stage.boundary.left - (k + 1) * LANE for k in range(len(sides["left"]))]
-        offsets += [stage.boundary.right + (k + 1) * LANE for k in range(len(sides["right"]))]
+class _Drawing:
+    def __init__(self, name, built):
+        self.built = built
+        self.cell = Cell(name)
+        self.router = Router(self.cell)
+        self.stage = built[STAGE]
+        self.vdd_rails = []
+        self.vss_rails = []
 
-        def row_span(left):
-            first = grid.up(left - stage.boundary.left + lanes * LANE, pitch)
-            second = grid.up(first + stage.boundary.right + gap + stage.boundary.right, pitch)
-            xs = [first + x for x in offsets] + [second - x for x in offsets]
-            return RowSpan(first, second, min(xs), max(xs))
+    # ------------------------------------------------------------------
+    # Wiring helpers
+    # ------------------------------------------------------------------
+    # met4 runs end square, half their width past each end, so that their corners and pads merge
+    def column(self, net, x, y0, y1, layer="met3"):
+        end = LINE / 2 if layer == "met4" else 0.0
+        return self.router.metal(layer, net, _box(x - LINE / 2, min(y0, y1) - end, x + LINE / 2, max(y0, y1) + end))
 
-        top_span = row_span(0.0)
-        left = 0.0
-        while row_span(left).pins_left < top_span.pins_right + 2 * pitch:
-            left = round(left + pitch, 6)
-        low_span = row_span(left)
+    def line(self, net, y, x0, x1, layer="met3"):
+        end = LINE / 2 if layer == "met4" else 0.0
+        return self.router.metal(layer, net, _box(min(x0, x1) - end, y - LINE / 2, max(x0, x1) + end, y + LINE / 2))
 
-        def row(names, span, y, mirror=False):
-            placed = (cell.instance(names[0], stage, span.first_origin, y, mirror=mirror),
-                      cell.instance(names[1], stage, span.second_origin, y, mirror=mirror, flip=True))
-            return dict(zip(names, placed))
+    # Side pin joined in met3 to a column beside its stage
+    def jumper(self, net, pin, x):
+        edge = pin.box.left if pin.side == "left" else pin.box.right
+        self.router.metal("met3", net, _box(edge, pin.box.bottom, x, pin.box.top))
 
-        below = Bus.above(router, SUPPLIES, lower.top + ROW_GAP)
-        ring = row(("XS3", "XS4"), low_span, below.top + stage.boundary.top, mirror=True)
-        upper = Bus.above(router, RING_SIGNALS, max(i.boundary.top for i in ring.values()))
-        ring.update(row(("XS1", "XS2"), top_span, upper.top - stage.boundary.bottom))
-        above = Bus.above(router, SUPPLIES, max(ring[n].boundary.top for n in ("XS1", "XS2")))
+    # Side pin lifted to met4 just inside its stage
+    def up(self, net, pin):
+        inside = 0.25
+        x = grid.nearest(pin.box.left + inside if pin.side == "left" else pin.box.right - inside)
+        y = pin.box.center().y
+        self.router.via3(net, x, y)
+        return db.DPoint(x, y)
 
-        # Standard cells in signal bus
-        macros = [kitcells.macro(m) for _, m, _ in ROW]
-        width = sum(m.width for m in macros)
-        first_pin = min(p.box.center().x for n in ("XS1", "XS2") for p in ring[n].pins)
-        row_x = grid.down(first_pin - SECTION_GAP - width, pitch)
-        row_y = grid.nearest((upper.top + upper.bottom) / 2 - macros[0].height / 2)
-        std = {}
-        for (name, _, _), macro in zip(ROW, macros):
-            std[name] = cell.kit(name, macro, row_x, row_y)
-            row_x = round(row_x + macro.width, 6)
+    # met2 level between two met3 columns
+    def level(self, net, y, x0, x1, taps=()):
+        xs = (x0, x1) + tuple(taps)
+        self.router.metal("met2", net, _box(min(xs) - 0.16, y - 0.13, max(xs) + 0.16, y + 0.13))
+        for x in (x0, x1) + tuple(taps):
+            self.router.via2(net, x, y)
 
-        # Instance pins to buses, side pins through their lanes
-        for name, nets in RING:
-            instance = ring[name]
-            facing, outer, bus = ("bottom", "top", above) if name in ("XS1", "XS2") else ("top", "bottom", below)
-            for port in SIGNALS:
-                pin = instance.pin(port)
-                if pin.side == facing:
-                    upper.attach(nets[port], pin)
-            bus.attach(nets["vdd"], instance.pin("vdd", outer))
-            for side in ("left", "right"):
-                pins = sorted((p for p in instance.pins if p.side == side and p.net in SIGNALS),
-                              key=lambda p: abs(p.box.center().y - (upper.top + upper.bottom) / 2))
-                for k, pin in enumerate(pins):
-                    step = (k + 1) * LANE
-                    x = grid.nearest(instance.boundary.left - step if side == "left" else instance.boundary.right + step)
-                    y = pin.box.center().y
-                    edge = pin.box.left if side == "left" else pin.box.right
-                    router.metal("met3", nets[pin.net], _box(edge, pin.box.bottom, x, pin.box.top))
-                    router.metal("met3", nets[pin.net], _box(x - DROP_WIDTH / 2, pin.box.bottom, x + DROP_WIDTH / 2,
-                                                              pin.box.top))
-                    upper.drop(nets[pin.net], x, y)
-        for name, _, nets in BIAS:
-            for port, net in nets.items():
-                lower.attach(net, bias[name].pin(port, "top"))
+    # Supply stack to met4, its met3 pad grown to the minimum area
+    def stack(self, net, x, y):
+        self.router.via1(net, x, y)
+        self.router.via2(net, x, y)
+        self.router.via3(net, x, y)
+        self.router.metal("met3", net, _box(x - 0.17, y - 0.36, x + 0.17, y + 0.36))
 
-        # Standard cell pins to bus
-        points = [(std["TAP0"], "VPWR", "vdd"), (std["TAP1"], "VGND", "vss")]
-        for name, _, nets in ROW:
-            points += [(std[name], pin, net) for pin, net in nets.items()]
-        last = None
-        for instance, pin, net in sorted(points, key=lambda p: _access(p[0], p[1]).x):
-            slot = grid.nearest(_access(instance, pin).x, pitch)
-            if last is not None and slot < last + 2 * pitch:
-                slot = round(last + 2 * pitch, 6)
-            last = slot
-            point = lift(router, net, instance, pin, slot)
-            upper.drop(net, point.x, point.y)
+    # ------------------------------------------------------------------
+    # Ring section
+    # ------------------------------------------------------------------
+    def ring_rows(self, bottom):
+        stage = self.stage
+        b = stage.boundary
+        right_left = STAGE_LEFT + b.width() + JUNCTION
+        lower_y = grid.up(bottom - (-b.top), PITCH)
+        upper_y = grid.up(lower_y - b.bottom + CHANNEL - b.bottom, PITCH)
 
-        # Risers joining the buses
-        right = max(i.boundary.right for i in list(ring.values()) + list(bias.values()) + list(std.values()))
-        x = grid.up(right + SECTION_GAP, pitch)
-        ports = {}
-        for net, buses in (("vbn", [upper, lower]), ("enb", [upper, lower]), ("vin", [lower]), ("en", [upper, lower]),
-                           ("ck", [upper]), ("vdd", [above, upper, below, lower]), ("vss", [above, upper, below, lower])):
-            riser(net, x, buses)
-            if net in PORTS:
-                ports[net] = x
-            x = round(x + 2 * pitch, 6)
+        # Lower row upside down and turned, so that every inb faces the channel
+        place = self.cell.instance
+        s = {"XS1": place("XS1", stage, STAGE_LEFT + b.right, lower_y, mirror=True, flip=True),
+             "XS4": place("XS4", stage, right_left + b.right, lower_y, mirror=True, flip=True),
+             "XS2": place("XS2", stage, STAGE_LEFT - b.left, upper_y),
+             "XS3": place("XS3", stage, right_left - b.left, upper_y)}
+        self.stages = s
+        left, right = STAGE_LEFT - OUTER, s["XS3"].boundary.right + OUTER
+        junction = (s["XS2"].boundary.right + s["XS3"].boundary.left) / 2
+        channel_top, channel_bottom = s["XS2"].boundary.bottom, s["XS1"].boundary.top
+        levels = {net: channel_top - k * LEVEL for net, k in (("n1", 1), ("n2", 2), ("n4", 3), ("n3", 5))}
+        pin = lambda name, port: s[name].pin(port)
+        y_of = lambda name, port: pin(name, port).box.center().y
 
-        # Substrate ring and tie
-        analog = list(ring.values()) + list(bias.values()) + list(std.values())
-        inner = db.DBox(min(i.boundary.left for i in analog), min(i.boundary.bottom for i in analog),
-                        max(i.boundary.right for i in analog), max(i.boundary.top for i in analog)).enlarged(ROW_GAP, ROW_GAP)
-        guard = GuardRing(router, "vss", "ptap", inner, strap="bottom")
-        outer = guard.close(widen=False)
-        x_tie = grid.nearest((outer.left + guard.opening.left) / 2)
-        y_tie = below.ys["vss"]
-        router.via1("vss", x_tie, y_tie)
-        router.via2("vss", x_tie, y_tie)
-        below.drop("vss", x_tie, y_tie)
+        # n1 on the left, n3 on the right, n2 and n4 in the junction
+        self.probes = {}
+        self.probes["n1"] = self.column("n1", left, y_of("XS1", "out") - LINE / 2, y_of("XS2", "ina") + LINE / 2)
+        self.jumper("n1", pin("XS1", "out"), left)
+        self.jumper("n1", pin("XS2", "ina"), left)
+        self.probes["n3"] = self.column("n3", right, y_of("XS4", "ina") - LINE / 2, y_of("XS3", "out") + LINE / 2)
+        self.jumper("n3", pin("XS3", "out"), right)
+        self.jumper("n3", pin("XS4", "ina"), right)
+        self.probes["n2"] = self.column("n2", junction, levels["n2"], y_of("XS2", "out") + LINE / 2)
+        self.jumper("n2", pin("XS2", "out"), junction)
+        self.jumper("n2", pin("XS3", "ina"), junction)
+        self.probes["n4"] = self.column("n4", junction, y_of("XS4", "out") - LINE / 2, levels["n4"])
+        self.jumper("n4", pin("XS4", "out"), junction)
+        self.jumper("n4", pin("XS1", "ina"), junction)
 
-        for bus in (above, upper, below, lower):
-            bus.draw()
+        # Second inputs across the channel
+        for net, source, name in (("n1", left, "XS3"), ("n2", junction, "XS4"), ("n4", junction, "XS2"),
+                                  ("n3", right, "XS1")):
+            inb = pin(name, "inb")
+            x, y = inb.box.center().x, levels[net]
+            taps = {"n1": (N1_UP, ), "n4": (N4_UP, ), "n3": (N3_UP, )}.get(net, ())
+            self.level(net, y, source, x, taps)
+            edge = inb.box.bottom if inb.side == "bottom" else inb.box.top
+            self.column(net, x, y, edge)
+        self.channel = (channel_bottom, channel_top)
+        self.levels = levels
+        self.ring_left, self.ring_right, self.junction = left, right, junction
 
-        # Probe labels and port pins
-        for net in PROBES:
-            found = [b for b in (upper, below, lower) if net in b.tracks]
-            if not found:
-                raise RouteError(f"cell {self.name}: probe {net} has no track")
-            found[0].label(net)
-        boundary = cell.enclose()
-        for net, x in ports.items():
-            router.edge_pins(net, x - DROP_WIDTH / 2, x + DROP_WIDTH / 2, boundary.bottom, boundary.top)
+        # Tail bias in met4 along each row, fed by a met3 column
+        upper = [self.up("vbn", pin(n, "vbn")) for n in ("XS2", "XS3")]
+        lower = [self.up("vbn", pin(n, "vbn")) for n in ("XS1", "XS4")]
+        self.line("vbn", upper[0].y, upper[0].x, VBN + 0.17, "met4")
+        self.line("vbn", lower[0].y, lower[0].x, lower[1].x, "met4")
+        self.router.via3("vbn", VBN, upper[0].y)
+        self.router.via3("vbn", VBN, lower[0].y)
+
+        # Enable in met4 along each row, fed by a met3 column
+        a, b, c = (self.up("enb", pin(*p)) for p in (("XS2", "enb"), ("XS2", "st"), ("XS3", "enb")))
+        self.line("enb", a.y, a.x, ENB + 0.17, "met4")
+        self.column("enb", b.x, b.y, a.y, "met4")
+        self.router.via3("enb", ENB, a.y)
+        self.enb_high = a.y
+        a, b, c, d = (self.up("enb", pin(*p)) for p in (("XS1", "enb"), ("XS1", "st"), ("XS4", "enb"),
+                                                          ("XS4", "st")))
+        self.line("enb", a.y, b.x, c.x, "met4")
+        self.column("enb", b.x, a.y, b.y, "met4")
+        self.column("enb", d.x, a.y, d.y, "met4")
+        self.router.via3("enb", ENB, a.y)
+        self.enb_low = a.y
+        self.st3 = self.up("st3", pin("XS3", "st"))
+
+        # Rails joined across the junction and carried to the supply stacks
+        for name in ("XS2", "XS1"):
+            other = "XS3" if name == "XS2" else "XS4"
+            for port in ("vdd", "vss"):
+                y = self.rail_y(s[name], port)
+                self.rail(port, y, s[name].boundary.left, s[other].boundary.right)
+        self.wells(("XS2", "XS3"), ("XS1", "XS4"))
+        return max(i.boundary.top for i in s.values())
+
+    # Rail centre of a stage: vdd on the well side
+    def rail_y(self, instance, port):
+        box = instance.boundary
+        top_is_vdd = instance.pin("vdd").side == "top"
+        return box.top if (port == "vdd") == top_is_vdd else box.bottom
+
+    # A met1 rail from x0 to x1, carried to the ring (vss) or the vdd stack
+    def rail(self, net, y, x0, x1):
+        half = 0.17
+        if net == "vss":
+            self.router.metal("met1", net, _box(RING_LEFT - 0.2, y - half, x1, y + half))
+            self.vss_rails.append(y)
+        else:
+            self.router.metal("met1", net, _box(x0, y - half, VDD_STACK + 0.2, y + half))
+            self.stack("vdd", VDD_STACK, y)
+            self.vdd_rails.append(y)
+
+    # One well across the junction of each row
+    def wells(self, *rows):
+        region = db.Region(self.stage.top.begin_shapes_rec(self.stage.index("nwell")))
+        well = region.bbox().to_dtype(grid.DBU)
+        for left, right in rows:
+            placed = self.stages[left].trans * well
+            x0, x1 = self.stages[left].boundary.right, self.stages[right].boundary.left
+            self.cell.box("nwell", _box(x0 - 0.2, placed.bottom, x1 + 0.2, placed.top))
+
+    # ------------------------------------------------------------------
+    # Standard cells above the ring rows
+    # ------------------------------------------------------------------
+    def std_row(self, bottom):
+        macros = {name: kitcells.macro(name) for name in (INVERTER, DELAY, TAP)}
+        y = grid.nearest(bottom)
+        pin_x = {INVERTER: 0.485, DELAY: 0.285}
+
+        # Cell left edges, each input over its column
+        plan = [("TAP0", TAP, None), ("XB3", INVERTER, N3_UP), ("XB1", INVERTER, None), ("XB4", INVERTER, N4_UP),
+                ("XB2", INVERTER, self.junction), ("XEN", INVERTER, ENB - 0.885), ("XD", DELAY, None),
+                ("TAP1", TAP, None)]
+        placed, x = {}, None
+        for name, macro, target in plan:
+            width = macros[macro].width
+            if target is not None:
+                left = grid.nearest(target - pin_x[macro] if name != "XEN" else target)
+                x = left if x is None else max(x, left)
+            elif x is None:
+                x = grid.nearest(N3_UP - pin_x[INVERTER] - macros[TAP].width)
+            placed[name] = self.cell.kit(name, macros[macro], x, y)
+            x = round(x + width, 6)
+        self.std = placed
+
+        # Inputs and outputs lifted onto their columns
+        router = self.router
+        lifted = {}
+        for name, port, net, column in (("XB3", "A", "n3", N3_UP), ("XB1", "A", "n1", N1_UP), ("XB1", "Y", "ck", CK),
+                                        ("XB4", "A", "n4", N4_UP), ("XB2", "A", "n2", self.junction),
+                                        ("XEN", "Y", "enb", ENB), ("XD", "A", "enb", None), ("XEN", "A", "en", EN_DROP),
+                                        ("XD", "X", "st3", None)):
+            lifted[(name, port)] = lift(router, net, placed[name], port, column)
+        self.lifted = lifted
+        point = lifted[("XD", "A")]
+        self.line("enb", point.y, ENB, point.x + LINE / 2)
+
+        # Rails bridged across the row and carried out
+        left = min(i.boundary.left for i in placed.values())
+        right = max(i.boundary.right for i in placed.values())
+        self.rail("vss", y, left, right)
+        self.rail("vdd", y + macros[TAP].height, left, right)
+        self.cell.box("nwell", _box(left, y + 1.305, right, y + 2.91))
+        return y + macros[TAP].height
+
+    # Columns from the ring rows up to the standard cells
+    def ring_columns(self, row_bottom):
+        s = self.stages
+        lifted = self.lifted
+        top = lambda key: lifted[key].y
+        b0, t0 = self.channel
+
+        self.column("n1", N1_UP, self.levels["n1"], top(("XB1", "A")))
+        self.column("n4", N4_UP, self.levels["n4"], top(("XB4", "A")))
+        self.column("n3", N3_UP, self.levels["n3"], top(("XB3", "A")))
+        self.column("n2", self.junction, s["XS2"].pin("out").box.center().y, top(("XB2", "A")))
+        self.column("ck", CK, s["XS1"].boundary.bottom, top(("XB1", "Y")))
+        self.column("enb", ENB, self.enb_low, top(("XEN", "Y")))
+        self.probes["vbn"] = self.column("vbn", VBN, s["XS1"].pin("vbn").box.center().y, row_bottom - 0.51)
+        self.router.via3("vbn", VBN, row_bottom - 0.51)
+        self.column("vbn", VBN, row_bottom - 0.51, row_bottom + 0.3, "met4")
+
+        # st3 from the delay cell down to stage 3
+        x, y = lifted[("XD", "X")].x, lifted[("XD", "X")].y
+        self.router.via3("st3", x, y)
+        self.router.metal("met3", "st3", _box(x - 0.17, y - 0.36, x + 0.17, y + 0.36))
+        self.column("st3", x, self.st3.y, y, "met4")
+        self.line("st3", self.st3.y, self.st3.x, x, "met4")
+
+    # ------------------------------------------------------------------
+    # Bias section
+    # ------------------------------------------------------------------
+    def bias(self, bottom):
+        y = bottom
+        placed = {}
+        for name, point, nets in reversed(BIAS):
+            child = self.built[point]
+            b = child.boundary
+            x = grid.down(RING_RIGHT - 2 * PITCH - b.right, PITCH)
+            y = grid.up(y - b.bottom, PITCH)
+            instance = self.cell.instance(name, child, x, y)
+            placed[name] = instance
+            count = sum(1 for net in nets.values() if net != "vin")
+            y = grid.up(instance.boundary.top + (count + 1) * LEVEL, PITCH)
+            self.gap(instance, nets)
+            if point.startswith("mirror_pfet"):
+                self.rail("vdd", instance.boundary.top, instance.boundary.left, instance.boundary.right)
+        self.bias_cells = placed
+        return y
+
+    # Pins of one cell up to their levels, then left to trunks or to the supply rails
+    def gap(self, instance, nets):
+        edge = instance.boundary.top
+        pins = sorted(((instance.pin(port, "top"), net) for port, net in nets.items()), key=lambda p: p[0].box.center().x)
+        k = 0
+        for pin, net in pins:
+            x = pin.box.center().x
+            if net == "vin":
+                self.router.via3(net, x, edge - 0.2)
+                self.vin = x
+                continue
+            k += 1
+            y = edge + k * LEVEL
+            self.column(net, x, edge - 0.1, y + LINE / 2)
+            target = VDD_STACK if net == "vdd" else VSS_STACK if net == "vss" else TRUNKS[net]
+            self.line(net, y, x + LINE / 2 if target > x else x - LINE / 2, target)
+            self.router.via3(net, target, y)
+            self.trunks.setdefault(net, []).append(y)
+
+    # ------------------------------------------------------------------
+    # Whole column
+    # ------------------------------------------------------------------
+    def draw(self):
+        router = self.router
+        self.trunks = {}
+
+        # Ring section from the bottom
+        rows_top = self.ring_rows(1.70)
+        row_bottom = grid.up(rows_top + STD_GAP, PITCH)
+        row_top = self.std_row(row_bottom)
+        self.ring_columns(row_bottom)
+        content = self.cell.bbox()
+        ring_section = db.DBox(RING_LEFT, grid.down(content.bottom - GuardRing.GAP, PITCH), RING_RIGHT,
+                               grid.up(max(content.top, row_top) + 2 * GuardRing.GAP, PITCH))
+        lower_ring = self.section_ring(ring_section)
+
+        # en across the column between the sections
+        y_en = grid.up(lower_ring.top + PITCH, PITCH)
+        self.line("en", y_en, 0.0, WIDTH)
+        point = self.lifted[("XEN", "A")]
+        self.column("en", point.x, point.y, y_en)
+
+        # Bias section above
+        bias_bottom = grid.up(y_en + SECTION_GAP, PITCH)
+        top = self.bias(bias_bottom + 1.0)
+        bias_section = db.DBox(RING_LEFT, bias_bottom, RING_RIGHT, top)
+        upper_ring = self.section_ring(bias_section)
+
+        # Trunks in met4
+        for net, ys in self.trunks.items():
+            if net in ("vdd", "vss"):
+                continue
+            x = TRUNKS[net]
+            low = {"en": y_en, "vbn": row_bottom - 0.51, "enb": self.enb_high}.get(net, min(ys))
+            self.column(net, x, low - 0.17, max(ys) + 0.17, "met4")
+        router.via3("en", TRUNKS["en"], y_en)
+
+        # Boundary, supply rails and pins
+        height = grid.up(upper_ring.top + 0.4, PITCH)
+        boundary = self.cell.draw_boundary(db.DBox(0.0, 0.0, WIDTH, height))
+        self.column("vin", self.vin, self.bias_cells["XV"].boundary.top - 0.2, height, "met4")
+        self.column("ck", CK, 0.0, self.stages["XS1"].boundary.bottom)
+        for net, x in (("vss", VSS_RAIL), ("vdd", VDD_RAIL)):
+            router.metal("met4", net, _box(x - RAIL_WIDTH / 2, 0.0, x + RAIL_WIDTH / 2, height))
+        for y in self.vss_rails:
+            self.stack("vss", VSS_STACK, y)
+        self.cell.pin("vin", "met4", _box(self.vin - 0.17, height - 0.34, self.vin + 0.17, height))
+        self.cell.pin("ck", "met3", _box(CK - 0.17, 0.0, CK + 0.17, 0.34))
+        self.cell.pin("en", "met3", _box(0.0, y_en - 0.17, 0.34, y_en + 0.17))
+        self.cell.pin("en", "met3", _box(WIDTH - 0.34, y_en - 0.17, WIDTH, y_en + 0.17))
+        for net, x in (("vss", VSS_RAIL), ("vdd", VDD_RAIL)):
+            for y0, y1 in ((0.0, 0.34), (height - 0.34, height)):
+                self.cell.pin(net, "met4", _box(x - 0.3, y0, x + 0.3, y1))
+
+        # Probe labels
+        for net, box in self.probes.items():
+            self.cell.probe(net, "met3", box)
         router.check()
-        return cell
+        if boundary.width() > 20.0:
+            raise RouteError(f"cell ffvco is {boundary.width():g} um wide, over the 20 um column")
+        return self.cell
 
-
-def _access(instance, pin):
-    boxes = [b for _, b in instance.pins_of(pin)]
-    if pin in ("VPWR", "VGND"):
-        return boxes[0].center()
-    return max(boxes, key=lambda b: (min(b.width(), b.height()), b.area())).center()
+    # One substrate ring around a section, its vdd side bare so that the rails cross it in met1
+    def section_ring(self, inner):
+        ring = GuardRing(self.router, "vss", "ptap", inner, strap="bottom", bare=("right",), gap=0.0, pitch=RING_CONTACTS)
+        return ring.close(widen=False)

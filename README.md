@@ -327,13 +327,13 @@ the block's own. The build stops when the schematic names other points than
 the layout places. Every part of `ffvco` is also listed in
 `signoff/primitives.toml`, so each is signed off alone.
 
-The benches of `signoff/coladc.toml` are listed below. Only `fsweep` holds a
-row of the specification. The others are run with `signoff sim` at the points
+The benches of `signoff/coladc.toml` are listed below. Only `fsweep` holds
+rows of the specification. The others are run with `signoff sim` at the points
 that `doc/ffvco.rst` names.
 
 | Bench | Deck | Prints |
 |---|---|---|
-| `fsweep` | `benches/fsweep_short.sp` (8 points) or `benches/fsweep_long.sp` (36 points), post script `benches/fsweep.py` | `inl_pct`, `dnl_pct`, `kvco_mhz_per_v`, `f_lo_mhz`, `f_hi_mhz` |
+| `fsweep` | `benches/fsweep_short.sp` (8 points), `benches/fsweep_long.sp` (36 points) or `benches/fsweep_fine.sp` (the short form at a 50 ps step, `-D form=fine`), post script `benches/fsweep.py` | `inl_pct`, `dnl_pct`, `kvco_mhz_per_v`, `f_lo_mhz`, `f_hi_mhz`, `span_mhz`, `i_hi_ua` |
 | `powerdown` | `benches/powerdown.sp` | ring node levels and supply current 1 us after EN falls, frequency and phase lags after both starts |
 | `vinsweep` | `benches/vinsweep.sp` | none (a waveform from 0.6 V to 1.4 V, which `benches/window.py` turns into the INL and lowest `f_lo` of each `vin_lo`) |
 
@@ -409,8 +409,11 @@ primitive layouts, the two blocks and the bench decks.
 In that run of `.ci/run`, pytest took 88 s, `signoff run
 signoff/primitives.toml` 594 s (its `spec` check 304 s and its two faults
 289 s) and `signoff run signoff/coladc.toml` 1917 s, nearly all of it the
-fsweep bench at the nine points, two at a time. A short-form fsweep run
-simulates 23.4 us of the extracted block. With the compact stage the ring
+fsweep bench at the nine points, two at a time. A short-form fsweep run then
+simulated 23.4 us of the extracted block. With the compact stage the ring
 runs faster and each run took 324 s to 450 s (from the times of its files),
 against about 200 s on the first block, far above the 15 core-s that the
-plan's budget allowed.
+plan's budget allowed. With the hold of `doc/ffvco.rst` section 5.1 a run
+simulates 6.42 us and took 103 s to 112 s at each of the nine points
+(`signoff sim signoff/coladc.toml fsweep -j 1` on one core), still above that
+budget.
