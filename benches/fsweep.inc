@@ -43,7 +43,7 @@ xload ck   vddl 0   ckload
 * Run
 * ----------------------------------------------------------------------------
 * Each form sets the maximum step. The fine form's 50 ps checks the others'
-* 0.5 ns (doc/ffvco.rst section 5.2).
+* 0.2 ns (doc/ffvco.rst section 5.2).
 .control
 set num_threads = 1
 set wr_singlescale

@@ -6,7 +6,7 @@
 * (benches/fsweep_block.inc). fsweep.py counts the whole periods after
 * settling and needs three.
 .param points = 8
-.param step   = 0.5n
+.param step   = 0.2n
 
 .include benches/fsweep.inc
 .end

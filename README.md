@@ -290,21 +290,24 @@ or a Magic device that is used twice is one cell referenced twice. Every cell
 of the library draws its boundary (235/4) on the 0.34 um placement pitch, and
 each port of a primitive is a met3 run from its lowest track up to one pin on
 the top edge. The stage has its pins on the sides where a neighbour in the
-column meets them (`doc/primitives.rst`), and `ffvco` reaches its side pins
-through met3 lanes beside each stage. The body port is reached from the top rail or the top side of
-the ring. `mimcap` draws its switch above its array, since a spine up the
-array took `mimcap_cap` to 0.549 units (ff, 85 C) against its 0.5 unit row
-(`.ci/run` at commit 1bb66cd). Block ports run on met3 from the bottom edge to
-the top edge with a pin at both ends. A block runs met4 buses between rows of cells, met3 drops
-from the pins to the buses and met3 risers between buses, and raises an error
-when a drop, riser or track crosses an instance of its own cells. Kit cells
-are read from the kit's GDS and LEF, and their li1 pins are lifted to met3
-clear of their rails and obstructions.
+column meets them (`doc/primitives.rst`). The body port is reached from the top
+rail or the top side of the ring. `mimcap` draws its switch above its array,
+since a spine up the array took `mimcap_cap` to 0.549 units (ff, 85 C) against
+its 0.5 unit row (`.ci/run` at commit 1bb66cd).
+
+`ffvco` is drawn as a column 18.70 um wide, in two sections that each sit
+inside one substrate ring (`doc/ffvco.rst` section 3). Its `g0` parts are
+stacked, and the pins of each cell reach met4 trunks through met3 jogs in the
+gap above it. The stages join their ring nodes in met3 beside them and in a
+met2 and met3 channel between their rows. Kit cells are read from the kit's
+GDS and LEF, and their li1 pins are lifted to met3 clear of their rails and
+obstructions. The library's met4 buses and met3 risers (`Bus`, `riser`) are
+used by no block since this change.
 
 The wiring of a net is read from an extracted netlist by `python -m
 seilum.parasitics NETLIST NET ...`, which sums the capacitors on every piece
 of each named net (Magic names them `NET__*`), lists what each couples to and
-counts the resistors inside the net. `doc/ffvco.rst` section 7 gives the ring
+counts the resistors inside the net. `doc/ffvco.rst` section 3 gives the ring
 nodes, `vbn` and `vss` of `ffvco` from it. With `--table CONFIG` it prints, for
 every cell that the configuration lists, the wiring of each port and the
 resistors on `vdd`, `vss` and `b` from the netlists of the last `signoff run`
@@ -333,7 +336,7 @@ that `doc/ffvco.rst` names.
 
 | Bench | Deck | Prints |
 |---|---|---|
-| `fsweep` | `benches/fsweep_short.sp` (8 points), `benches/fsweep_long.sp` (36 points) or `benches/fsweep_fine.sp` (the short form at a 50 ps step, `-D form=fine`), post script `benches/fsweep.py` | `inl_pct`, `dnl_pct`, `kvco_mhz_per_v`, `f_lo_mhz`, `f_hi_mhz`, `span_mhz`, `i_hi_ua` |
+| `fsweep` | `benches/fsweep_short.sp` (8 points), `benches/fsweep_long.sp` (36 points) or `benches/fsweep_fine.sp` (the short form at a 50 ps step, `-D form=fine`), post script `benches/fsweep.py`; the tail fault reruns it | `inl_pct`, `dnl_pct`, `kvco_mhz_per_v`, `f_lo_mhz`, `f_hi_mhz`, `span_mhz`, `i_hi_ua` |
 | `powerdown` | `benches/powerdown.sp` | ring node levels and supply current 1 us after EN falls, frequency and phase lags after both starts |
 | `vinsweep` | `benches/vinsweep.sp` | none (a waveform from 0.6 V to 1.4 V, which `benches/window.py` turns into the INL and lowest `f_lo` of each `vin_lo`) |
 
