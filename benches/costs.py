@@ -11,6 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORES = 2
+RATES = "benches/rates.inc"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -119,15 +120,29 @@ def projected_s(runs, core_s, cores=CORES):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
+def takes_f_slow(bench):
+    """Whether the deck includes rates.inc, since signoff sim refuses --at for a parameter that a deck never uses."""
+    try:
+        text = (ROOT / bench.deck).read_text()
+    except OSError as error:
+        raise CostError(f"{bench.deck}: {error.strerror}") from None
+    return bool(re.search(rf"^\.include\s+[\"']?{re.escape(RATES)}[\"']?\s*$", text, re.M | re.I))
+
+
+def sim_command(bench, corner, temp, out, f_slow=None):
+    command = ["signoff", "sim", str(out / "cost.toml"), bench.name, "--corner", corner,
+               "--at", f"temp={temp}", "--out", str(out / f"{bench.name}-{corner}")]
+    command += ["--samples", "0"] * (bench.name == "mc")
+    command += ["--at", f"f_slow={f_slow}"] * bool(f_slow and takes_f_slow(bench))
+    return command
+
+
 def measure(bench, corner, temp, out, f_slow=None):
     folder = out / f"{bench.name}-{corner}"
     timing = out / f"{bench.name}-{corner}.time"
-    command = ["/usr/bin/time", "-f", "%e %U %S", "-o", str(timing),
-               "signoff", "sim", str(out / "cost.toml"), bench.name, "--corner", corner,
-               "--at", f"temp={temp}", "--out", str(folder)]
-    command += ["--samples", "0"] * (bench.name == "mc")
-    command += ["--at", f"f_slow={f_slow}"] * bool(f_slow)
-    print("$ " + " ".join(command[5:]), flush=True)
+    command = sim_command(bench, corner, temp, out, f_slow)
+    print("$ " + " ".join(command), flush=True)
+    command = ["/usr/bin/time", "-f", "%e %U %S", "-o", str(timing)] + command
 
     # Rows of the specification that name these benches are still unmeasured, so signoff sim exits 1
     # and the run is judged from its own line.

@@ -12,10 +12,11 @@
 
 * Falls dropped at the first point, in addition to settle. The ring started by
 * EN at 5 ns is within 0.01 % from 115.8 ns (ss, -40 C) and 95.0 ns (ff,
-* 85 C), and the first point counts from 150 ns.
-.param lead   = 50e-9
+* 85 C). The first point counts from 250 ns, since a block with halved tails
+* starts later.
+.param lead   = 150e-9
 
 * Period for the hold, set above the slowest healthy period (64.4 ns at the
 * bottom of the window at ss and -40 C) so that a block with halved tails,
-* about 85 ns there, still holds three whole periods and reads a span.
-.param period = 100e-9
+* about 100 ns there, still holds three whole periods and reads a span.
+.param period = 130e-9

@@ -3,7 +3,7 @@ Bench costs: startup, mc and conversion (first forms)
 =====================================================
 
 The startup, mc and conversion benches are costed here in their first forms,
-on the extracted ``ffvco`` of commit 40f064c (compact stage of 7dc2d11,
+on the extracted ``ffvco`` of commit 89007cf (the 18.70 um column,
 ``parasitics = "rc"``). Each deck prints its simulated time (``sim_us``) and
 its number of time points (``steps``), and ngspice writes its own elapsed and
 analysis times into the run's log. The decks take no figure from the block
@@ -66,7 +66,12 @@ sim`` exits 1, and a run is judged by its own line holding ``sim_us``. ss at
 -40 C has the lowest rate at the window's bottom and ff at 85 C the highest at
 the top.
 
-The wall and core seconds of ``signoff sim`` include about 5 s of signoff's
+A value given with ``F_SLOW`` is passed as ``--at f_slow=VALUE`` only to the
+decks that include ``benches/rates.inc`` (startup and mc). ``signoff sim``
+refuses ``--at`` for a parameter that a deck never uses, so the conversion
+deck is run without it.
+
+The wall and core seconds of ``signoff sim`` include 3 s to 4 s of signoff's
 own work before and after ngspice, part of which a whole ``signoff run`` does
 once for all benches. The cost of one run is taken as ngspice's own elapsed
 time from the log (``Total elapsed time``, load, operating point and
@@ -77,8 +82,11 @@ a time.
 3 Single runs
 =============
 
-The runs below were made with ``taskset -c 4 make costs`` at commit 40f064c
-with the decks of this change, one run at a time, in 476 s with the build.
+The runs below were made with ``taskset -c 6,7 make costs F_SLOW=15meg`` at
+commit 89007cf with ``benches/costs.py`` of this change, one run at a time, in
+294 s with the build. 15 MHz lies a little under the block's lowest settled
+rate (15.5 MHz), so the startup and mc decks ran slightly longer than with
+``benches/rates.inc``.
 
 .. list-table::
    :header-rows: 1
@@ -93,57 +101,55 @@ with the decks of this change, one run at a time, in 476 s with the build.
      - ngspice analysis
    * - startup
      - ss, -40 C
-     - 1.905 us
-     - 1,935
-     - 24.4 s
-     - 24.2 s
-     - 19.4 s
-     - 18.3 s
+     - 0.872 us
+     - 896
+     - 5.7 s
+     - 5.6 s
+     - 2.6 s
+     - 2.1 s
    * - startup
      - ff, 85 C
-     - 1.905 us
-     - 1,937
-     - 25.4 s
-     - 25.2 s
-     - 20.2 s
-     - 19.1 s
+     - 0.872 us
+     - 895
+     - 6.2 s
+     - 6.1 s
+     - 3.1 s
+     - 2.6 s
    * - mc
      - ss, -40 C
-     - 0.994 us
-     - 2,015
-     - 24.9 s
-     - 24.6 s
-     - 18.8 s
-     - 17.2 s
+     - 0.598 us
+     - 1,224
+     - 6.5 s
+     - 6.4 s
+     - 3.2 s
+     - 2.6 s
    * - mc
      - ff, 85 C
-     - 0.994 us
-     - 2,016
-     - 26.6 s
-     - 26.3 s
-     - 20.5 s
-     - 19.0 s
+     - 0.598 us
+     - 1,224
+     - 6.5 s
+     - 6.4 s
+     - 3.3 s
+     - 2.8 s
    * - conversion
      - ss, -40 C
      - 2.500 us
-     - 5,898
-     - 162.1 s
-     - 161.7 s
-     - 153.7 s
-     - 150.9 s
+     - 6,997
+     - 115.6 s
+     - 115.7 s
+     - 111.5 s
+     - 110.2 s
    * - conversion
      - ff, 85 C
      - 2.500 us
-     - 6,175
-     - 211.6 s
-     - 211.2 s
-     - 204.6 s
-     - 202.7 s
+     - 8,002
+     - 152.6 s
+     - 152.7 s
+     - 148.5 s
+     - 147.0 s
 
 The figures that the decks printed in the same runs are listed below. The
-rates agree with the fsweep bench at 7dc2d11 (6.39 and 15.25 MHz at ss and
--40 C, 12.81 and 24.09 MHz at ff and 85 C, ``doc/ffvco.rst`` section 5), and
-the register read the count of the gated edges at both points.
+register read the count of the gated edges at both points.
 
 .. list-table::
    :header-rows: 1
@@ -152,40 +158,51 @@ the register read the count of the gated edges at both points.
      - ss, -40 C
      - ff, 85 C
    * - startup ``fall2_ns``
-     - 173.95 ns
-     - 88.52 ns
+     - 109.87 ns
+     - 56.48 ns
    * - startup ``f_settled_mhz``
-     - 6.3897 MHz
-     - 12.799 MHz
+     - 15.577 MHz
+     - 29.412 MHz
    * - startup ``second_pct``
-     - 0.027 %
-     - 0.087 %
+     - 1.154 %
+     - -2.455 %
    * - mc ``f_lo_mhz``, ``f_hi_mhz``
-     - 6.3898, 15.251 MHz
-     - 12.809, 24.091 MHz
+     - 15.508, 35.955 MHz
+     - 30.111, 55.578 MHz
    * - mc ``kvco_mhz_per_v``
-     - 25.317 MHz/V
-     - 32.234 MHz/V
+     - 58.420 MHz/V
+     - 72.763 MHz/V
+   * - conversion ``f_lo_mhz``, ``f_hi_mhz``
+     - 15.537, 36.005 MHz
+     - 30.070, 56.212 MHz
    * - conversion ``code``, ``edges``
-     - 8, 8
-     - 12, 12
+     - 18, 18
+     - 28, 28
 
-The second fall comes 174 ns after EN at ss and -40 C, against the 100 ns of
-the startup row, since the bottom rate of 6.39 MHz is under the 10.5 MHz that
-the row needs. Every run took its steps at the maximum step or close to it
-(1,935 points in 1.9 us at 1 ns, 2,015 in 0.99 us at 0.5 ns), so the cost
-follows the simulated time and the netlist, not the rate. The extracted
-``ffvco`` holds 9,909 resistors, about 9,250 of them on ``vss``, and costs
-15 s to 21 s of one core for each simulated microsecond at 0.5 ns.
+At ss and -40 C, with VIN at the window's bottom, the second fall of ``ck``
+comes 109.87 ns after EN. This misses the 100 ns of the startup row by
+9.9 ns, although the bottom rate is now above the 10.5 MHz that the row
+assumes. At ff and 85 C the second period is 2.455 % shorter than the settled
+one, outside the row's 2 %. The deck does not print ``settle_ns``, so the
+row itself was not evaluated.
 
-The same command run once before, with the same figures printed and the deck
-lengths written as ``/ f_slow`` in place of ``* t_slow``, took 16.0 s to
-16.7 s (startup), 13.4 s to 15.4 s (mc) and 143.5 s to 156.5 s (conversion)
-of ngspice elapsed time, up to 31 % less than the run above, on the same
-cores. A single run is therefore known to about a third. Two mismatch samples
-of the mc deck (``taskset -c 5 signoff sim build/scratch/cost.toml mc
---corner ss --at temp=-40 --samples 2``) took 13.5 s and 18.6 s of ngspice
-elapsed time and read 25.26 and 25.75 MHz/V.
+The startup and mc runs took their steps at the maximum step or close to it
+(896 points in 0.87 us at 1 ns, 1,224 in 0.60 us at 0.5 ns). The conversion
+runs needed 40 % (ss) and 60 % (ff) more points than the 0.5 ns step alone
+gives, and cost 45 s to 59 s of one core for each simulated microsecond.
+The block with ``ckload`` costs 3 s to 6 s a microsecond in the startup and
+mc decks, so most of the conversion run lies in the extra points and in the
+clock gate, counter and register, which are served as extracted kit cells
+(section 6). The extracted ``ffvco`` holds 1,524 wiring resistors, 1,091 of
+them on ``vss``.
+
+The mc deck reads one period at each edge, at the 0.5 ns step. With
+``f_slow`` at 15.5 MHz in place of 15 MHz, the VIN step and the window at the
+top both come 4.7 ns earlier. The same run at ss and -40 C then read the same
+bottom period, but 35.814 MHz in place of 35.955 MHz at the top, 150 ns after
+the step in both runs, and 58.017 MHz/V in place of 58.420 MHz/V (0.7 %). A
+single period of the faster ring at this step is therefore known only to a
+few tenths of a percent.
 
 4 Projection for CI
 ===================
@@ -204,36 +221,50 @@ The estimates of architecture section 8 are given beside them.
      - Section 8 estimate
    * - startup, 2 edges x 2 starts x 9 points
      - 36
-     - 20.2
-     - 363 s
+     - 3.1
+     - 55 s
      - 140 to 340 s
    * - mc, 30 samples x 9 points
      - 270
-     - 20.5
-     - 2,763 s
+     - 3.3
+     - 448 s
      - 1,280 s
    * - conversion short form, 9 points and 9 tail-fault reruns
      - 18
-     - 204.6
-     - 1,841 s
+     - 148.5
+     - 1,337 s
      - 655 s
 
-On today's block the three benches would take 4,967 s, 83 minutes (3,792 s
-from the earlier run), against 51 minutes for the whole of CI. The startup
-figure counts each start as one run, and a bench that starts twice in one
-transient adds the 1 us with EN low to each pair.
+The three benches would take 1,840 s, 31 minutes, on the block of commit
+89007cf, where the block of commit 40f064c gave 4,967 s (363 s, 2,763 s and
+1,841 s). The startup figure counts each start as one run, and a bench that
+starts twice in one transient adds the 1 us with EN low to each pair. The
+conversion short form takes twice the estimate of section 8.
 
 5 Re-timing on a redrawn block
 ==============================
 
 The startup and mc decks take their lengths from ``f_slow``, and the
-conversion deck has a fixed 2.5 us. After the redrawn ``ffvco`` is built, the
-costs are measured again with ``taskset -c CORES make costs F_SLOW=VALUE``
-(for example ``F_SLOW=16meg``), which passes ``--at f_slow=VALUE`` to every
-run, and written to ``build/scratch/costs.txt``. ``f_slow`` is the ``f_lo`` of
-the fsweep bench at ss and -40 C. At 16 MHz the startup deck runs 0.82 us and
-the mc deck 0.58 us. The value in ``benches/rates.inc`` is then changed to
-the block's own.
+conversion deck has a fixed 2.5 us. After a redrawn ``ffvco`` is built, the
+costs are measured again with ``taskset -c CORES make costs F_SLOW=VALUE``,
+which passes ``--at f_slow=VALUE`` to the startup and mc runs, and written to
+``build/scratch/costs.txt``. ``f_slow`` is the ``f_lo`` of the fsweep bench
+at ss and -40 C. The value in ``benches/rates.inc`` is then changed to the
+block's own.
+
+``benches/rates.inc`` holds 15.5 MHz, the fsweep bench's ``f_lo`` at ss and
+-40 C on the block of commit 89007cf. With that value the startup deck runs
+0.847 us and the mc deck 0.589 us. Both were run once at ss and -40 C with
+the commands below, at commit 89007cf with the value of this change.
+
+::
+
+   taskset -c 6 signoff sim build/scratch/cost.toml startup --corner ss --at temp=-40 --out build/scratch/rates-startup
+   taskset -c 7 signoff sim build/scratch/cost.toml mc --corner ss --at temp=-40 --samples 0 --out build/scratch/rates-mc
+
+The startup deck found its ten periods and printed the same falls, rate and
+``second_pct`` as in section 3, and the mc deck read 15.508 MHz at the
+bottom.
 
 6 Kit cells in a deck
 =====================
@@ -246,11 +277,6 @@ extracted by Magic`` in the run's ``cells.spice``), not the kit's SPICE
 netlist. ``--schematic`` would give the kit netlists, but also the schematic
 of ``ffvco``. The conversion runs above therefore hold the extracted cells.
 
-The same two runs were repeated with ngspice alone (``taskset -c 5 ngspice -b
-run.sp``) on signoff's ``run.sp`` of each point, with the four kit cells taken
-from ``sky130_fd_sc_hd.spice`` without parasitics and the extracted ``ffvco``
-kept. They ran beside the earlier ``make costs`` of section 3, took 85.1 s
-(ss, -40 C) and 107.2 s (ff, 85 C) of transient and read the same codes (8
-and 12). That run of ``make costs`` took 140.0 s and 152.8 s of transient
-with the extracted cells, so their capacitance adds about 65 % and 43 % to
-the conversion run at the two points.
+The share of the conversion run's cost that the extracted kit cells carry
+was measured on the block of commit 40f064c only, and has not been measured
+again on this block.

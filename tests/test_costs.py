@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_costs.py: bench cost logs, worst run and projection
+# test_costs.py: bench cost logs, commands, worst run and projection
 # ----------------------------------------------------------------------------
 
 import tomllib
@@ -115,3 +115,41 @@ def test_scratch_configuration_adds_the_benches_to_coladc():
     assert config["include"] == "signoff/coladc.toml"
     assert [bench["name"] for bench in config["bench"]] == ["startup", "mc", "conversion"]
     assert all((costs.ROOT / bench["deck"]).exists() for bench in config["bench"])
+
+
+# ----------------------------------------------------------------------------
+# Commands
+# ----------------------------------------------------------------------------
+def bench(name):
+    return next(item for item in costs.BENCHES if item.name == name)
+
+
+def f_slow_given(command):
+    return [value for flag, value in zip(command, command[1:]) if flag == "--at" and value.startswith("f_slow=")]
+
+
+def test_f_slow_goes_only_to_decks_that_include_rates():
+    out = costs.Path("build/scratch")
+    given = {item.name: f_slow_given(costs.sim_command(item, "ss", -40, out, "15meg")) for item in costs.BENCHES}
+    assert given == {"startup": ["f_slow=15meg"], "mc": ["f_slow=15meg"], "conversion": []}
+
+
+def test_conversion_command_has_no_f_slow():
+    command = costs.sim_command(bench("conversion"), "ff", 85, costs.Path("build/scratch"), "15meg")
+    assert command == ["signoff", "sim", "build/scratch/cost.toml", "conversion", "--corner", "ff",
+                       "--at", "temp=85", "--out", "build/scratch/conversion-ff"]
+
+
+def test_no_f_slow_without_a_value():
+    assert not f_slow_given(costs.sim_command(bench("startup"), "ss", -40, costs.Path("build/scratch")))
+
+
+def test_commented_include_takes_no_f_slow():
+    deck = costs.Bench("startup", "tests/cases/costs/commented.sp", 1, "one run")
+    assert not costs.takes_f_slow(deck)
+
+
+def test_missing_deck_fails():
+    deck = costs.Bench("startup", "tests/cases/costs/absent.sp", 1, "one run")
+    with pytest.raises(CostError, match="absent.sp"):
+        costs.sim_command(deck, "ss", -40, costs.Path("build/scratch"), "15meg")
