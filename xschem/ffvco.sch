@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 640 320 0 0 {name=p55 sig_type=std_logic lab=iin}
 C {devices/lab_pin.sym} 680 400 0 0 {name=p56 sig_type=std_logic lab=vs}
 C {devices/lab_pin.sym} 640 480 0 0 {name=p57 sig_type=std_logic lab=vs}
 C {devices/lab_pin.sym} 600 480 0 0 {name=p58 sig_type=std_logic lab=vss}
-C {resbias.sym} 900 400 0 0 {name=XR cell=resbias_w0p69_l22_s4_e2_g0}
+C {resbias.sym} 900 400 0 0 {name=XR cell=resbias_w0p69_l23_s4_e2_g0}
 C {devices/lab_pin.sym} 900 340 0 0 {name=p59 sig_type=std_logic lab=vs}
 C {devices/lab_pin.sym} 900 460 0 0 {name=p60 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 850 420 2 0 {name=p61 sig_type=std_logic lab=en}

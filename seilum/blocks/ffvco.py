@@ -16,7 +16,7 @@ STAGE = "stage_p1p68_n0p42_l0p3_fp1p68_fn0p42_fl0p15_t1_tl2_s0p42_sl0p15_h4_hl0p
 MIRROR = "mirror_pfet_w4_l1_f1_r1_dabd_dbad_g0"
 DIODE = "mirror_nfet_w1_l2_f1_r1_dad_dbd_dbd_dad_g0"
 PAIR = "ccpair_nfet_w5_l1_f1_r1_dabd_dbad_g0"
-RESISTOR = "resbias_w0p69_l22_s4_e2_g0"
+RESISTOR = "resbias_w0p69_l23_s4_e2_g0"
 INVERTER = "sky130_fd_sc_hd__inv_1"
 DELAY = "sky130_fd_sc_hd__clkdlybuf4s25_1"
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
@@ -27,8 +27,8 @@ RING = {f"XS{i}": {"ina": f"n{(i - 2) % 4 + 1}", "inb": f"n{(i - 3) % 4 + 1}", "
                    "st": "st3" if i == 3 else "enb", "enb": "enb", "vbn": "vbn"}
         for i in range(1, 5)}
 
-# Bias cells from the top, with the net of each pin. The pair's partner is held off at the input
-# device's drain and source, which matches their bias and keeps its wiring off vss.
+# Bias cells from the top, with the net of each pin. The pair's partner is held off, its gate on its
+# source, with its drain and source on those of the input device, which keeps its wiring off vss.
 BIAS = [("XV", PAIR, {"b": "vss", "da": "iin", "ga": "vin", "sa": "vs", "db": "iin", "gb": "vs", "sb": "vs"}),
         ("XR", RESISTOR, {"b": "vss", "p": "vs", "n": "vss", "en": "en"}),
         ("XP", MIRROR, {"in": "iin", "out": "vbn", "clamp": "en", "s": "vdd"}),
@@ -52,7 +52,6 @@ VSS_STACK = 0.51
 # met3 columns over the ring rows, each clear of the stage pins that it passes
 OUTER = 0.51
 CK = 19 * PITCH
-N1_UP = 13 * PITCH
 N3_UP = 10 * PITCH
 N4_UP = 21 * PITCH
 VBN = 34 * PITCH
@@ -184,7 +183,7 @@ class _Drawing:
                                   ("n3", right, "XS1")):
             inb = pin(name, "inb")
             x, y = inb.box.center().x, levels[net]
-            taps = {"n1": (N1_UP, ), "n4": (N4_UP, ), "n3": (N3_UP, )}.get(net, ())
+            taps = {"n4": (N4_UP, ), "n3": (N3_UP, )}.get(net, ())
             self.level(net, y, source, x, taps)
             edge = inb.box.bottom if inb.side == "bottom" else inb.box.top
             self.column(net, x, y, edge)
@@ -256,28 +255,27 @@ class _Drawing:
     def std_row(self, bottom):
         macros = {name: kitcells.macro(name) for name in (INVERTER, DELAY, TAP)}
         y = grid.nearest(bottom)
-        pin_x = {INVERTER: 0.485, DELAY: 0.285}
 
-        # Cell left edges, each input over its column
-        plan = [("TAP0", TAP, None), ("XB3", INVERTER, N3_UP), ("XB1", INVERTER, None), ("XB4", INVERTER, N4_UP),
-                ("XB2", INVERTER, self.junction), ("XEN", INVERTER, ENB - 0.885), ("XD", DELAY, None),
-                ("TAP1", TAP, None)]
+        # Cell left edges, each anchored input or output over its column, n1's buffer left of n3's
+        anchors = {"XB3": ("A", N3_UP), "XB4": ("A", N4_UP), "XB2": ("A", self.junction), "XEN": ("Y", ENB)}
+        plan = [("XB3", INVERTER), ("TAP0", TAP), ("XB4", INVERTER), ("XB2", INVERTER), ("XEN", INVERTER),
+                ("XD", DELAY), ("TAP1", TAP)]
         placed, x = {}, None
-        for name, macro, target in plan:
-            width = macros[macro].width
-            if target is not None:
-                left = grid.nearest(target - pin_x[macro] if name != "XEN" else target)
+        for name, macro in plan:
+            if name in anchors:
+                port, column = anchors[name]
+                left = grid.nearest(column - _pin_x(macros[macro], port))
                 x = left if x is None else max(x, left)
-            elif x is None:
-                x = grid.nearest(N3_UP - pin_x[INVERTER] - macros[TAP].width)
             placed[name] = self.cell.kit(name, macros[macro], x, y)
-            x = round(x + width, 6)
+            x = round(x + macros[macro].width, 6)
+        left = round(placed["XB3"].boundary.left - macros[INVERTER].width, 6)
+        placed["XB1"] = self.cell.kit("XB1", macros[INVERTER], left, y)
         self.std = placed
 
         # Inputs and outputs lifted onto their columns
         router = self.router
         lifted = {}
-        for name, port, net, column in (("XB3", "A", "n3", N3_UP), ("XB1", "A", "n1", N1_UP), ("XB1", "Y", "ck", CK),
+        for name, port, net, column in (("XB3", "A", "n3", N3_UP), ("XB1", "A", "n1", self.ring_left), ("XB1", "Y", "ck", CK),
                                         ("XB4", "A", "n4", N4_UP), ("XB2", "A", "n2", self.junction),
                                         ("XEN", "Y", "enb", ENB), ("XD", "A", "enb", None), ("XEN", "A", "en", EN_DROP),
                                         ("XD", "X", "st3", None)):
@@ -301,7 +299,7 @@ class _Drawing:
         top = lambda key: lifted[key].y
         b0, t0 = self.channel
 
-        self.column("n1", N1_UP, self.levels["n1"], top(("XB1", "A")))
+        self.column("n1", self.ring_left, s["XS2"].pin("ina").box.center().y, top(("XB1", "A")))
         self.column("n4", N4_UP, self.levels["n4"], top(("XB4", "A")))
         self.column("n3", N3_UP, self.levels["n3"], top(("XB3", "A")))
         self.column("n2", self.junction, s["XS2"].pin("out").box.center().y, top(("XB2", "A")))
@@ -399,7 +397,8 @@ class _Drawing:
         # Boundary, supply rails and pins
         height = grid.up(upper_ring.top + 0.4, PITCH)
         boundary = self.cell.draw_boundary(db.DBox(0.0, 0.0, WIDTH, height))
-        self.column("vin", self.vin, self.bias_cells["XV"].boundary.top - 0.2, height, "met4")
+        router.metal("met4", "vin", _box(self.vin - LINE / 2, self.bias_cells["XV"].boundary.top - 0.2 - LINE / 2,
+                                         self.vin + LINE / 2, height))
         self.column("ck", CK, 0.0, self.stages["XS1"].boundary.bottom)
         for net, x in (("vss", VSS_RAIL), ("vdd", VDD_RAIL)):
             router.metal("met4", net, _box(x - RAIL_WIDTH / 2, 0.0, x + RAIL_WIDTH / 2, height))
@@ -425,3 +424,9 @@ class _Drawing:
     def section_ring(self, inner):
         ring = GuardRing(self.router, "vss", "ptap", inner, strap="bottom", bare=("right",), gap=0.0, pitch=RING_CONTACTS)
         return ring.close(widen=False)
+
+
+# Centre of a kit cell's widest pin shape, from the cell's left edge
+def _pin_x(macro, port):
+    boxes = [box for net, _, box in macro.pins if net == port]
+    return max(boxes, key=lambda b: (min(b.width(), b.height()), b.area())).center().x
