@@ -676,7 +676,8 @@ The findings and their cover are listed below.
      - In ``ffvco`` a cut in one stage's ring reads only ``ffvco side left``,
        twice for two stages, with no instance named.
      - None yet. The ring check reads the flattened layout.
-     - Open, step 3 (the compact ``ffvco``).
+     - Open. The compact ``ffvco`` of commit 00700da did not change the
+       ring check.
    * - P3
      - low
      - The ring check reads a tap as n-type when it touches n-well, not by
@@ -684,7 +685,128 @@ The findings and their cover are listed below.
        that well's tap.
      - None in the ring check. Magic's full rules in signoff's DRC report
        such a layout (diff/tap.11, nwell.4, LU.3).
-     - Open, step 3 (the compact ``ffvco``).
+     - Open. The compact ``ffvco`` of commit 00700da did not change the
+       ring check.
+   * - C1
+     - high
+     - Halving the tails doubles only the starved part of each period, so a
+       compact layout that lifts the worst span to about 25 MHz would leave
+       the halved-tail block above 16 MHz, and the tail fault would pass the
+       span row.
+     - The ratio was set last on the extracted compact block, for a worst
+       span of 20.31 MHz (ss, -40 C), and the tail fault runs against the
+       span row. The tails mirror the diode units, so halving their width also
+       halves their current, and the halved-tail span fell to 0.54 of the
+       healthy span at ss and -40 C rather than the plan's 0.70. At ff and
+       -40 C the halved tails still span 16.25 MHz and pass the row there.
+     - ``[[fault]] tail_nfet_half_width`` of ``signoff/coladc.toml`` (must
+       fail ``spec:span``), in ``signoff run signoff/coladc.toml``;
+       ``doc/ffvco.rst`` sections 6 and 9.
+   * - C2
+     - medium
+     - INL at the study's ratio was simulated at tt only, and on the first
+       block the worst point (ff, -40 C) read 1.8 times tt and the long form
+       1.27 times the short form there.
+     - ff and -40 C was simulated in both forms before the ratio was
+       adopted: 0.73 % short and 1.37 % long at 22 um segments and a 0.5 ns
+       step, and 0.58 % short and 0.67 % long on the adopted ratio and the
+       final bench, all under 2 %, so ``vin_lo`` stays at 0.85 V.
+     - ``doc/ffvco.rst`` sections 5 and 6. The long form runs outside CI
+       (``make signoff-long``).
+   * - C3
+     - medium
+     - The budget table summed to 54 to 56 minutes, counted the mc bench at
+       the cost of a joined ``vss`` and left out ``coladc``, its layout
+       faults, the ``g0`` points and the conversion bench at the new rates.
+     - The table is redone on the compact block in README section 7, with the
+       measured parts from a clean-clone ``.ci/run`` and the benches still to
+       come from single runs (``make costs``, ``doc/costs.rst``).
+       ``coladc`` and its three layout faults remain unmeasured there.
+     - README section 7. Open for ``coladc``, step 5.
+   * - C4
+     - note
+     - The settle definition said the row needs the first period within 2 %,
+       but the first period includes ``vbn`` charging from 0 V.
+     - The row needs the second ``ck`` fall within 100 ns.
+       ``benches/startup.sp`` prints that fall (``fall2_ns``). At ss and
+       -40 C at the window's bottom it comes at 112.8 ns on the adopted
+       ratio, so ``startup`` stays open.
+     - Open, step 3 (the startup bench), ``coladc:spec:startup`` in
+       ``signoff/pending``.
+   * - C5
+     - note
+     - "One flop a row" was given as the floor of the strip's width, where a
+       counter flop, its register flop and a tap take 17.02 um.
+     - The plan's wording. The strip is not built yet.
+     - Open, step 4 (the digital strip).
+   * - F1
+     - high
+     - The tail fault made ``signoff run`` fail: with a hold period of 65 ns
+       six of the nine halved-tail runs held under three whole periods at a
+       point, so no item of ``spec:span`` was judged.
+     - The hold period is 130 ns and the lead 150 ns, above the halved-tail
+       block's slowest period, so that every run reads a span.
+     - ``[[fault]] tail_nfet_half_width`` in ``signoff run
+       signoff/coladc.toml`` (``faults`` passes), ``doc/ffvco.rst`` section 9.
+   * - F2
+     - high
+     - Start-up at the window's bottom at ss and -40 C misses 100 ns: the
+       second ``ck`` fall comes at 110.7 ns (0.1 ns and 50 ps steps), since
+       the first full period waits for ``vbn``, which EN's edge kicks to
+       -45 mV through its coupling to ``enb``. Removing that coupling gave
+       106.8 ns, and ``vbn`` wiring cut to 45 fF gave 107.8 ns.
+     - None yet. A kick of ``vbn`` from ``en`` at EN's rise, drawing no
+       static current, is the plan's remedy.
+     - Open, step 3 (the startup bench), ``coladc:spec:startup`` in
+       ``signoff/pending``.
+   * - F3
+     - high
+     - ``vbn`` carries 53 fF of wiring against 45 fF, and ``vss`` about
+       1,000 resistors against 500. The ``vbn`` trunk climbs about 50 um over
+       the diode array to the mirror, whose pins face up, and the ``enb``
+       trunk runs beside it.
+     - None yet. The mirror could face the diode array, ``enb`` move away
+       from ``vbn``, and the dummies and ring sides carry fewer contacts.
+     - Open, listed in ``doc/ffvco.rst`` section 3.
+   * - F4
+     - medium
+     - One core takes 4.6 s to 5.0 s a simulated microsecond at tt and 27 C
+       against 2.5 s. With ``vss`` joined into one node it took 3.05 s to
+       3.53 s, and with every wiring resistor shorted 2.38 s.
+     - None yet, as F3.
+     - Open, listed in ``doc/ffvco.rst`` section 3.
+   * - F5
+     - medium
+     - The 0.5 ns step quantizes the faster ring: at tt and 27 C it read
+       1.11 % INL and 11.6 % DNL against 0.51 % and 3.34 % at 50 ps.
+     - Both fsweep forms run at 0.2 ns, within 0.034 % of 50 ps at ss and
+       -40 C and at ff and 85 C.
+     - ``doc/ffvco.rst`` section 5.2.
+   * - F6
+     - medium
+     - The met3 columns of ``n1`` and ``n3`` to their buffers ran 11.4 um
+       side by side over stage 2, with 1.52 fF between the two nodes, which
+       are in anti-phase.
+     - ``n1`` reaches its buffer from its own column beside the stages, and
+       the buffers of ``n1`` and ``n3`` sit side by side at the row's left
+       end. The coupling fell to 0.96 fF, and the worst span rose past
+       21 MHz, so the resistor went from 22 um to 23 um a segment.
+     - ``tests/test_ffvco_column.py``
+       (``test_ring_nodes_run_side_by_side_for_a_few_microns_at_most``).
+   * - F7
+     - low
+     - The ``vin`` met4 column ended 0.17 um above the top edge.
+     - The column stops at the edge.
+     - ``tests/test_ffvco_column.py`` (``test_no_shape_leaves_the_boundary``).
+   * - F8
+     - low
+     - The documents and bench parameters still described the first block,
+       and the kit pin offsets were typed into ``ffvco.py``.
+     - ``doc/ffvco.rst``, ``benches/fsweep_block.inc``, ``benches/rates.inc``
+       and ``doc/costs.rst`` are redone on the compact block, and the pin
+       offsets are read from the kit's LEF. The column plan's positions
+       stay numbers in ``ffvco.py``, each tied to the stage's pin places.
+     - Review of the files at commit ae46e1d. Open for the column plan.
 
 The cases of the second review come from a reading of the plan alone. No
 simulation was run for them, because the sample-and-hold, the buffers and the
@@ -718,6 +840,16 @@ Rows T1 to T8 come from a review of main at commit c016e10, which ran
 ``.ci/run`` on a clean clone, damaged built files and schematics on copies,
 and tried the build's errors as a new user would. Each row's cover was run
 in ``make test`` at the commit that closed it.
+
+Rows C1 to C5 come from the third review of the plan, of the column change,
+and their cover from this project's runs. Rows F1 to F8 come from a reviewer
+who had no part in the column floorplan. The reviewer ran DRC, LVS and PEX of
+the block at commit 89007cf, the fsweep bench at the nine points and in its
+fine and long forms at chosen points, the power-down bench at ff and 85 C, the
+startup deck at ss and -40 C with edited copies of its netlist, the tail fault
+on a copy, ngspice cost runs with ``vss`` joined and with the wiring
+resistors shorted, and Magic's full DRC on two columns side by side, which
+gave no error. Mismatch was not run.
 
 Rows P1 to P3 come from a reviewer who had no part in the compact stage. The
 reviewer built the layouts of commit 7dc2d11, edited copies with klayout.db

@@ -130,23 +130,25 @@ edges instead, each centred on the boundary and as wide as the cell, so that
 cells stacked in a column share them. A pfet array has ntap rails and one
 n-well over its devices and both rails, and `mimcap` keeps an ntap bar above
 its pfet switch devices. The ffvco points in their `g0` form are at most
-20 um wide. The diode `mirror_nfet_w1_l2_f1_r1_dabbaabbad` is drawn in that
-form as `mirror_nfet_w1_l2_f1_r1_dabd_dbad_dbad_dabd_g0`, with the same four
-A and four B units.
+14.62 um wide, drawn in two dimensions where a row would not fit the column
+(`mirror_pfet_w4_l1_f1_r1_dabd_dbad_g0`,
+`ccpair_nfet_w5_l1_f1_r1_dabd_dbad_g0` and the four-unit diode array
+`mirror_nfet_w1_l2_f1_r1_dad_dbd_dbd_dad_g0`).
 
 The ring's stage is drawn for low node capacitance, as two inverter columns
 joined in poly with one output bar between the wells. The figures below come
-from `taskset -c 0,1 signoff run signoff/primitives.toml` at commit 7dc2d11
-and `python -m seilum.parasitics --table signoff/primitives.toml`, and
+from the `signoff run signoff/primitives.toml` of a clean-clone `.ci/run` at
+commit ae46e1d and `python -m seilum.parasitics --table
+signoff/primitives.toml` on its netlists, and
 `doc/primitives.rst` gives every listed point. The first stage, extracted
 alone at commit fa77f45, was 17.34 um by 17.00 um with 8.59 fF on `out`,
 6.14 fF on `ina` and 6.00 fF on `inb`.
 
 | Cell | Size, um | `out`, fF | `ina`, fF | `inb`, fF | R on `vdd` | R on `vss` |
 |---|---|---|---|---|---|---|
-| `stage_p1p68_..._f1_g0` | 7.14 x 8.50 | 1.73 | 1.14 | 1.36 | 64 | 47 |
-| `stage_p1p68_..._f1_g1` | 9.86 x 11.90 | 1.92 | 1.29 | 1.59 | 64 | 36 |
-| `stage_p0p42_..._tl0p5_..._f1_g1` | 7.82 x 9.18 | 1.46 | 1.20 | 1.43 | 41 | 36 |
+| `stage_p1p68_..._f1_g0` | 7.14 x 8.50 | 1.73 | 1.14 | 1.36 | 21 | 33 |
+| `stage_p1p68_..._f1_g1` | 9.86 x 11.90 | 1.92 | 1.29 | 1.59 | 21 | 85 |
+| `stage_p0p42_..._tl0p5_..._f1_g1` | 7.82 x 9.18 | 1.46 | 1.20 | 1.43 | 18 | 71 |
 
 The stage is drawn with one finger a device and a tail of 0.5 um or longer.
 
@@ -405,18 +407,35 @@ primitive layouts, the two blocks and the bench decks.
 
 | Command | Cores | Wall time | Run |
 |---|---|---|---|
-| `make`, first | 2 | 21.4 s | `/usr/bin/time taskset -c 2,3 make` on a clone at commit 87e6ffc |
-| `make`, again | 2 | 1.3 s | the same, repeated |
-| `.ci/run` | 2 | 2614 s | `CI=true taskset -c 0,1 bash .ci/run` with an empty HOME on a clean clone at commit 47549d7 |
+| `make`, first | 2 | 21.5 s | `/usr/bin/time taskset -c 2,3 make` on a clone at commit ae46e1d |
+| `make`, again | 2 | 1.0 s | the same, repeated |
+| `.ci/run` | 2 | 1259 s | `CI=true taskset -c 0,1 bash .ci/run` with an empty HOME on a clean clone at commit ae46e1d |
 
-In that run of `.ci/run`, pytest took 88 s, `signoff run
-signoff/primitives.toml` 594 s (its `spec` check 304 s and its two faults
-289 s) and `signoff run signoff/coladc.toml` 1917 s, nearly all of it the
-fsweep bench at the nine points, two at a time. A short-form fsweep run then
-simulated 23.4 us of the extracted block. With the compact stage the ring
-runs faster and each run took 324 s to 450 s (from the times of its files),
-against about 200 s on the first block, far above the 15 core-s that the
-plan's budget allowed. With the hold of `doc/ffvco.rst` section 5.1 a run
-simulates 6.42 us and took 103 s to 112 s at each of the nine points
-(`signoff sim signoff/coladc.toml fsweep -j 1` on one core), still above that
-budget.
+The parts of that run are listed below, from the times that it printed.
+
+| Part | Wall s on 2 cores |
+|---|---|
+| install, `make`, ruff and pytest (701 tests, 115 s) | 135 |
+| `signoff run signoff/primitives.toml`: DRC, LVS and PEX of 31 cells, the benches (364 s) and the two faults (282 s) | 645 |
+| `signoff run signoff/coladc.toml`: DRC, LVS and PEX, fsweep at the nine points (250 s) and the tail fault's nine reruns (228 s) | 479 |
+| total measured | 1259 |
+
+The benches still to come were costed on single runs of their first decks at
+ss and -40 C and at ff and 85 C (`taskset -c 6,7 make costs F_SLOW=15meg` at
+commit 89007cf, `doc/costs.rst`), as listed below.
+
+| Part | Runs | Core-s per run | Wall s on 2 cores |
+|---|---|---|---|
+| startup, both edges and both starts | 36 | 2.6 to 3.1 | 55 |
+| mc, one period at each edge | 270 | 3.2 to 3.3 | 448 |
+| conversion short form and the tail fault's reruns | 18 | 111.5 to 148.5 | 1337 |
+| `coladc` DRC, LVS and PEX and its three layout faults | | | not measured |
+| total projected | | | 3099 |
+
+The projection comes to 51.7 minutes before `coladc` is counted, 0.7 minutes
+over the 51 minutes that leave a 15 % margin on the 60-minute limit. The
+conversion bench is the largest part. Its kit cells are simulated from their
+extracted layouts, which took 43 % to 65 % longer than the kit's netlists on
+the first block. Joining the VCO's supply meshes into one node each took a
+microsecond of its simulation from 5.6 s to 2.3 s of one core in a trial
+(`doc/ffvco.rst` section 3).
