@@ -117,6 +117,10 @@ class _Drawing:
         edge = pin.box.left if pin.side == "left" else pin.box.right
         self.router.metal("met3", net, _box(edge, pin.box.bottom, x, pin.box.top))
 
+    # Ring pin of a stage joined to its node's column, its net from the connection table
+    def join(self, name, port, x):
+        self.jumper(RING[name][port], self.stages[name].pin(port), x)
+
     # Side pin lifted to met4 just inside its stage
     def up(self, net, pin):
         inside = 0.25
@@ -166,21 +170,23 @@ class _Drawing:
         # n1 on the left, n3 on the right, n2 and n4 in the junction
         self.probes = {}
         self.probes["n1"] = self.column("n1", left, y_of("XS1", "out") - LINE / 2, y_of("XS2", "ina") + LINE / 2)
-        self.jumper("n1", pin("XS1", "out"), left)
-        self.jumper("n1", pin("XS2", "ina"), left)
+        self.join("XS1", "out", left)
+        self.join("XS2", "ina", left)
         self.probes["n3"] = self.column("n3", right, y_of("XS4", "ina") - LINE / 2, y_of("XS3", "out") + LINE / 2)
-        self.jumper("n3", pin("XS3", "out"), right)
-        self.jumper("n3", pin("XS4", "ina"), right)
+        self.join("XS3", "out", right)
+        self.join("XS4", "ina", right)
         self.probes["n2"] = self.column("n2", junction, levels["n2"], y_of("XS2", "out") + LINE / 2)
-        self.jumper("n2", pin("XS2", "out"), junction)
-        self.jumper("n2", pin("XS3", "ina"), junction)
+        self.join("XS2", "out", junction)
+        self.join("XS3", "ina", junction)
         self.probes["n4"] = self.column("n4", junction, y_of("XS4", "out") - LINE / 2, levels["n4"])
-        self.jumper("n4", pin("XS4", "out"), junction)
-        self.jumper("n4", pin("XS1", "ina"), junction)
+        self.join("XS4", "out", junction)
+        self.join("XS1", "ina", junction)
 
-        # Second inputs across the channel
-        for net, source, name in (("n1", left, "XS3"), ("n2", junction, "XS4"), ("n4", junction, "XS2"),
-                                  ("n3", right, "XS1")):
+        # Second inputs across the channel, each from where its node runs
+        sources = {"n1": left, "n2": junction, "n4": junction, "n3": right}
+        for name in ("XS3", "XS4", "XS2", "XS1"):
+            net = RING[name]["inb"]
+            source = sources[net]
             inb = pin(name, "inb")
             x, y = inb.box.center().x, levels[net]
             taps = {"n4": (N4_UP, ), "n3": (N3_UP, )}.get(net, ())
