@@ -807,6 +807,13 @@ The findings and their cover are listed below.
        offsets are read from the kit's LEF. The column plan's positions
        stay numbers in ``ffvco.py``, each tied to the stage's pin places.
      - Review of the files at commit ae46e1d. Open for the column plan.
+   * - V1
+     - medium
+     - At 1.62 V the input device keeps 20 mV of drain-source voltage at
+       the window's top (ss, -40 C), and INL fails at three corners
+       (issue 30).
+     - None; the supply is stated.
+     - Open, ``plan:study:corner_crossings``.
 
 The cases of the second review come from a reading of the plan alone. No
 simulation was run for them, because the sample-and-hold, the buffers and the
